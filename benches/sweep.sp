@@ -1,0 +1,30 @@
+shred output compression sweep, high mode
+.include $ROOT/circuits/shred_top.sp
+.param source_peak = 0.0356
+
+* supply, reference and package returns
+vdd vdd_board 0 {vdd}
+rvdd vdd_board vdd_pad 0.05
+lvdd vdd_pad vdd 0.5n
+iref vdd_board iref 50u
+rgnd vss ret 0.05
+lgnd ret 0 0.05n
+
+vmode mode_source 0 {vdd}
+rmode mode_source mode 1k
+
+vs source 0 dc 0 sin(0 {source_peak} 2.45e9)
+rs source rfin 50
+rl rfout 0 50
+
+xdut rfin rfout mode iref vdd vss shred_top
+
+.control
+set num_threads=1
+save v(rfout)
+tran 12.7p 30n 0 12.7p
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.dat v(rfout)
+.endc
+.end

@@ -1,0 +1,32 @@
+* shunt termination behind a DC block, and one coupling and bias branch per segment
+
+.subckt shred_input RFIN BIAS G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 VSS
+
+* termination, three 150 ohm in parallel
+xcblock RFIN T sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF, 6.6 ohm at 2.45 GHz, so RFIN takes no DC
+xrt1 T VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ wide body, head resistance kept small
+xrt2 T VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt3 T VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.36
+
+* segment branches
+xcc1 RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF, about 4x the gate load with its Miller part
+xrb1_1 BIAS B1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kohm, low-mode BIAS load 4 x VBIAS/Rb1
+xrb2_1 B1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.06 $ 10 kohm, isolates an off gate from its switch at RF and halves the turn-off time
+
+xcc2 RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+xrb1_2 BIAS B2 VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+xrb2_2 B2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
+
+xcc3 RFIN G3 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+xrb1_3 BIAS B3 VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+xrb2_3 B3 G3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
+
+xcc4 RFIN G4 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+xrb1_4 BIAS B4 VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+xrb2_4 B4 G4 VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
+
+xcc5 RFIN G5 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+xrb1_5 BIAS B5 VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+xrb2_5 B5 G5 VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
+
+.ends

@@ -1,0 +1,112 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from shred import cli, gain
+from shred.spectrum import available_peak
+
+F = 2.45e9
+T = 1.0 / F
+
+
+def output_peak(source_dbm, gain_db):
+    return available_peak(source_dbm + gain_db) / 2
+
+
+def mode_record(path, wrdata, high, low, source_dbm, gain_high, gain_low, stop=None):
+    """Tone that starts in high mode and switches to low mode between the windows."""
+    cycles = 49
+    stop = stop if stop is not None else low + (cycles + 4) * T
+    windows = [(start - 2 * T, start + (cycles + 2) * T) for start in (high, low)]
+    time = np.arange(0.0, stop, 1e-9)
+    for first, last in windows:
+        time = np.concatenate((time, np.arange(first, last, T / 40)))
+    time = np.unique(np.append(time[time <= stop], stop))
+
+    switch = 0.5 * (high + cycles * T + low)
+    amplitude = np.where(time < switch, output_peak(source_dbm, gain_high), output_peak(source_dbm, gain_low))
+    return wrdata(path, "time", time, {"v(rfout)": 0.6 + amplitude * np.sin(2 * np.pi * F * time + 1.1)})
+
+
+BENCH = gain.BENCHES["gain"]
+
+
+@pytest.fixture
+def gain_file(tmp_path, wrdata):
+    return mode_record(tmp_path / "gain.dat", wrdata, BENCH.high, BENCH.low, -25.0, 11.0, -3.0)
+
+
+def test_gain_and_step(gain_file):
+    figures = gain.main(["--data", str(gain_file)])
+    assert figures["gain_high_db"] == pytest.approx(11.0, abs=0.01)
+    assert figures["gain_low_db"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["step_db"] == pytest.approx(14.0, abs=0.01)
+    assert figures["pout_high_dbm"] == pytest.approx(-14.0, abs=0.01)
+    assert figures["pout_low_dbm"] == pytest.approx(-28.0, abs=0.01)
+
+
+def test_swapped_windows_give_a_negative_step(gain_file):
+    figures = gain.main(["--data", str(gain_file), "--high", str(BENCH.low), "--low", str(BENCH.high)])
+    assert figures["step_db"] == pytest.approx(-14.0, abs=0.01)
+
+
+def test_source_power_sets_the_gain(gain_file):
+    figures = gain.main(["--data", str(gain_file), "--source-dbm", "-20"])
+    assert figures["gain_high_db"] == pytest.approx(6.0, abs=0.01)
+    assert figures["step_db"] == pytest.approx(14.0, abs=0.01)
+
+
+def test_data_is_found_in_the_run_folder(gain_file, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(gain_file.parent))
+    monkeypatch.chdir(ROOT)
+    assert gain.main([])["step_db"] == pytest.approx(14.0, abs=0.01)
+
+
+def test_system_defaults(tmp_path, wrdata, monkeypatch):
+    bench = gain.BENCHES["system"]
+    mode_record(tmp_path / bench.data, wrdata, bench.high, bench.low, bench.source_dbm, 10.0, -4.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = gain.main(["--system"])
+    assert figures["gain_high_db"] == pytest.approx(10.0, abs=0.01)
+    assert figures["step_db"] == pytest.approx(14.5, abs=0.01)
+
+
+def test_matched_load_from_ngspice_has_no_gain(cases):
+    record = gain.waveform.read(cases / "tone.dat")
+    figures = gain.measure(record.scale, record["v(rfout)"], -25.0, 1e-9, 3e-9, 4)
+    assert figures["gain_high_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["step_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_truncated_record_fails(tmp_path, wrdata, capsys):
+    stop = BENCH.low + 10 * T
+    path = mode_record(tmp_path / "gain.dat", wrdata, BENCH.high, BENCH.low, -25.0, 11.0, -3.0, stop=stop)
+    assert cli.run(gain.main, ["--data", str(path)], program="shred.gain") == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "low mode: window ends" in captured.err
+    assert captured.err.count("\n") == 1
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "gain.dat"
+    path.write_text(" time v(rfout)\n 0.0 0.0\n 1e-12 0.0 0.0\n")
+    assert cli.run(gain.main, ["--data", str(path)], program="shred.gain") == 1
+    assert "gain.dat:3:" in capsys.readouterr().err
+
+
+def test_missing_file_exits_non_zero(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "shred.gain", "--data", str(tmp_path / "gain.dat")],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("shred.gain: error: ")
+    assert "gain.dat: no such file" in result.stderr
+    assert result.stderr.count("\n") == 1
