@@ -2,14 +2,18 @@ shred bias buffer, loop gain and output impedance in both modes
 
 .include $ROOT/circuits/shred_top.sp
 
-vdd vdd 0 {vdd}
-iref vdd iref 50u
+* supply, reference and package returns
+vdd vdd_board 0 {vdd}
+rvdd vdd_board vdd_pad 0.05
+lvdd vdd_pad vdd 0.5n
+iref vdd_board iref 50u
+rgnd vss ret 0.05
+lgnd ret 0 0.05n
+
 vmode mode_in 0 {vdd}
 rmode mode_in mode 1k
 rin rfin 0 50
 rout rfout 0 50
-rgnd vss ret 0.1
-lgnd ret 0 0.1n
 
 xdut rfin rfout mode iref loopa loopb vdd vss shred_open
 
@@ -54,13 +58,17 @@ foreach mode 1 0
   let t = ({$vplot}.tv * ti - 1) / (2 + {$vplot}.tv + ti)
   let tmag = mag(t)
   let tph = 180 / pi * cph(t)
-  * a loop that never crosses unity gain leaves ugf undefined, which stops the run
+  let ugf = 0
   meas ac ugf when tmag = 1 fall = 1
-  meas ac phu find tph at = ugf
-  let pm = 180 + phu
-  set pm_$mode = $&pm
-  let ugf_mhz = ugf / 1e6
-  set ugf_$mode = $&ugf_mhz
+  if ugf = 0
+    echo "Error: the loop gain in mode $mode never crosses unity"
+  else
+    meas ac phu find tph at = ugf
+    let pm = 180 + phu
+    set pm_$mode = $&pm
+    let ugf_mhz = ugf / 1e6
+    set ugf_$mode = $&ugf_mhz
+  end
 
   * output impedance, loop closed
   alter iloop acmag = 0
@@ -73,31 +81,36 @@ foreach mode 1 0
 end
 
 * worse of the two modes
-let zh = $z_1
-let zl = $z_0
-let zout_ohm = max(zh, zl)
-let ph = $pm_1
-let pl = $pm_0
-let loop_pm_deg = min(ph, pl)
-let uh = $ugf_1
-let ul = $ugf_0
-let loop_ugf_mhz = min(uh, ul)
-let ih = $ib_1
-let il = $ib_0
-let i_bias_ma = max(ih, il)
+set zout_ohm = $z_1
+if $z_0 > $z_1
+  set zout_ohm = $z_0
+end
+* a mode without a unity crossing leaves its margin unset, and no margin is printed
+if $?pm_1 & $?pm_0
+  set loop_pm_deg = $pm_1
+  set loop_ugf_mhz = $ugf_1
+  if $pm_0 < $pm_1
+    set loop_pm_deg = $pm_0
+    set loop_ugf_mhz = $ugf_0
+  end
+  echo "loop_pm_deg = $loop_pm_deg"
+  echo "loop_ugf_mhz = $loop_ugf_mhz"
+  echo "pm_high_deg = $pm_1"
+  echo "pm_low_deg = $pm_0"
+  echo "ugf_high_mhz = $ugf_1"
+  echo "ugf_low_mhz = $ugf_0"
+end
+set i_bias_ma = $ib_1
+if $ib_0 > $ib_1
+  set i_bias_ma = $ib_0
+end
 
-echo "zout_ohm = $&zout_ohm"
-echo "loop_pm_deg = $&loop_pm_deg"
-echo "loop_ugf_mhz = $&loop_ugf_mhz"
+echo "zout_ohm = $zout_ohm"
 echo "zout_high_ohm = $z_1"
 echo "zout_low_ohm = $z_0"
-echo "pm_high_deg = $pm_1"
-echo "pm_low_deg = $pm_0"
-echo "ugf_high_mhz = $ugf_1"
-echo "ugf_low_mhz = $ugf_0"
 echo "vbias_v = $vb_1"
 echo "vcasc_v = $vc_1"
-echo "i_bias_ma = $&i_bias_ma"
+echo "i_bias_ma = $i_bias_ma"
 .endc
 
 .end
