@@ -2,7 +2,7 @@ CONFIG := signoff/shred.toml
 CORNER ?= tt
 BENCHES := gain sparam idle bias startup system
 
-.PHONY: all test signoff typical compress $(BENCHES) clean
+.PHONY: all test signoff typical compress plots $(BENCHES) clean
 
 all: test signoff
 
@@ -20,8 +20,17 @@ $(BENCHES):
 
 # output 1 dB compression in high mode, not part of CI
 compress:
-	signoff sim $(CONFIG) compress --corner tt
-	signoff sim $(CONFIG) compress --corner ss_hot
+	mkdir -p build/plots
+	for corner in tt ss_hot; do \
+	  signoff sim $(CONFIG) compress --corner $$corner || exit 1; \
+	  cp build/signoff/shred.sim.compress/spec/compress/$$corner/sweep.csv build/plots/sweep_$$corner.csv; \
+	done
+
+# datasheet plots in doc/, from the compression sweep and the sparam bench at tt
+plots: compress
+	signoff sim $(CONFIG) sparam --corner tt
+	cp build/signoff/shred.sim.sparam/spec/sparam/tt/sparam_*.dat build/plots/
+	PYTHONPATH=. python3 doc/plots.py
 
 clean:
 	rm -rf build .pytest_cache

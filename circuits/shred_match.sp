@@ -3,8 +3,8 @@
 .subckt shred_match OUT RFOUT VDD VSS
 
 * coil, Q 10 at 2.45 GHz
-lcoil OUT C 2.6n $ resonates the drain node, about 1.8 pF with the series arm
-rcoilp OUT C 400 $ Q times omega L, the coil's RF loss
+lcoil OUT C 2.7n $ tunes the high-mode drain node to 2.47 GHz
+rcoilp OUT C 416 $ Q times omega L, the coil's RF loss
 rcoils C VDD 0.3 $ DC resistance of the winding
 
 * series arm and supply decoupling

@@ -21,4 +21,24 @@ With 20 pF of decoupling at the coil's supply end, a 0.2 nH supply bond resonate
 Output tank tuned off the carrier
 ---------------------------------
 
-The first L-match (2.4 nH, 2 pF) peaked at 2.68 GHz in high mode and 2.88 GHz in low mode, because the off cascodes load OUT with less capacitance than the on ones. The step read 13.8 dB only because low mode was detuned further. The coil was raised to 2.6 nH, which brings the high-mode peak to 2.54 GHz.
+The first L-match (2.4 nH, 2 pF) peaked at 2.68 GHz in high mode and 2.88 GHz in low mode, because the off cascodes load OUT with less capacitance than the on ones. The step read 13.8 dB only because low mode was detuned further, and high-mode gain was 11.35 dB. The coil was raised to 2.7 nH, which puts the high-mode peak at 2.47 GHz and gives 12.0 dB.
+
+Gain step below its design target
+---------------------------------
+
+The step is 13.37 to 13.50 dB over the four corners, inside the specification's 14 ± 1.5 dB but under the 13.9 to 14.3 dB design target. Its spread over process, supply and temperature is only 0.13 dB, so the offset is structural. An AC probe of one segment at tt shows two causes. In high mode the four extra on gates load RFIN, so the gate swing is 2.5 % lower than in low mode. The cascode source node of an on segment also swings 1.42 times the gate voltage in high mode against 0.91 times in low mode, because the larger OUT swing reaches it through M2 and modulates M1's current through its output conductance. Together they cost about 0.5 dB. Two attempts moved the step the wrong way. Centring the tank (2.6 and 2.7 nH) took away the part of the step that came from detuning low mode, and a 400 um cascode gave 13.21 dB because it added mode-dependent capacitance at OUT. The next attempt is a segment drain held higher above M1's saturation voltage, which the CASC headroom at ss_cold (VDD − 0.127 V) allows only in part.
+
+Flipped voltage follower at 1.62 V
+----------------------------------
+
+A flipped voltage follower built from nfet_01v8 or pfet_01v8 followers does not fit. BIAS sits at 0.90 to 0.97 V, so an NMOS follower needs its gate near 1.8 V and a PMOS follower needs it below 0 V. A second cut with a native nfet_03v3_nvt follower under a native cascode did fit, but its gm/gds of 8 to 14 left the loop gain short. Its output impedance was 9 to 45 ohm (limit 10 ohm) and its phase margin 46 to 49 degrees at three corners. shred_fvf is therefore a two-stage amplifier in unity gain with a PMOS pass device, and its loop is opened at the pass gate. It meets the rows with 2.8 to 5.1 ohm and 60 to 70 degrees.
+
+Compression at ss_hot
+---------------------
+
+The transistor sweep of make compress gives +6.0 dBm of output P1dB at tt and +3.2 dBm at ss_hot, against the specification's +5 dBm. At ss_hot the small-signal gain is 9.9 dB and the drain swing is limited by the cascode's saturation voltage at the trough current. The row is judged on the model, which is not built yet, so it stays pending with these figures.
+
+Dangling supply in the compression deck
+---------------------------------------
+
+A bulk edit that moved every bench's reference current to the board-side supply node also reached the compression deck, which had no such node. ngspice ran the deck without an error and the reference current flowed nowhere. The deck was given the same supply and package network as the other benches, and a unit test now fails when any node of that deck has a single connection.
