@@ -2,7 +2,7 @@ CONFIG := signoff/shred.toml
 CORNER ?= tt
 BENCHES := gain sparam idle bias startup system
 
-.PHONY: all test signoff typical compress plots $(BENCHES) clean
+.PHONY: all test signoff typical compress plots ground $(BENCHES) clean
 
 all: test signoff
 
@@ -31,6 +31,10 @@ plots: compress
 	signoff sim $(CONFIG) sparam --corner tt
 	cp build/signoff/shred.sim.sparam/spec/sparam/tt/sparam_*.dat build/plots/
 	PYTHONPATH=. python3 doc/plots.py
+
+# S-parameters at tt against the inductance of the VSS return
+ground:
+	signoff sim $(CONFIG) sparam --corner tt --at ground_henry=0,0.05n,0.1n,0.2n
 
 clean:
 	rm -rf build .pytest_cache

@@ -2,12 +2,13 @@ shred s-parameter bench, both modes
 .include $ROOT/circuits/shred_top.sp
 
 * supply, reference and package returns
+.param ground_henry = 0.05n
 vdd vdd_board 0 {vdd}
 rvdd vdd_board vdd_pad 0.05
 lvdd vdd_pad vdd 0.5n
 iref vdd_board iref 50u
 rgnd vss ret 0.05
-lgnd ret 0 0.05n
+lgnd ret 0 {ground_henry}
 vmode mode_source 0 {vdd}
 rmode mode_source mode 1k
 

@@ -56,7 +56,7 @@ Second review
    * - 1
      - Impedance in the shared VSS return degenerates the total gm, which is five times larger in high mode, and no bench contains it.
      - high
-     - Every RF bench returns VSS through 0.05 ohm and 0.05 nH and feeds VDD through 0.05 ohm and 0.5 nH. The supply decoupling was raised to 50 pF, because 20 pF resonated with the supply bond near the carrier. At tt the step is 13.76 dB with an ideal return and 14.35 dB with 0.2 nH, so 0.2 nH is the largest return inductance allowed in the port table.
+     - Every RF bench returns VSS through 0.05 ohm and 0.05 nH and feeds VDD through 0.05 ohm and 0.5 nH. The supply decoupling was raised to 50 pF, because 20 pF resonated with the supply bond near the carrier. At tt the small-signal step is 13.24 dB with no return inductance and 13.69 dB with 0.2 nH (make ground), so the port table allows at most 0.2 nH.
      - gain, sparam, idle, system and bias benches
    * - 2
      - ready stays high for two or three cycles after a mode request, so the radio can start a burst in the old mode.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the circuit was brought up is kept here with its cause and fix. Figures come from schematic simulations at tt unless a corner is named.
+Each failure met while the circuit was brought up is kept here with its cause and fix. Figures come from schematic simulations at tt unless a corner is named. The first three were met in early runs of the RF blocks with an ideal stand-in for the bias blocks, before those existed.
 
 Gain of the 60 um segment
 -------------------------
