@@ -21,7 +21,6 @@ CYCLES = 49
 LOAD_OHMS = 50.0
 SOURCE_OHMS = 50.0
 OUTPUT = "v(rfout)"
-TIMEOUT = 1800.0
 
 PARAMETER = re.compile(r"^[ \t]*\.param[ \t]+source_peak[ \t]*=.*$", re.IGNORECASE | re.MULTILINE)
 ERROR_LINE = re.compile(r"^\s*error\b.*$", re.IGNORECASE | re.MULTILINE)
@@ -75,7 +74,7 @@ def tag(level):
     return f"pin_{text}"
 
 
-def simulate(deck, timeout=TIMEOUT):
+def simulate(deck):
     """Run ngspice on deck in its folder and return the record it wrote."""
     folder = deck.parent
     try:
@@ -84,13 +83,10 @@ def simulate(deck, timeout=TIMEOUT):
             cwd=folder,
             capture_output=True,
             text=True,
-            timeout=timeout,
             stdin=subprocess.DEVNULL,
         )
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck}: ngspice ran longer than {timeout:g} s") from None
 
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
@@ -136,7 +132,6 @@ def parse(argv):
     parser.add_argument("--start", type=float, default=START, help="window start in s (%(default)g)")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="carrier periods in the window (%(default)s)")
     parser.add_argument("--jobs", type=int, default=1, choices=(1, 2), help="ngspice runs at once (%(default)s)")
-    parser.add_argument("--timeout", type=float, default=TIMEOUT, help="limit for one ngspice run in s (%(default)g)")
     return parser.parse_args(argv)
 
 
@@ -162,7 +157,7 @@ def main(argv=None):
 
     # stop queued runs after the first failure
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(simulate, deck, args.timeout) for _, deck in decks]
+        futures = [pool.submit(simulate, deck) for _, deck in decks]
         try:
             records = [future.result() for future in futures]
         except MeasureError:
