@@ -36,6 +36,8 @@ Every figure below comes from the schematic (no block is drawn yet), in the run 
 | Input S11, worse mode (dB, stretch) | at most −10 | −11.1 | | | | schematic, sparam bench |
 | Output P1dB, high mode (dBm) | at least +5 (model) | +6.0 | +3.2 | | | schematic, `make compress`; the model is not built yet |
 
+The idle bench also prints the cascode headroom, which no row holds. In the same run, VDD − CASC is 0.31, 0.13, 0.13 and 0.54 V at tt, ss_hot, ss_cold and ff_cold, the least Vds − Vdsat of M1 over the on segments is 0.24, 0.18, 0.18 and 0.25 V, and that of M2 is at least 1.04 V.
+
 The step spreads by only 0.15 dB over the four corners, but it sits about 0.6 dB under 13.98 dB at every corner. The design failures document explains the offset. The compression row is judged on the model, which is not built yet. The transistor sweep at ss_hot misses the +5 dBm limit by 1.8 dB.
 
 ![Compression in high mode](doc/compression.png)
