@@ -1,8 +1,10 @@
 CONFIG := signoff/shred.toml
 CORNER ?= tt
 BENCHES := gain sparam idle bias startup system
+CORNERS := tt ss_hot ss_cold ff_cold
+SAMPLES := 200
 
-.PHONY: all test signoff typical compress plots ground $(BENCHES) clean
+.PHONY: all test signoff typical compress mismatch plots ground $(BENCHES) clean
 
 all: test signoff
 
@@ -18,13 +20,27 @@ typical: $(BENCHES)
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# output 1 dB compression in high mode, not part of CI
+# output 1 dB compression in high mode at every corner, not part of CI
 compress:
 	mkdir -p build/plots
-	for corner in tt ss_hot; do \
-	  signoff sim $(CONFIG) compress --corner $$corner || exit 1; \
-	  cp build/signoff/shred.sim.compress/spec/compress/$$corner/sweep.csv build/plots/sweep_$$corner.csv; \
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) compress --corner $$corner -j 1 || exit 1; \
+	  cp build/signoff/shred.sim.compress/spec/compress/$$corner/sweep.csv build/plots/sweep_$$corner.csv || exit 1; \
 	done
+
+# gain step over fixed-seed mismatch samples at tt, not part of CI
+mismatch:
+	mkdir -p build
+	rm -f build/mismatch.txt
+	signoff sim $(CONFIG) gain --corner tt --samples $(SAMPLES) -j 2
+	awk -F, -v expected=$(SAMPLES) '$$1 == "step_mismatch" { n++; sum += $$3; squares += $$3 * $$3; \
+	    if (n == 1 || $$3 < least) least = $$3; if (n == 1 || $$3 > greatest) greatest = $$3 } \
+	  END { if (n != expected) { print "step_db: " n + 0 " of " expected " samples gave a value" > "/dev/stderr"; exit 1 } \
+	    printf "samples = %d\nstep_least_db = %.4f\nstep_greatest_db = %.4f\nstep_sigma_db = %.4f\n", \
+	      n, least, greatest, sqrt((squares - sum * sum / n) / (n - 1)) }' \
+	  build/signoff/shred.sim.gain/spec/values.csv > build/mismatch.part
+	mv build/mismatch.part build/mismatch.txt
+	cat build/mismatch.txt
 
 # datasheet plots in doc/, from the compression sweep and the sparam bench at tt
 plots: compress

@@ -1,5 +1,6 @@
 shred idle bench, no drive, each mode
 .include $ROOT/circuits/shred_top.sp
+.include $ROOT/benches/sense.sp
 
 * supply, reference and package returns
 vdd vdd_board 0 {vdd}
@@ -21,48 +22,20 @@ set num_threads=1
 
 * headroom of the on segments, high mode, from the operating point
 op
-let casc_drop_v = v(vdd)-v(xdut.xcore.casc)
-let headroom_m1_v = 10
-let headroom_m2_v = 10
-let margin = v(xdut.xcore.xarray.d1)-v(vss)-@m.xdut.xcore.xarray.xm1_1.msky130_fd_pr__nfet_01v8[vdsat]
-if margin < headroom_m1_v
-  let headroom_m1_v = margin
-end
-let margin = v(xdut.xcore.out)-v(xdut.xcore.xarray.d1)-@m.xdut.xcore.xarray.xm2_1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if margin < headroom_m2_v
-  let headroom_m2_v = margin
-end
-let margin = v(xdut.xcore.xarray.d2)-v(vss)-@m.xdut.xcore.xarray.xm1_2.msky130_fd_pr__nfet_01v8[vdsat]
-if margin < headroom_m1_v
-  let headroom_m1_v = margin
-end
-let margin = v(xdut.xcore.out)-v(xdut.xcore.xarray.d2)-@m.xdut.xcore.xarray.xm2_2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if margin < headroom_m2_v
-  let headroom_m2_v = margin
-end
-let margin = v(xdut.xcore.xarray.d3)-v(vss)-@m.xdut.xcore.xarray.xm1_3.msky130_fd_pr__nfet_01v8[vdsat]
-if margin < headroom_m1_v
-  let headroom_m1_v = margin
-end
-let margin = v(xdut.xcore.out)-v(xdut.xcore.xarray.d3)-@m.xdut.xcore.xarray.xm2_3.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if margin < headroom_m2_v
-  let headroom_m2_v = margin
-end
-let margin = v(xdut.xcore.xarray.d4)-v(vss)-@m.xdut.xcore.xarray.xm1_4.msky130_fd_pr__nfet_01v8[vdsat]
-if margin < headroom_m1_v
-  let headroom_m1_v = margin
-end
-let margin = v(xdut.xcore.out)-v(xdut.xcore.xarray.d4)-@m.xdut.xcore.xarray.xm2_4.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if margin < headroom_m2_v
-  let headroom_m2_v = margin
-end
-let margin = v(xdut.xcore.xarray.d5)-v(vss)-@m.xdut.xcore.xarray.xm1_5.msky130_fd_pr__nfet_01v8[vdsat]
-if margin < headroom_m1_v
-  let headroom_m1_v = margin
-end
-let margin = v(xdut.xcore.out)-v(xdut.xcore.xarray.d5)-@m.xdut.xcore.xarray.xm2_5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if margin < headroom_m2_v
-  let headroom_m2_v = margin
+let casc_drop_v = v(vdd) - v(xdut.xcore.casc)
+foreach segment 1 2 3 4 5
+  let m1_margin = v(xsense.x{$segment}.drain) - v(xsense.x{$segment}.source) - @m.xsense.x{$segment}.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+  let m2_margin = v(xsense.x{$segment}.output) - v(xsense.x{$segment}.drain) - @m.xsense.x{$segment}.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  if $segment = 1
+    let headroom_m1_v = m1_margin
+    let headroom_m2_v = m2_margin
+  end
+  if m1_margin < headroom_m1_v
+    let headroom_m1_v = m1_margin
+  end
+  if m2_margin < headroom_m2_v
+    let headroom_m2_v = m2_margin
+  end
 end
 echo "casc_drop_v = $&casc_drop_v"
 echo "headroom_m1_v = $&headroom_m1_v"

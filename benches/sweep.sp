@@ -1,5 +1,6 @@
 shred output compression sweep, high mode
 .include $ROOT/circuits/shred_top.sp
+.include $ROOT/benches/sense.sp
 .param source_peak = 0.0356
 
 * supply, reference and package returns
@@ -22,9 +23,20 @@ xdut rfin rfout mode iref vdd vss shred_top
 .control
 set num_threads=1
 save v(rfout)
+foreach segment 1 2 3 4 5
+  save v(xsense.x{$segment}.drain) v(xsense.x{$segment}.source) v(xsense.x{$segment}.output)
+  save @m.xsense.x{$segment}.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xsense.x{$segment}.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+end
 tran 12.7p 30n 0 12.7p
+
+* vds - vdsat of each segment's m1 and m2
+foreach segment 1 2 3 4 5
+  let m1_margin_{$segment} = v(xsense.x{$segment}.drain) - v(xsense.x{$segment}.source) - @m.xsense.x{$segment}.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+  let m2_margin_{$segment} = v(xsense.x{$segment}.output) - v(xsense.x{$segment}.drain) - @m.xsense.x{$segment}.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+end
+
 set wr_singlescale
 set wr_vecnames
-wrdata sweep.dat v(rfout)
+wrdata sweep.dat v(rfout) m1_margin_1 m1_margin_2 m1_margin_3 m1_margin_4 m1_margin_5 m2_margin_1 m2_margin_2 m2_margin_3 m2_margin_4 m2_margin_5
 .endc
 .end

@@ -18,7 +18,7 @@ RUNS = ROOT / "build" / "plots"
 
 def compression():
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for corner in ("tt", "ss_hot"):
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
         with open(RUNS / f"sweep_{corner}.csv") as handle:
             rows = list(csv.DictReader(handle))
         pout = [float(row["pout_dbm"]) for row in rows]

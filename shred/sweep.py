@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shred import CompressionError, DataError, MeasureError, SimulationError, cli, waveform
+from shred import CompressionError, DataError, MeasureError, SimulationError, WindowError, cli, waveform
 from shred.spectrum import available_peak, dbm_from_peak, tone_peak
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,6 +21,8 @@ CYCLES = 49
 LOAD_OHMS = 50.0
 SOURCE_OHMS = 50.0
 OUTPUT = "v(rfout)"
+SEGMENTS = (1, 2, 3, 4, 5)
+DEVICES = ("m1", "m2")
 
 PARAMETER = re.compile(r"^[ \t]*\.param[ \t]+source_peak[ \t]*=.*$", re.IGNORECASE | re.MULTILINE)
 ERROR_LINE = re.compile(r"^\s*error\b.*$", re.IGNORECASE | re.MULTILINE)
@@ -35,8 +37,8 @@ def levels(start, stop, step):
     return [round(start + index * step, 9) for index in range(count)]
 
 
-def compression_point(pin, pout, drop=1.0):
-    """Output and input power (dBm) where gain has fallen by drop dB from the lowest level."""
+def compression_interval(pin, pout, drop=1.0):
+    """Index of the last level above the drop-dB point, and the fraction of the way to the next level."""
     pin = np.asarray(pin, dtype=float)
     pout = np.asarray(pout, dtype=float)
     if pin.shape != pout.shape or len(pin) < 2 or np.any(np.diff(pin) <= 0):
@@ -53,9 +55,59 @@ def compression_point(pin, pout, drop=1.0):
     upper = below[0]
     lower = upper - 1
     fraction = (gain[lower] - target) / (gain[lower] - gain[upper])
-    p_in = pin[lower] + fraction * (pin[upper] - pin[lower])
-    p_out = pout[lower] + fraction * (pout[upper] - pout[lower])
-    return float(p_out), float(p_in)
+    return int(lower), float(fraction)
+
+
+def between(values, lower, fraction):
+    """Values at the given fraction of the way from level lower to the next, along the first axis."""
+    values = np.asarray(values, dtype=float)
+    if not 0 <= lower < len(values) - 1:
+        raise MeasureError(f"no level after index {lower} among {len(values)}")
+    return values[lower] + fraction * (values[lower + 1] - values[lower])
+
+
+def compression_point(pin, pout, drop=1.0):
+    """Output and input power (dBm) where gain has fallen by drop dB from the lowest level."""
+    lower, fraction = compression_interval(pin, pout, drop)
+    return float(between(pout, lower, fraction)), float(between(pin, lower, fraction))
+
+
+def least_margin(margins, lower, fraction):
+    """Least over segments of Vds - Vdsat at the compression point.
+
+    margins holds one row per level and one column per segment. Each segment is
+    interpolated between the two levels that bracket the point, linearly in input
+    dBm like the power, before the least is taken.
+    """
+    margins = np.asarray(margins, dtype=float)
+    if margins.ndim != 2 or margins.shape[1] == 0:
+        raise MeasureError(f"margins need one row per level and one column per segment, got shape {margins.shape}")
+    if not np.all(np.isfinite(margins)):
+        raise MeasureError("a margin is not a finite number")
+    return float(between(margins, lower, fraction).min())
+
+
+def window_least(time, value, start, stop):
+    """Least of value from start to stop (s)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise MeasureError("a margin needs matching time and value vectors of at least 2 samples")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards in the record (more than one run in one file?)")
+    if not stop > start:
+        raise WindowError(f"window from {start:.6g} s to {stop:.6g} s is empty")
+
+    # allow for the 9 digits that wrdata prints
+    slack = 1e-6 * (stop - start)
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise WindowError(
+            f"window {start:.6g} s to {stop:.6g} s is not inside the record, {time[0]:.6g} s to {time[-1]:.6g} s"
+        )
+    inside = (time >= start - slack) & (time <= stop + slack)
+    if np.count_nonzero(inside) < 2:
+        raise WindowError(f"fewer than 2 samples from {start:.6g} s to {stop:.6g} s")
+    return float(value[inside].min())
 
 
 def deck_text(template, header, netlist, source_peak, root=ROOT):
@@ -104,6 +156,21 @@ def output_dbm(record, start=START, cycles=CYCLES, frequency=FREQUENCY):
     except MeasureError as error:
         raise type(error)(f"{record.path}: {error}") from None
     return dbm_from_peak(peak, LOAD_OHMS)
+
+
+def device_margins(record, start=START, cycles=CYCLES, frequency=FREQUENCY):
+    """Least Vds - Vdsat of each device over the window, one value a segment."""
+    record.expect_scale("time")
+    stop = start + cycles / frequency
+    margins = {}
+    for device in DEVICES:
+        try:
+            margins[device] = [
+                window_least(record.scale, record[f"{device}_margin_{segment}"], start, stop) for segment in SEGMENTS
+            ]
+        except MeasureError as error:
+            raise type(error)(f"{record.path}: {error}") from None
+    return margins
 
 
 def environment():
@@ -166,13 +233,21 @@ def main(argv=None):
 
     pin = np.array([level for level, _ in decks])
     pout = np.array([output_dbm(record, args.start, args.cycles) for record in records])
+    margins = [device_margins(record, args.start, args.cycles) for record in records]
     with open(folder / "sweep.csv", "w") as table:
-        table.write("pin_dbm,pout_dbm,gain_db\n")
-        for p_in, p_out in zip(pin, pout):
-            table.write(f"{p_in:.6g},{p_out:.6g},{p_out - p_in:.6g}\n")
+        table.write("pin_dbm,pout_dbm,gain_db,m1_margin_v,m2_margin_v\n")
+        for p_in, p_out, level in zip(pin, pout, margins):
+            table.write(f"{p_in:.6g},{p_out:.6g},{p_out - p_in:.6g},{min(level['m1']):.6g},{min(level['m2']):.6g}\n")
 
-    p1db, p1db_input = compression_point(pin, pout)
-    return {"p1db_dbm": p1db, "p1db_input_dbm": p1db_input, "gain_small_db": float(pout[0] - pin[0])}
+    lower, fraction = compression_interval(pin, pout)
+    figures = {
+        "p1db_dbm": float(between(pout, lower, fraction)),
+        "p1db_input_dbm": float(between(pin, lower, fraction)),
+        "gain_small_db": float(pout[0] - pin[0]),
+    }
+    for device in DEVICES:
+        figures[f"{device}_margin_p1db_v"] = least_margin([level[device] for level in margins], lower, fraction)
+    return figures
 
 
 if __name__ == "__main__":

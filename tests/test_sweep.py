@@ -7,11 +7,18 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from shred import CompressionError, DataError, MeasureError, SimulationError, cli, sweep
+from shred import CompressionError, DataError, MeasureError, SimulationError, WindowError, cli, sweep
 from shred.spectrum import available_peak, dbm_from_peak
 
 SATURATION = 0.8
 VOLTAGE_GAIN = 4.0
+
+# margins of the stand-in: each segment's offset, less 0.01 V for every dBm of
+# input and a ripple of RIPPLE volts, with a deep dip before the settled window
+M1_OFFSETS = (0.30, 0.22, 0.26, 0.35, 0.31)
+M2_OFFSETS = (0.52, 0.47, 0.50, 0.49, 0.41)
+MARGIN_SLOPE = 0.01
+RIPPLE = 0.1
 
 # stands in for ngspice: reads source_peak from the deck and writes the
 # tone of an amplifier that compresses as saturation * tanh(x / saturation)
@@ -27,20 +34,32 @@ if mode == "exit":
 if mode == "nodata":
     sys.exit(0)
 peak = float(re.search(r"^\\.param source_peak = (\\S+)$", text, re.M).group(1))
+level = 10 * math.log10(peak ** 2 / 8 / 50 / 1e-3)
 amplitude = {saturation} * math.tanh({gain} * peak / 2 / {saturation})
 period = 1 / 2.45e9
+names = [f"m1_margin_{{k}}" for k in range(1, 6)] + [f"m2_margin_{{k}}" for k in range(1, 6)]
+offsets = {m1_offsets} + {m2_offsets}
+if mode == "nomargin":
+    names, offsets = names[1:], offsets[1:]
 with open("sweep.dat", "w") as out:
-    out.write(" time            v(rfout)\\n")
+    out.write(" time            v(rfout) " + " ".join(names) + "\\n")
     for index in range(32 * 74):
         time = index * period / 32
-        out.write(f" {{time: .8e}}  {{amplitude * math.sin(2 * math.pi * time / period): .8e}}\\n")
+        phase = 2 * math.pi * time / period
+        dip = 1.0 if time < 5e-9 else 0.0
+        margins = [offset - {slope} * level + {ripple} * math.sin(phase) - dip for offset in offsets]
+        row = [time, amplitude * math.sin(phase)] + margins
+        out.write(" " + " ".join(f"{{value: .8e}}" for value in row) + "\\n")
 """
 
 
 def install_ngspice(folder, monkeypatch, mode="tanh"):
     script = folder / "bin" / "ngspice"
     script.parent.mkdir()
-    script.write_text(FAKE_NGSPICE.format(python=sys.executable, mode=mode, saturation=SATURATION, gain=VOLTAGE_GAIN))
+    script.write_text(FAKE_NGSPICE.format(
+        python=sys.executable, mode=mode, saturation=SATURATION, gain=VOLTAGE_GAIN,
+        m1_offsets=list(M1_OFFSETS), m2_offsets=list(M2_OFFSETS), slope=MARGIN_SLOPE, ripple=RIPPLE,
+    ))
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{script.parent}{os.pathsep}{os.environ['PATH']}")
 
@@ -81,6 +100,53 @@ def test_curve_without_compression_fails():
     gain = 15.0 - 0.9 * (pin + 25) / 28
     with pytest.raises(CompressionError, match="short of 1 dB"):
         sweep.compression_point(pin, pin + gain)
+
+
+def test_margin_follows_the_power_interpolation():
+    # same piecewise curve, with a margin that falls 0.02 V for every dBm of input
+    pin = np.arange(-25.0, 4.0, 2.0)
+    gain = np.where(pin <= -6, 15.0, 15.0 - 0.25 * (pin + 6))
+    lower, fraction = sweep.compression_interval(pin, pin + gain)
+    assert pin[lower] == -3.0
+    assert fraction == pytest.approx(0.5)
+    margins = np.column_stack([0.4 - 0.02 * pin, 0.5 - 0.02 * pin])
+    assert sweep.least_margin(margins, lower, fraction) == pytest.approx(0.44)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_margin_picks_the_least_segment(order):
+    # interpolating each level's least instead would give 0.15
+    margins = np.array([[0.30, 0.20], [0.10, 0.25]])[:, order]
+    assert sweep.least_margin(margins, 0, 0.5) == pytest.approx(0.20)
+    assert sweep.least_margin(margins, 0, 0.0) == pytest.approx(0.20)
+    assert sweep.least_margin(margins, 0, 1.0) == pytest.approx(0.10)
+
+
+@pytest.mark.parametrize(("margins", "lower"), [
+    ([[0.3, float("nan")], [0.2, 0.1]], 0),
+    ([0.3, 0.2], 0),
+    ([[0.3], [0.2]], 1),
+])
+def test_garbled_margins_fail(margins, lower):
+    with pytest.raises(MeasureError):
+        sweep.least_margin(margins, lower, 0.5)
+
+
+def test_window_least_of_a_settled_sine():
+    period = 1 / 2.45e9
+    time = np.arange(0, 40 * period, period / 32)
+    value = 0.25 - 0.1 * np.sin(2 * np.pi * time / period)
+    value[time < 5 * period] -= 1.0
+    assert sweep.window_least(time, value, 10 * period, 30 * period) == pytest.approx(0.15, abs=1e-9)
+    assert sweep.window_least(time, value, 0, 30 * period) == pytest.approx(-0.85, abs=1e-9)
+    assert sweep.window_least(time, -value, 10 * period, 30 * period) == pytest.approx(-0.35, abs=1e-9)
+
+
+@pytest.mark.parametrize(("start", "stop"), [(-1e-9, 5e-9), (5e-9, 20e-9), (6e-9, 5e-9)])
+def test_window_outside_the_record_fails(start, stop):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(WindowError):
+        sweep.window_least(time, np.zeros_like(time), start, stop)
 
 
 def test_levels():
@@ -139,8 +205,17 @@ def test_sweep_with_stand_in(run_folder, tmp_path, monkeypatch):
     assert figures["p1db_dbm"] == pytest.approx(exact, abs=0.1)
     assert figures["p1db_input_dbm"] == pytest.approx(exact - small + 1, abs=0.1)
 
+    # the margins fall linearly with input dBm, so the interpolation is exact
+    expected_m1 = min(M1_OFFSETS) - MARGIN_SLOPE * figures["p1db_input_dbm"] - RIPPLE
+    expected_m2 = min(M2_OFFSETS) - MARGIN_SLOPE * figures["p1db_input_dbm"] - RIPPLE
+    assert figures["m1_margin_p1db_v"] == pytest.approx(expected_m1, abs=1e-6)
+    assert figures["m2_margin_p1db_v"] == pytest.approx(expected_m2, abs=1e-6)
+
     rows = (run_folder / "sweep.csv").read_text().splitlines()
-    assert rows[0] == "pin_dbm,pout_dbm,gain_db"
+    assert rows[0] == "pin_dbm,pout_dbm,gain_db,m1_margin_v,m2_margin_v"
+    first = [float(value) for value in rows[1].split(",")]
+    assert first[3] == pytest.approx(min(M1_OFFSETS) + 25 * MARGIN_SLOPE - RIPPLE, abs=1e-6)
+    assert first[4] == pytest.approx(min(M2_OFFSETS) + 25 * MARGIN_SLOPE - RIPPLE, abs=1e-6)
     assert len(rows) == 16
     assert (run_folder / "pin_m25" / "sweep.sp").is_file()
 
@@ -149,6 +224,7 @@ def test_sweep_with_stand_in(run_folder, tmp_path, monkeypatch):
     ("error", SimulationError, "Error: no such vector"),
     ("exit", SimulationError, "exit 1"),
     ("nodata", DataError, "sweep.dat: no such file"),
+    ("nomargin", DataError, "no vector m1_margin_1"),
 ])
 def test_failed_run_fails(run_folder, tmp_path, monkeypatch, mode, error, message):
     install_ngspice(tmp_path, monkeypatch, mode)
