@@ -34,11 +34,24 @@ Every figure below comes from the schematic (no block is drawn yet), in the run 
 | Bias buffer output impedance, DC to 5 MHz (ohm) | at most 10 | 4.03 | 5.10 | 3.31 | 2.82 | schematic, bias bench |
 | Bias buffer loop phase margin (deg) | at least 45 | 70.3 | 60.0 | 69.7 | 70.5 | schematic, bias bench |
 | Input S11, worse mode (dB, stretch) | at most −10 | −11.1 | | | | schematic, sparam bench |
-| Output P1dB, high mode (dBm) | at least +5 (model) | +6.0 | +3.2 | | | schematic, `make compress`; the model is not built yet |
+| Output P1dB, high mode (dBm) | at least +5 (model) | +6.0 | +3.2 | +4.7 | +7.0 | schematic, `make compress`; the model is not built yet |
+| Least idle Vds − Vdsat of M1, high mode (V) | at least 0.24 (project, slow corners) | | 0.18 | 0.18 | | schematic, idle bench |
 
-The idle bench also prints the cascode headroom, which no row holds. In the same run, VDD − CASC is 0.31, 0.13, 0.13 and 0.54 V at tt, ss_hot, ss_cold and ff_cold, the least Vds − Vdsat of M1 over the on segments is 0.24, 0.18, 0.18 and 0.25 V, and that of M2 is at least 1.04 V.
+The idle bench also prints the cascode headroom. In the same run, VDD − CASC is 0.31, 0.13, 0.13 and 0.54 V at tt, ss_hot, ss_cold and ff_cold, the least Vds − Vdsat of M1 over the on segments is 0.24, 0.18, 0.18 and 0.25 V, and that of M2 is at least 1.04 V. Compression in high mode starts when M1 leaves saturation, so the project's row m1_margin holds M1's idle margin to at least 0.24 V at ss_hot and ss_cold. It is missed and stands in `signoff/pending`.
 
-The step spreads by only 0.15 dB over the four corners, but it sits about 0.6 dB under 13.98 dB at every corner. The design failures document explains the offset. The compression row is judged on the model, which is not built yet. The transistor sweep at ss_hot misses the +5 dBm limit by 1.8 dB.
+The step spreads by only 0.15 dB over the four corners, but it sits about 0.6 dB under 13.98 dB at every corner. The design failures document explains the offset. The compression row is judged on the model, which is not built yet. The transistor sweep misses the +5 dBm limit by 1.8 dB at ss_hot and by 0.3 dB at ss_cold.
+
+| At the 1 dB point (`make compress`) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Output power (dBm) | +5.98 | +3.15 | +4.70 | +7.03 |
+| Available input power (dBm) | −5.05 | −5.77 | −7.34 | −4.58 |
+| Small-signal gain at −25 dBm (dB) | 12.03 | 9.92 | 13.04 | 12.61 |
+| Least Vds − Vdsat of M1 over a carrier cycle (V) | 0.012 | −0.013 | 0.011 | 0.026 |
+| Least Vds − Vdsat of M2 over a carrier cycle (V) | 0.59 | 0.57 | 0.62 | 0.73 |
+
+M1 reaches the edge of saturation at the trough of the cycle just as the gain falls by 1 dB, at every corner, while M2 keeps more than 0.5 V. M1 therefore sets the compression point.
+
+With 200 fixed-seed mismatch samples at tt (`make mismatch`, schematic), the step lies between 13.29 and 13.51 dB, with a standard deviation of 0.034 dB.
 
 ![Compression in high mode](doc/compression.png)
 ![S-parameters at tt](doc/sparam.png)
@@ -81,13 +94,17 @@ Each bench is a plain ngspice deck in `benches/`. The Python package `shred/` re
 |---|---|---|---|
 | gain | transient, −25 dBm tone, high mode then low mode, two 49-cycle windows, FFT | gain_high_db, gain_low_db, step_db | 3.1 s |
 | sparam | AC 2 to 3 GHz in both modes | s11_db, s21_high_db | 0.5 s |
-| idle | transient with no drive in each mode, operating point for headroom | p_dc_high_mw, iq_ratio_pct; also VDD − CASC and the least Vds − Vdsat of M1 and M2 | 0.7 s |
+| idle | transient with no drive in each mode, operating point for headroom | p_dc_high_mw, iq_ratio_pct, headroom_m1_v; also casc_drop_v and headroom_m2_v | 0.7 s |
 | bias | AC, Tian probe between LOOPA and LOOPB, Zout with the loop closed, both modes | zout_ohm, loop_pm_deg | 0.7 s |
 | startup | transient, VDD and IREF ramp in 1 us | settle_us | 0.9 s |
 | system | transient from a supply ramp, MODE low, high, low, −10 dBm tone | step_db, gain_high_db | 43 s |
-| compress | command, 15 input levels in high mode (make target only) | p1db_dbm | about 25 s |
+| compress | command, 15 input levels in high mode (make target only) | p1db_dbm, p1db_input_dbm, gain_small_db, m1_margin_p1db_v, m2_margin_p1db_v | about 25 s |
 
 The CPU times are ngspice user time for one run of each deck as the sign-off tool writes it, on this project's machine.
+
+The idle and compress benches read Vds − Vdsat from sense copies of each segment's M1 and M2 (`benches/sense.sp`), placed in the testbench and not in the IP. Voltage-controlled sources copy the real devices' gate, drain, source and body voltages onto the copies and draw no current from the DUT. The copies therefore have the same operating point, and they can still be read when the extracted array has renumbered its devices, because they probe only the nets labelled in the array's top cell (G1 to G5, D1 to D5, CASC, OUT and VSS). On the schematic, their Vdsat equals that of the real devices to rounding, in the operating point at every corner and in transient at tt and ss_hot. Under mismatch, each copy takes its own draw and differs from its device by about 1 mV. A net missing from the DUT leaves a floating node, and the run fails.
+
+The compress bench takes the least Vds − Vdsat of each device over the settled 49-cycle window at every input level. The margin of each segment is interpolated linearly in input dBm between the two levels around the 1 dB point, with the same fraction as the power, and the least over the segments is printed.
 
 ## Tools
 
@@ -101,7 +118,7 @@ and this passes the tests:
 
     python3 -m pip install -r requirements.txt && python3 -m pytest -q tests
 
-`.ci/run` installs the packages, runs the tests and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make compress` runs the compression sweep at tt and ss_hot, and `make ground` the S-parameters against the VSS return inductance. CI runs neither.
+`.ci/run` installs the packages, runs the tests and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make compress` runs the compression sweep at all four corners, `make mismatch` runs the gain bench over 200 mismatch samples at tt and writes the least, greatest and standard deviation of the step to `build/mismatch.txt`, and `make ground` runs the S-parameters against the VSS return inductance. CI runs none of them.
 
 ## Open items
 
