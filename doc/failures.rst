@@ -33,12 +33,18 @@ Flipped voltage follower at 1.62 V
 
 A flipped voltage follower built from nfet_01v8 or pfet_01v8 followers does not fit. BIAS sits at 0.90 to 0.97 V, so an NMOS follower needs its gate near 1.8 V and a PMOS follower needs it below 0 V. A second cut with a native nfet_03v3_nvt follower under a native cascode did fit, but its gm/gds of 8 to 14 left the loop gain short. Its output impedance was 9 to 45 ohm (limit 10 ohm) and its phase margin 46 to 49 degrees at three corners. shred_fvf is therefore a two-stage amplifier in unity gain with a PMOS pass device, and its loop is opened at the pass gate. It meets the rows with 2.8 to 5.1 ohm and 60 to 70 degrees.
 
-Compression at ss_hot
----------------------
-
-The transistor sweep of make compress gives +6.0 dBm of output P1dB at tt and +3.2 dBm at ss_hot, against the specification's +5 dBm. At ss_hot the small-signal gain is 9.9 dB and the drain swing is limited by the cascode's saturation voltage at the trough current. The row is judged on the model, which is not built yet, so it stays pending with these figures.
-
 Dangling supply in the compression deck
 ---------------------------------------
 
 A bulk edit that moved every bench's reference current to the board-side supply node also reached the compression deck, which had no such node. ngspice ran the deck without an error and the reference current flowed nowhere. The deck was given the same supply and package network as the other benches, and a unit test now fails when any node of that deck has a single connection.
+
+Compression at both 1.62 V corners
+----------------------------------
+
+Run at every corner, the transistor sweep gave an output P1dB of +5.98 dBm at tt, +7.03 dBm at ff_cold, +4.70 dBm at ss_cold and +3.16 dBm at ss_hot. Both 1.62 V corners missed the specification's +5 dBm, where only ss_hot had been reported. The cause was M1 leaving saturation. CASC sat 0.13 V under VDD because its PMOS source ran in triode at 1.62 V, which left M1 only 0.18 V above its saturation voltage. The 5 pF on CASC also let the cascode's Cgd move the cascode gate at the carrier, which cost gain as well as swing. Three attempts are recorded, with figures at ss_hot from the sweep on the schematic.
+
+1. CASC decoupling raised from 5 to 20 pF with the generator unchanged. P1dB rose to +4.89 dBm and gain to 10.39 dB, still short.
+2. The CASC source device made four times wider, with 20 pF. CASC rose to VDD − 0.04 V at every corner, so the diode stack no longer set it. P1dB was +6.55 dBm and gain 10.70 dB.
+3. The diode stack removed and CASC held at VDD through 2 kohm, with 20 pF. M1's idle margin is 0.29 V at both 1.62 V corners, P1dB is +6.98 dBm and gain 10.77 dB. This is the design as built, and it also raised the step from 13.4 to 13.7 dB at every corner.
+
+A sweep with CASC forced by an ideal source (exploration only) confirmed the mechanism. At ss_hot, P1dB moved from +4.5 to +7.3 dBm as VDD − CASC fell from 0.2 to 0.03 V.
