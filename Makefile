@@ -2,14 +2,14 @@ CONFIG := signoff/shred.toml
 CORNER ?= tt
 BENCHES := gain sparam idle bias startup system
 
-.PHONY: all test signoff typical compress plots ground $(BENCHES) clean
+.PHONY: all test signoff typical compress plots ground gds picture $(BENCHES) clean
 
 all: test signoff
 
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: gds
 	signoff run $(CONFIG)
 
 # every bench once at one corner, the main job at typical
@@ -35,6 +35,14 @@ plots: compress
 # S-parameters at tt against the inductance of the VSS return
 ground:
 	signoff sim $(CONFIG) sparam --corner tt --at ground_henry=0,0.05n,0.1n,0.2n
+
+# drawn array, never committed
+gds:
+	python3 layout/shred_array.py
+
+# picture of the drawn array in doc/
+picture: gds
+	python3 doc/array_picture.py
 
 clean:
 	rm -rf build .pytest_cache

@@ -24,7 +24,7 @@ op
 let casc_drop_v = v(vdd)-v(xdut.xcore.casc)
 let headroom_m1_v = 10
 let headroom_m2_v = 10
-let margin = v(xdut.xcore.xarray.d1)-v(vss)-@m.xdut.xcore.xarray.xm1_1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(xdut.xcore.xarray.d1)-v(xdut.xcore.s1)-@m.xdut.xcore.xarray.xm1_1.msky130_fd_pr__nfet_01v8[vdsat]
 if margin < headroom_m1_v
   let headroom_m1_v = margin
 end
@@ -32,7 +32,7 @@ let margin = v(xdut.xcore.out)-v(xdut.xcore.xarray.d1)-@m.xdut.xcore.xarray.xm2_
 if margin < headroom_m2_v
   let headroom_m2_v = margin
 end
-let margin = v(xdut.xcore.xarray.d2)-v(vss)-@m.xdut.xcore.xarray.xm1_2.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(xdut.xcore.xarray.d2)-v(xdut.xcore.s2)-@m.xdut.xcore.xarray.xm1_2.msky130_fd_pr__nfet_01v8[vdsat]
 if margin < headroom_m1_v
   let headroom_m1_v = margin
 end
@@ -40,7 +40,7 @@ let margin = v(xdut.xcore.out)-v(xdut.xcore.xarray.d2)-@m.xdut.xcore.xarray.xm2_
 if margin < headroom_m2_v
   let headroom_m2_v = margin
 end
-let margin = v(xdut.xcore.xarray.d3)-v(vss)-@m.xdut.xcore.xarray.xm1_3.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(xdut.xcore.xarray.d3)-v(xdut.xcore.s3)-@m.xdut.xcore.xarray.xm1_3.msky130_fd_pr__nfet_01v8[vdsat]
 if margin < headroom_m1_v
   let headroom_m1_v = margin
 end
@@ -48,7 +48,7 @@ let margin = v(xdut.xcore.out)-v(xdut.xcore.xarray.d3)-@m.xdut.xcore.xarray.xm2_
 if margin < headroom_m2_v
   let headroom_m2_v = margin
 end
-let margin = v(xdut.xcore.xarray.d4)-v(vss)-@m.xdut.xcore.xarray.xm1_4.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(xdut.xcore.xarray.d4)-v(xdut.xcore.s4)-@m.xdut.xcore.xarray.xm1_4.msky130_fd_pr__nfet_01v8[vdsat]
 if margin < headroom_m1_v
   let headroom_m1_v = margin
 end
@@ -56,7 +56,7 @@ let margin = v(xdut.xcore.out)-v(xdut.xcore.xarray.d4)-@m.xdut.xcore.xarray.xm2_
 if margin < headroom_m2_v
   let headroom_m2_v = margin
 end
-let margin = v(xdut.xcore.xarray.d5)-v(vss)-@m.xdut.xcore.xarray.xm1_5.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(xdut.xcore.xarray.d5)-v(xdut.xcore.s5)-@m.xdut.xcore.xarray.xm1_5.msky130_fd_pr__nfet_01v8[vdsat]
 if margin < headroom_m1_v
   let headroom_m1_v = margin
 end

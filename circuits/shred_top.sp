@@ -1,11 +1,31 @@
 * shred top level, with the bias loop brought out for the stability bench
 
+* source resistance of the drawn array, from the kit's Magic extraction rules (ngspice style, typical):
+* licon on n diffusion 185 ohm, mcon 9.3 ohm, via 4.5 ohm, via2 3.41 ohm,
+* met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq
+* one segment, fingers to its pin: 23 strips of 6 licons 1.341, 5 mcons a strip 0.081, 7 vias a strip 0.028,
+* 0.26 um met1 strips 0.053, met2 and met3 strap with 300 via2 0.031, 3 um met3 pin 0.066, total 1.60 ohm
+* the li between a strip's licons and mcons is shorter than a square and is left out
+.param r_segment=1.60
+* the bus that joins S1 to S5 is not drawn, and is taken as 10 um of met4 under the row of pins,
+* 0.127 ohm for each 27 um segment pitch, counted in the outer segment's own resistor
+* at 6.8 mA/um it carries the 16 mA of high mode many times over
+.param r_run=0.127
+* then 30 um more of the same met4 from segment 1's pin to the VSS pad
+.param r_shared=0.14
+
 .subckt shred_open RFIN RFOUT MODE IREF LOOPA LOOPB VDD VSS
 xinput RFIN BIAS G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 VSS shred_input
-xarray G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 SW CASC OUT VSS shred_array
+xarray G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 SW CASC OUT VSS S1 S2 S3 S4 S5 shred_array
+rs1 S1 SRC {r_segment}
+rs4 S4 SRC {r_segment + r_run}
+rs5 S5 SRC {r_segment + r_run}
+rs2 S2 SRC {r_segment + 2 * r_run}
+rs3 S3 SRC {r_segment + 2 * r_run}
+rshared SRC VSS {r_shared}
 xwires G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 OUT SW CASC VSS shred_wires
 xmatch OUT RFOUT VDD VSS shred_match
-xbias IREF VREF CASC VDD VSS shred_bias
+xbias IREF VREF CASC VDD SRC shred_bias $ the replica's ground meets the segments' at their common source
 xfvf VREF BIAS LOOPA LOOPB VDD VSS shred_fvf
 xdriver MODE SW VDD VSS shred_driver
 .ends
