@@ -29,5 +29,5 @@ x5 G5 D5 S5 CASC OUT VSS shred_sense_segment
 * M1 sources on the third line
 xsense xdut.xcore.g1 xdut.xcore.g2 xdut.xcore.g3 xdut.xcore.g4 xdut.xcore.g5
 + xdut.xcore.xarray.d1 xdut.xcore.xarray.d2 xdut.xcore.xarray.d3 xdut.xcore.xarray.d4 xdut.xcore.xarray.d5
-+ vss vss vss vss vss
++ xdut.xcore.s1 xdut.xcore.s2 xdut.xcore.s3 xdut.xcore.s4 xdut.xcore.s5
 + xdut.xcore.casc xdut.xcore.out vss shred_sense
