@@ -48,9 +48,10 @@ plots: compress
 	cp build/signoff/shred.sim.sparam/spec/sparam/tt/sparam_*.dat build/plots/
 	PYTHONPATH=. python3 doc/plots.py
 
-# S-parameters at tt against the inductance of the VSS return
+# S-parameters at tt against the VSS return inductance and the shared source resistance
 ground:
 	signoff sim $(CONFIG) sparam --corner tt --at ground_henry=0,0.05n,0.1n,0.2n
+	signoff sim $(CONFIG) sparam --corner tt --at r_shared=0,0.05,0.1,0.25,0.5,1
 
 # drawn array, never committed
 gds:

@@ -11,8 +11,8 @@ esource source 0 S 0 1
 ecascode cascode 0 CASC 0 1
 eoutput output 0 OUT 0 1
 ebody body 0 VSS 0 1
-xm1 drain gate source body sky130_fd_pr__nfet_01v8 l=0.15 w=90 nf=45 ad=13.34 as=13.34 pd=15.34 ps=15.34
-xm2 output cascode drain body sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=300 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.28
+xm1 drain gate source body sky130_fd_pr__nfet_01v8 l=0.15 w=90 nf=45 ad=13.34 as=13.34 pd=105.34 ps=105.34
+xm2 output cascode drain body sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 .ends
 
 * five segments

@@ -9,8 +9,13 @@ xmp0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16
 xmp1 VREF PG VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=165 nf=33 ad=24.65 as=24.65 pd=179.86 ps=179.86 $ 33 fingers, 3 % under 1/15 of a segment to cancel the buffer offset
 
 * segment replica
-xm1r D1R VREF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ three 2 um fingers, 1/15 of M1
-xm2r VREF CASC D1R VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two 10 um fingers, 1/15 of M2
+* one-finger devices, because the kit's corner shifts follow a device's whole width and the drawn array extracts finger by finger
+xm1r1 D1R VREF SR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three 2 um fingers, 1/15 of M1
+xm1r2 D1R VREF SR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1r3 D1R VREF SR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+rsr SR VSS {15 * r_segment} $ contact resistance of a 1/15 copy, so the replica loses the same Vgs as a segment
+xm2r1 VREF CASC D1R VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two 10 um fingers, 1/15 of M2
+xm2r2 VREF CASC D1R VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode gate
 * CASC sits at VDD, so M1 keeps about 0.29 V above its saturation voltage at 1.62 V

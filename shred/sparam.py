@@ -48,6 +48,8 @@ def measure(networks, frequency=FREQUENCY):
         figures[f"s11_{mode}_db"] = db(s[0, 0])
         figures[f"s21_{mode}_db"] = db(s[1, 0])
     s11 = worst([figures[f"s11_{mode}_db"] for mode in networks], higher_is_worse=True)
+    if "high" in networks and "low" in networks:
+        figures["s21_step_db"] = figures["s21_high_db"] - figures["s21_low_db"]
     return {"s11_db": s11, **figures}
 
 

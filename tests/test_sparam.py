@@ -36,6 +36,7 @@ def test_known_reflection(run_folder):
     assert figures["s11_db"] == figures["s11_low_db"]
     assert figures["s21_high_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-4)
     assert figures["s21_low_db"] == pytest.approx(20 * np.log10(0.8), abs=1e-4)
+    assert figures["s21_step_db"] == pytest.approx(20 * np.log10(4.0 / 0.8), abs=1e-4)
 
 
 def test_wrong_source_level_shows(run_folder):
