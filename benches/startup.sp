@@ -26,6 +26,12 @@ set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(xdut.xcore.bias) v(xdut.xcore.casc)
 
+* the same ramp without the reference, where BIAS must stay under 0.1 V so that the array draws no current
+alter @iref[pwl] = [ 0 0 1u 0 ]
+tran 1n 4u 0 4n
+let bias_end = v(xdut.xcore.bias)[length(v(xdut.xcore.bias)) - 1]
+echo "bias_no_iref_v = $&bias_end"
+
 .endc
 
 .end

@@ -7,7 +7,7 @@ xmn0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8
 xmn1 PG IREF VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of IREF feeds the pmos mirror
 xmn2 DROP IREF VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 75 uA, the cascode diode current plus about 25 uA for the follower
 xmp0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 6.25 uA per 5 um finger, weakly inverted
-xmp1 VREF PG VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=165 nf=33 ad=24.65 as=24.65 pd=179.86 ps=179.86 $ 33 fingers, 3 % under 1/15 of a segment to cancel the buffer offset
+xmp1 VREF PG VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=180 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02 $ 1/15 of a segment plus about 10 uA for the level shift in shred_fvf
 xmp2 CASC PG VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 50 uA, wide so it still sources with 0.12 V across it at ss_cold
 
 * segment replica

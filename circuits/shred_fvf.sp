@@ -1,24 +1,38 @@
-* bias line buffer: a two-stage amplifier in unity gain with a pmos pass device, loop opened at the pass gate
+* bias line buffer, a folded flipped voltage follower with its loop opened at the shunt gate
 
 .subckt shred_fvf VREF BIAS LOOPA LOOPB VDD VSS
 
-* input stage
-xmt TAIL VREF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4.9 nf=2 ad=0.7105 as=1.421 pd=5.48 ps=10.96 $ gate on VREF, so the tail follows the segment current, about 145 uA
-xmi1 D1 BIAS TAIL VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ weakly inverted for a low Vgs, the tail keeps 0.2 V at ss_cold
-xmi2 LOOPA VREF TAIL VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to xmi1
-xmm1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ long for a stage gain near 80, narrow to keep the mirror pole above 1 GHz
-xmm2 LOOPA D1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ matched to xmm1
+* bias rails
+xmb PB VREF VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 12 uA, so every current below follows the segment density
+xmpd PB PB VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmpn NB PB VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmnd NB NB VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ unit finger 2.5/0.5, Vdsat under 0.1 V
 
-* holds the pass device off until VREF is up, so the line stays low while the reference is missing
-xmh LOOPA VREF VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, tens of nA in normal operation
+* level shift
+* FG is the gate of a 1/40 copy of the follower branch, and the copy carries the same pull-up and sink ratios, so the follower restores BIAS to VREF
+xml1 FG FG VREF VREF sky130_fd_pr__pfet_01v8_lvt l=0.35 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ two 5 um fingers, about 5 uA drawn from VREF
+xms1 FG NB VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=7.5 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xmc1 R1 R1 FG VSS sky130_fd_pr__nfet_01v8_lvt l=0.25 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmu1 R1 PB VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* output stage
-* the pass device is shorter than the mirror for a lower gate capacitance, which leaves about 5 mV of systematic offset
-xmp BIAS LOOPB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ near weak inversion at 0.36 mA, gm about 4.8 mS
-xmk BIAS VREF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ keeps the pass device at 0.36 mA in high mode, where the line takes no current
+* cascode gate
+* a second copy sets CG one cascode Vgs above its own FG level, so X sits at FG and the follower and xml1 see the same Vsd
+* it is kept apart from FG because the shunt gate swing reaches CG through the cascode Cgd
+xml2 R2 R2 VREF VREF sky130_fd_pr__pfet_01v8_lvt l=0.35 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xms2 R2 NB VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=7.5 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xmc2 CG CG R2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.25 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmu2 CG PB VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* compensation
-xcc LOOPB CZ sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ 0.26 pF across the pass device
-xrz CZ BIAS VSS sky130_fd_pr__res_high_po w=0.35 l=0.2 $ about 1.2 kohm, mostly head resistance
-xco BIAS VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, kept small because the output pole limits the phase margin
+* follower and folding cascode
+* FG and CG have no decoupling, because a capacitor there cost phase margin and did not lower the output impedance
+xmf X FG BIAS BIAS sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78 $ 40 times xml1, about 215 uA at 2.9 mS, n-well on its source
+xmn X NB VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=300 nf=120 ad=43.5 as=44.225 pd=334.8 ps=340.38 $ 120 unit fingers, follower plus pull-up current
+xmc LOOPA CG X VSS sky130_fd_pr__nfet_01v8_lvt l=0.25 w=100 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18 $ short, for a high pole at X
+xmu LOOPA PB VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=100 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18 $ about 135 uA, 0.45 V of headroom at ff_cold
+xmh LOOPA VREF VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the shunt off while VREF is low, at most 0.1 uA in operation
+xcc LOOPA VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, sets the dominant pole with the shunt gate
+
+* shunt
+xms BIAS LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ lvt, so its gate stays about 0.5 V above X at ss_cold in low mode
+xrd BIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=96 $ about 100 kohm, holds BIAS low without a reference
 .ends
