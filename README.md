@@ -24,19 +24,21 @@ Every figure below comes from the schematic (no block is drawn yet), in the run 
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Power gain, high mode (dB) | at least 9 | 12.04 | 9.92 | 13.04 | 12.61 | schematic, gain bench |
+| Power gain, high mode (dB) | at least 9 | 12.05 | 9.93 | 13.03 | 12.61 | schematic, gain bench |
 | Gain step (dB) | 12.5 to 15.5 | 13.41 | 13.37 | 13.46 | 13.31 | schematic, gain bench |
-| Gain step with mismatch, 12 samples a corner (dB) | 12.5 to 15.5 | 13.25 to 13.50 over all 48 samples | | | | schematic, gain bench |
-| Low-mode quiescent current (% of high mode) | at most 30 | 25.0 | 25.2 | 25.2 | 25.3 | schematic, idle bench |
-| DC power, high mode, no drive (mW) | at most 35 at tt | 30.5 | | | | schematic, idle bench |
-| Whole circuit from power-up, gain step (dB) | 12.5 to 15.5 | 13.33 | 13.22 | 13.25 | 13.24 | schematic, system bench |
-| Bias settled after a 1 us ramp (us) | at most 2 | 0.98 | 1.00 | 1.05 | 0.97 | schematic, startup bench |
-| Bias buffer output impedance, DC to 5 MHz (ohm) | at most 10 | 4.03 | 5.10 | 3.31 | 2.82 | schematic, bias bench |
-| Bias buffer loop phase margin (deg) | at least 45 | 70.3 | 60.0 | 69.7 | 70.5 | schematic, bias bench |
+| Gain step with mismatch, 12 samples a corner (dB) | 12.5 to 15.5 | 13.23 to 13.51 over all 48 samples | | | | schematic, gain bench |
+| Low-mode quiescent current (% of high mode) | at most 30 | 24.6 | 24.7 | 24.9 | 24.9 | schematic, idle bench |
+| DC power, high mode, no drive (mW) | at most 35 at tt | 30.3 | | | | schematic, idle bench |
+| Whole circuit from power-up, gain step (dB) | 12.5 to 15.5 | 13.33 | 13.23 | 13.26 | 13.26 | schematic, system bench |
+| Bias settled after a 1 us ramp (us) | at most 2 | 0.99 | 1.00 | 1.05 | 0.97 | schematic, startup bench |
+| Bias buffer output impedance, DC to 5 MHz (ohm) | at most 10 | 4.28 | 5.16 | 2.68 | 2.96 | schematic, bias bench |
+| Bias buffer loop phase margin (deg) | at least 45 | 70.5 | 68.8 | 64.9 | 72.9 | schematic, bias bench |
 | Input S11, worse mode (dB, stretch) | at most −10 | −11.1 | | | | schematic, sparam bench |
-| Output P1dB, high mode (dBm) | at least +5 (model) | +6.0 | +3.2 | | | schematic, `make compress`; the model is not built yet |
+| Output P1dB, high mode (dBm) | at least +5 (model) | +6.1 | +3.2 | | | schematic, `make compress`; the model is not built yet |
 
-The idle bench also prints the cascode headroom, which no row holds. In the same run, VDD − CASC is 0.31, 0.13, 0.13 and 0.54 V at tt, ss_hot, ss_cold and ff_cold, the least Vds − Vdsat of M1 over the on segments is 0.24, 0.18, 0.18 and 0.25 V, and that of M2 is at least 1.04 V.
+The idle bench also prints the cascode headroom, which no row holds. In the same run, VDD − CASC is 0.30, 0.13, 0.12 and 0.54 V at tt, ss_hot, ss_cold and ff_cold, the least Vds − Vdsat of M1 over the on segments is 0.24, 0.18, 0.19 and 0.26 V, and that of M2 is at least 1.04 V.
+
+The startup bench also repeats the ramp with IREF held at zero and prints BIAS at its end (bias_no_iref_v). It must stay under 0.1 V, well below a segment threshold, so that the array draws no current without a reference. In the same run it is 0.040, 0.057, 0.000 and 0.016 V.
 
 The step spreads by only 0.15 dB over the four corners, but it sits about 0.6 dB under 13.98 dB at every corner. The design failures document explains the offset. The compression row is judged on the model, which is not built yet. The transistor sweep at ss_hot misses the +5 dBm limit by 1.8 dB.
 
@@ -65,13 +67,15 @@ Every RF testbench feeds VDD through 0.05 ohm and 0.5 nH and returns VSS through
 | shred_array | `circuits/shred_array.sp` | five segments: M1 nfet_01v8 90/0.15 um (nf 45), cascode M2 nfet_g5v0d10v5 300/0.5 um (nf 30), gate switch M3 nfet_01v8 1/0.15 um; segment 1's switch is a dummy held off |
 | shred_input | `circuits/shred_input.sp` | 50 ohm res_high_po termination behind 9.8 pF, 0.7 pF coupling, Rb1 20 kohm and Rb2 10 kohm per segment |
 | shred_bias | `circuits/shred_bias.sp` | IREF mirrors, a 1/15 replica of one segment that sets VREF, the CASC generator, decoupling |
-| shred_fvf | `circuits/shred_fvf.sp` | bias line buffer: a two-stage amplifier in unity gain with a PMOS pass device, loop brought out as LOOPA and LOOPB |
+| shred_fvf | `circuits/shred_fvf.sp` | bias line buffer, a folded flipped voltage follower with a PMOS shunt, loop brought out as LOOPA and LOOPB |
 | shred_driver | `circuits/shred_driver.sp` | three inverters, SW = not MODE |
 | shred_match | `circuits/shred_match.sp` | 2.7 nH coil of Q 10 (inductor, 416 ohm parallel loss, 0.3 ohm winding), 2 pF series MIM, 50 pF supply decoupling |
 | shred_wires | `circuits/shred_wires.sp` | estimated wire capacitances of the undrawn array |
 | shred_top | `circuits/shred_top.sp` | the blocks wired together; `shred_open` has the bias loop open for the stability bench |
 
-The buffer is not the flipped voltage follower that the specification names, because none fitted at 1.62 V with enough loop gain. This stands in `signoff/pending`.
+The bias buffer is a folded flipped voltage follower. Its follower is a pfet_01v8_lvt with its n-well on BIAS, and its gate comes from a diode-connected copy at 1/40 of its size whose source sits on VREF. The copy carries the same pull-up and sink ratios as the follower branch, so BIAS equals VREF within 1.5 mV at every corner and follows the replica if the segment density moves. The follower current is folded through an nfet_01v8_lvt cascode into the gate of a pfet_01v8_lvt shunt, which sources the line current in both modes. A second copy sets the cascode gate, so that the follower and its copy see the same Vsd. The fold lets the shunt gate sit anywhere between the cascode's saturation and VDD, while the follower's drain stays at its gate level. A plain follower would need both on one node, and no shunt device kept that node inside the follower's range from ss_cold to ff_cold.
+
+Every current in the buffer is derived from VREF, and about 11 uA of it is drawn from the replica node, which the replica mirror supplies. A long PMOS holds the shunt off while VREF is low, and a 100 kohm resistor then pulls BIAS to ground.
 
 ## Testbenches
 
@@ -82,8 +86,8 @@ Each bench is a plain ngspice deck in `benches/`. The Python package `shred/` re
 | gain | transient, −25 dBm tone, high mode then low mode, two 49-cycle windows, FFT | gain_high_db, gain_low_db, step_db | 3.1 s |
 | sparam | AC 2 to 3 GHz in both modes | s11_db, s21_high_db | 0.5 s |
 | idle | transient with no drive in each mode, operating point for headroom | p_dc_high_mw, iq_ratio_pct; also VDD − CASC and the least Vds − Vdsat of M1 and M2 | 0.7 s |
-| bias | AC, Tian probe between LOOPA and LOOPB, Zout with the loop closed, both modes | zout_ohm, loop_pm_deg | 0.7 s |
-| startup | transient, VDD and IREF ramp in 1 us | settle_us | 0.9 s |
+| bias | AC, Tian probe between LOOPA and LOOPB, Zout with the loop closed, both modes | zout_ohm, loop_pm_deg | 0.4 s |
+| startup | transient, VDD and IREF ramp in 1 us, then the VDD ramp alone | settle_us, bias_no_iref_v | 1.0 s |
 | system | transient from a supply ramp, MODE low, high, low, −10 dBm tone | step_db, gain_high_db | 43 s |
 | compress | command, 15 input levels in high mode (make target only) | p1db_dbm | about 25 s |
 
@@ -105,4 +109,4 @@ and this passes the tests:
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met: the model of gain and compression, the mode controller with its bench and flow, the layout of the array, the faults that wait for those parts, and the buffer topology. The mode controller must drop ready on the same clock edge that takes a new request, and must hold ready low after reset for a count that covers the 2 us start-up limit. When the array is drawn, shred_top and the model will take its netlist extracted in the same run, and shred_wires will be dropped only then.
+`signoff/pending` lists what is not built or not met: the model of gain and compression, the mode controller with its bench and flow, the layout of the array, and the faults that wait for those parts. The mode controller must drop ready on the same clock edge that takes a new request, and must hold ready low after reset for a count that covers the 2 us start-up limit. When the array is drawn, shred_top and the model will take its netlist extracted in the same run, and shred_wires will be dropped only then.
