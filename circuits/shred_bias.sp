@@ -6,7 +6,7 @@
 xmn0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ long, so the ratios hold over drain voltage
 xmn1 PG IREF VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of IREF feeds the pmos mirror
 xmp0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 6.25 uA per 5 um finger, weakly inverted
-xmp1 VREF PG VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=180 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02 $ 1/15 of a segment plus about 10 uA for the level shift in shred_fvf
+xmp1 VREF PG VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=190 nf=38 ad=27.55 as=29 pd=201.02 ps=211.6 $ 1/15 of a 3.35 mA segment plus about 10 uA for the level shift in shred_fvf
 
 * segment replica
 * one-finger devices, because the kit's corner shifts follow a device's whole width and the drawn array extracts finger by finger
