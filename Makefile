@@ -4,7 +4,7 @@ BENCHES := gain sparam idle bias startup system
 CORNERS := tt ss_hot ss_cold ff_cold
 SAMPLES := 200
 
-.PHONY: all test signoff typical compress mismatch plots ground gds picture $(BENCHES) clean
+.PHONY: all test signoff typical compress schematic mismatch plots ground gds picture $(BENCHES) clean
 
 all: test signoff
 
@@ -21,11 +21,19 @@ $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # output 1 dB compression in high mode at every corner, not part of CI
+# on the extracted array, or on the schematic with VIEW=schematic
+VIEW ?= extracted
 compress:
 	mkdir -p build/plots
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) compress --corner $$corner -j 1 || exit 1; \
-	  cp build/signoff/shred.sim.compress/spec/compress/$$corner/sweep.csv build/plots/sweep_$$corner.csv || exit 1; \
+	  signoff sim $(CONFIG) compress --corner $$corner -j 1 $(if $(filter schematic,$(VIEW)),--schematic) || exit 1; \
+	  cp build/signoff/shred.sim.compress/spec/compress/$$corner/sweep.csv build/plots/sweep_$(VIEW)_$$corner.csv || exit 1; \
+	done
+
+# gain and step at every corner on the schematic, for the cost of layout, not part of CI
+schematic:
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) gain --corner $$corner --samples 0 --schematic || exit 1; \
 	done
 
 # gain step over fixed-seed mismatch samples at tt, not part of CI

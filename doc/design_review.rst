@@ -76,5 +76,45 @@ Second review
    * - 5
      - Nothing puts the extracted array back into the benches that judge acceptance.
      - high
-     - Not built yet. When the array is drawn, shred_top and the model take the netlist extracted in the same run, and shred_wires is dropped only then.
-     - pending (layout of shred_array)
+     - The array is drawn and extracted in every sign-off run, and every bench of the models configuration simulates that netlist. shred_wires now holds only the undrawn connections between the array and its neighbours. The model takes the extracted netlist when it is built.
+     - every row of `signoff/shred.toml`; row array_step
+
+Third review
+------------
+
+The landed schematic and the plan for the corners and layout step were read against the figures of the landed sign-off runs and the kit's model parameters. The step was then built with the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 1
+     - Capacitance-only extraction cannot see shared source resistance, which moves the step because five segments share it in high mode and one in low mode. A metal-1 rail tapped at one end could cost about 0.9 dB.
+     - high
+     - Every M1 source finger is contacted over its full width, and each segment's sources have their own pin (S1 to S5). The resistance from the fingers to each pin, and that of the joining bus and the shared path to VSS, are computed from the geometry and held as lumped resistors in shred_top. The replica's ground meets the segments' at their common source, and the replica carries the same source drop.
+     - `make ground` sweeps the shared resistance from 0 to 1 ohm; rows step, step_mismatch and array_step on the extracted array
+   * - 2
+     - Compression at 1.62 V is set by M1 leaving saturation, with only 0.18 V of idle margin at both slow corners, so more current or a lower load line cannot close the gap to +5 dBm.
+     - medium
+     - CASC is held at VDD through 2 kohm with 20 pF of decoupling, which leaves M1 about 0.27 V of idle margin at both 1.62 V corners.
+     - `make compress` at every corner, with M1 and M2 margins at the 1 dB point; project row m1_margin; row p1db once the model is built
+   * - 3
+     - An NMOS or plain PMOS flipped voltage follower does not fit the 0.90 to 0.97 V bias line at 1.62 V, and a native follower lacks loop gain.
+     - medium
+     - shred_fvf is a folded flipped voltage follower with a pfet_01v8_lvt follower whose well is tied to its source, a PMOS shunt, and a level shift made of matched copies of the follower branch.
+     - rows bias_zout, bias_pm and startup at every corner; bias_no_iref_v in the startup bench
+   * - 4
+     - After extraction, devices are renumbered, so the idle bench's headroom figures that read `@m...[vdsat]` would break or print a default where the layout's cost has to be read.
+     - medium
+     - D1 to D5 are labelled on metal in the array's top cell. The benches read the margins from copies of M1 and M2 in the testbench whose terminals follow the real devices' nets, and a missing net fails the operating point.
+     - idle bench and row m1_margin on the extracted array
+   * - 5
+     - Only ss_hot was reported as missing +5 dBm of P1dB, while ss_cold missed it too (+4.70 dBm).
+     - medium
+     - `make compress` runs every corner, and the README gives every corner's figure.
+     - `make compress`

@@ -19,14 +19,14 @@ RUNS = ROOT / "build" / "plots"
 def compression():
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
-        with open(RUNS / f"sweep_{corner}.csv") as handle:
+        with open(RUNS / f"sweep_extracted_{corner}.csv") as handle:
             rows = list(csv.DictReader(handle))
         pout = [float(row["pout_dbm"]) for row in rows]
         gain = [float(row["gain_db"]) for row in rows]
         axis.plot(pout, gain, marker="o", markersize=3, label=corner)
     axis.set_xlabel("output power (dBm)")
     axis.set_ylabel("power gain, high mode (dB)")
-    axis.set_title("Compression, schematic, make compress", fontsize=9)
+    axis.set_title("Compression, extracted array, make compress", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -44,7 +44,7 @@ def sparameters():
         axis.plot(frequency, 20 * np.log10(abs(s11)), linestyle="--", label=f"S11 {mode}")
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_title("S-parameters at tt, schematic, sparam bench", fontsize=9)
+    axis.set_title("S-parameters at tt, extracted array, sparam bench", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
