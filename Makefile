@@ -3,6 +3,7 @@ CORNER ?= tt
 BENCHES := gain sparam idle bias startup system
 CORNERS := tt ss_hot ss_cold ff_cold
 SAMPLES := 200
+JOBS ?= 2
 
 .PHONY: all test signoff typical compress schematic mismatch plots ground gds picture $(BENCHES) clean
 
@@ -15,7 +16,7 @@ signoff: gds
 	signoff run $(CONFIG)
 
 # every bench once at one corner, the main job at typical
-typical: $(BENCHES)
+typical: gds $(BENCHES)
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -40,7 +41,7 @@ schematic:
 mismatch:
 	mkdir -p build
 	rm -f build/mismatch.txt
-	signoff sim $(CONFIG) gain --corner tt --samples $(SAMPLES) -j 2
+	signoff sim $(CONFIG) gain --corner tt --samples $(SAMPLES) -j $(JOBS)
 	awk -F, -v expected=$(SAMPLES) '$$1 == "step_mismatch" { n++; sum += $$3; squares += $$3 * $$3; \
 	    if (n == 1 || $$3 < least) least = $$3; if (n == 1 || $$3 > greatest) greatest = $$3 } \
 	  END { if (n != expected) { print "step_db: " n + 0 " of " expected " samples gave a value" > "/dev/stderr"; exit 1 } \
