@@ -7,12 +7,12 @@
 * 0.26 um met1 strips 0.053, met2 and met3 strap with 300 via2 0.031, 3 um met3 pin 0.066, total 1.60 ohm
 * the li between a strip's licons and mcons is shorter than a square and is left out
 .param r_segment=1.60
-* the bus that joins S1 to S5 is not drawn, and is taken as 10 um of met4 under the row of pins,
-* 0.127 ohm for each 27 um segment pitch, counted in the outer segment's own resistor
-* at 6.8 mA/um it carries the 16 mA of high mode many times over
-.param r_run=0.127
+* the bus that joins S1 to S5 is not drawn, and is taken as 20 um of met4 under the row of pins,
+* 0.063 ohm for each 27 um segment pitch, counted in the outer segment's own resistor
+.param r_run=0.063
 * then 30 um more of the same met4 from segment 1's pin to the VSS pad
-.param r_shared=0.14
+* 10 um of bus cost 0.10 dB of step at tt in make ground, against a budget of 0.1 dB, so the bus is 20 um wide
+.param r_shared=0.07
 
 .subckt shred_open RFIN RFOUT MODE IREF LOOPA LOOPB VDD VSS
 xinput RFIN BIAS G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 VSS shred_input
