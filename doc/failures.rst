@@ -71,3 +71,8 @@ Latch-up spacing in the drawn array
 -----------------------------------
 
 With a tap ring alone, Magic's rule that every n diffusion lies within 15 um of a tap failed once the M1 and M2 rows grew. A p+ tap row now runs between the two transistor rows. The first DRC run also found contacts on the dummy fingers with no metal 1 over them, which were removed.
+
+Shared source bus over its step budget
+--------------------------------------
+
+The undrawn bus that joins S1 to S5 and runs to the VSS pad was first taken as 10 um of metal 4, 0.14 ohm from segment 1's pin to the pad. `make ground` on the extracted array showed it cost 0.10 dB of step at tt against a budget of 0.1 dB. The bus is now 20 um wide, 0.07 ohm, which costs 0.05 dB.
