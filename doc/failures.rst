@@ -65,7 +65,7 @@ Computed from the drawn geometry with the kit's extraction values, the path from
 Replica off the drawn array at the process corners
 --------------------------------------------------
 
-After extraction, the array simulates as 2 um single-finger devices, while the replica was one device of three fingers. The kit's process corners shift a device by its whole width, so at ss_cold 45 single fingers carried 8 % less current than one 45-finger device at the same bias, and the 3-finger replica fell between the two. The replica is now drawn as single-finger devices like the extracted array, which recovered 4 % of segment current at ss_cold.
+After extraction, the array simulates as 2 um single-finger devices, while the replica was one device of three fingers. The kit's process corners shift a device by its whole width, so at ss_cold 45 single fingers carried 8 % less current than one 45-finger device at the same bias in a one-device ngspice run, and the 3-finger replica fell between the two. The replica is now drawn as single-finger devices like the extracted array, which recovered 4 % of segment current at ss_cold.
 
 Latch-up spacing in the drawn array
 -----------------------------------

@@ -67,7 +67,7 @@ The drawn wiring costs 0.04 to 0.15 dB of step. The extraction (`signoff extract
 | Least Vds − Vdsat of M1 over a carrier cycle (V) | 0.156 | 0.019 | 0.054 | 0.358 |
 | Least Vds − Vdsat of M2 over a carrier cycle (V) | 0.017 | 0.163 | 0.212 | −0.035 |
 
-At the 1.62 V corners M1 is closest to its saturation edge at the 1 dB point, while at tt and ff_cold M2 reaches its knee first. Holding CASC at VDD moved the balance from M1 alone (+3.2 dBm at ss_hot and +4.7 dBm at ss_cold before) to both devices.
+At the 1.62 V corners M1 is closest to its saturation edge at the 1 dB point, while at tt and ff_cold M2 reaches its knee first. Holding CASC at VDD moved the balance from M1 alone, which had limited P1dB to +3.2 dBm at ss_hot and +4.7 dBm at ss_cold on the earlier schematic, to both devices.
 
 ### Mismatch and ground
 
