@@ -9,7 +9,7 @@
 .subckt shred_array G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 SW CASC OUT VSS S1 S2 S3 S4 S5
 
 * segment 1, always on
-xm1_1 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=90 nf=45 ad=13.34 as=13.34 pd=105.34 ps=105.34 $ 3.2 mA at 22 mS; 60 um gave 9 dB of gain at tt
+xm1_1 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=90 nf=45 ad=13.34 as=13.34 pd=105.34 ps=105.34 $ 3.35 mA, 2 um fingers; 60 um gave 9 dB of gain at tt
 xm2_1 OUT CASC D1 VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 $ wide, so Vgs stays near 1.1 V and M1 keeps 0.28 V of headroom at 1.62 V
 xm3_1 B1 VSS VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy switch, held off, equal parasitics on B1
 

@@ -56,7 +56,7 @@ Second review
    * - 1
      - Impedance in the shared VSS return degenerates the total gm, which is five times larger in high mode, and no bench contains it.
      - high
-     - Every RF bench returns VSS through 0.05 ohm and 0.05 nH and feeds VDD through 0.05 ohm and 0.5 nH. The supply decoupling was raised to 50 pF, because 20 pF resonated with the supply bond near the carrier. At tt the small-signal step is 13.24 dB with no return inductance and 13.69 dB with 0.2 nH (make ground), so the port table allows at most 0.2 nH.
+     - Every RF bench returns VSS through 0.05 ohm and 0.05 nH and feeds VDD through 0.05 ohm and 0.5 nH. The supply decoupling was raised to 50 pF, because 20 pF resonated with the supply bond near the carrier. In `make ground` at tt on the schematic of that time, the small-signal step was 13.24 dB with no return inductance and 13.69 dB with 0.2 nH, so the port table allows at most 0.2 nH. On the extracted array it is now 13.50 and 13.89 dB.
      - gain, sparam, idle, system and bias benches
    * - 2
      - ready stays high for two or three cycles after a mode request, so the radio can start a burst in the old mode.
@@ -101,7 +101,7 @@ The landed schematic and the plan for the corners and layout step were read agai
    * - 2
      - Compression at 1.62 V is set by M1 leaving saturation, with only 0.18 V of idle margin at both slow corners, so more current or a lower load line cannot close the gap to +5 dBm.
      - medium
-     - CASC is held at VDD through 2 kohm with 20 pF of decoupling, which leaves M1 about 0.27 V of idle margin at both 1.62 V corners.
+     - CASC is held at VDD through 2 kohm with 20 pF of decoupling, which leaves M1 0.27 and 0.28 V of idle margin at ss_hot and ss_cold (idle bench on the extracted array, in the sign-off run).
      - `make compress` at every corner, with M1 and M2 margins at the 1 dB point; project row m1_margin; row p1db once the model is built
    * - 3
      - An NMOS or plain PMOS flipped voltage follower does not fit the 0.90 to 0.97 V bias line at 1.62 V, and a native follower lacks loop gain.

@@ -130,7 +130,7 @@ DRAIN = (Y_M1 + M1_FINGER_WIDTH + 0.6, Y_M1 + M1_FINGER_WIDTH + 2.6)
 Y_M2 = DRAIN[1] + 1.4
 OUT = (Y_M2 + M2_FINGER_WIDTH + 0.6, Y_M2 + M2_FINGER_WIDTH + 3.6)
 # met4 and met3 are rated 6.8 mA/um DC and 14.9 mA/um rms in the kit's technology LEF, so the 4 um
-# output bus carries 16 mA DC with the 25 mA peak, and a 2.5 um source strap a segment's 3.2 mA
+# output bus carries 16 mA DC with the 25 mA peak, and a 2.5 um source strap a segment's 3.35 mA
 OUT_BUS = (OUT[0] - 0.2, OUT[1] + 0.8)
 HEIGHT = OUT_BUS[1] + 1.0 + RING
 

@@ -90,7 +90,7 @@ The plots are made by `make plots` (generator `doc/plots.py`) from extracted run
 | MODE | input | 1.8 V CMOS, 1 = high mode (five segments on) |
 | IREF | input | 50 uA reference current sunk into the IP |
 | VDD | supply | 1.62 to 1.98 V |
-| VSS | ground | return inductance to the board at most 0.2 nH, resistance at most 0.05 ohm |
+| VSS | ground | return inductance to the board at most 0.2 nH; the benches carry 0.05 ohm and 0.05 nH |
 
 Every RF testbench feeds VDD through 0.05 ohm and 0.5 nH and returns VSS through 0.05 ohm and 0.05 nH. The 50 pF decoupling at the coil's supply end keeps the supply bond resonance well below the band.
 
