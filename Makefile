@@ -5,7 +5,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 SAMPLES := 200
 JOBS ?= 2
 
-.PHONY: all test signoff typical compress schematic mismatch plots ground gds picture $(BENCHES) clean
+.PHONY: all test signoff typical compress schematic mismatch plots ground gds picture logic $(BENCHES) clean
 
 all: test signoff
 
@@ -61,6 +61,10 @@ plots: compress
 ground:
 	signoff sim $(CONFIG) sparam --corner tt --at ground_henry=0,0.05n,0.1n,0.2n
 	signoff sim $(CONFIG) sparam --corner tt --at r_shared=0,0.05,0.1,0.25,0.5,1
+
+# mode controller bench and reset test in Icarus
+logic:
+	python3 -m shred.logic
 
 # drawn array, never committed
 gds:
