@@ -1,4 +1,4 @@
-shred system bench, power-up then mode low, high, low with a -10 dBm tone
+shred system bench, power-up and mode requests low, high, low through shred_ctrl, -10 dBm tone
 .include $ROOT/circuits/shred_top.sp
 
 * supply and reference ramp over 1 us
@@ -9,12 +9,33 @@ iref vdd_board iref pwl(0 0 1u 50u)
 rgnd vss ret 0.05
 lgnd ret 0 0.05n
 
-* mode rises at 1.3 us and falls at 1.55 us, 200 ps edges
-vmode mode_source 0 pwl(0 0 1.3u 0 1.3002u {vdd} 1.55u {vdd} 1.5502u 0)
-rmode mode_source mode 1k
+* 32 MHz clock with 1 ns edges, rising edges at 7.8 ns + k * 31.25 ns
+vclk clock_source 0 pulse(0 1.8 7.3n 1n 1n 14.625n 31.25n)
+rclk clock_source clk 100
+cclk clk 0 20f
 
-* 0.2 V peak is -10 dBm available from 50 ohm
-vs source 0 dc 0 sin(0 0.2 2.45e9)
+* reset released at 113 ns, between clock edges
+vreset reset_source 0 pwl(0 0 113n 0 114n 1.8)
+rreset reset_source rst_n 1k
+creset rst_n 0 20f
+
+* requests: low from reset, high at 2.206 us, low at 2.637 us
+vrequest request_source 0 pwl(0 0 2.206u 0 2.207u 1.8 2.637u 1.8 2.638u 0)
+rrequest request_source mode_req 1k
+crequest mode_req 0 20f
+
+* mode controller in icarus
+ainput [clk rst_n mode_req] [clk_d rst_n_d mode_req_d] logic_in
+.model logic_in adc_bridge(in_low=0.9 in_high=0.9)
+actrl [clk_d rst_n_d mode_req_d] [mode_d ready_d] shred_ctrl
+.model shred_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/shred_ctrl"]
+aoutput [mode_d ready_d] [mode_logic ready] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
+rmode mode_logic mode 1k
+rready ready 0 100k
+
+* 0.2 V peak is -10 dBm available from 50 ohm, on from 2 us so that start-up runs at long steps
+vs source 0 dc 0 sin(0 0.2 2.45e9 2u)
 rs source rfin 50
 rl rfout 0 50
 
@@ -22,10 +43,12 @@ xdut rfin rfout mode iref vdd vss shred_top
 
 .control
 set num_threads=1
-save v(rfout)
-tran 12.7p 1.65u 0 12.7p uic
+save v(rfout) v(ready) v(mode_logic) v(mode_req)
+* the step's error against 12.7 ps steps stays under 0.01 dB at trtol=1
+option trtol=1
+tran 12.7p 3.065u 0 1n uic
 set wr_singlescale
 set wr_vecnames
-wrdata system.dat v(rfout)
+wrdata system.dat v(rfout) v(ready) v(mode_logic) v(mode_req)
 .endc
 .end

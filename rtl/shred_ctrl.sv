@@ -3,8 +3,8 @@
 module shred_ctrl #(
     // 66 cycles of 31.25 ns hold ready low for 2.06 us, past the 2 us start-up limit
     parameter int START_CYCLES = 66,
-    // cycles that ready stays low after a mode change
-    parameter int SETTLE_CYCLES = 8
+    // 10 cycles (312 ns) against 163 ns for the output tone to settle within 0.05 dB at ss_cold
+    parameter int SETTLE_CYCLES = 10
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -2,7 +2,9 @@ import argparse
 import sys
 from dataclasses import dataclass
 
-from shred import WindowError, cli, waveform
+import numpy as np
+
+from shred import DataError, WindowError, cli, waveform
 from shred.spectrum import dbm_from_peak, tone_peak
 
 FREQUENCY = 2.45e9
@@ -10,19 +12,26 @@ LOAD_OHMS = 50.0
 OUTPUT = "v(rfout)"
 
 
+READY = "v(ready)"
+MODE = "v(mode_logic)"
+REQUEST = "v(mode_req)"
+SEQUENCE = ("low", "high", "low")
+
+
 @dataclass(frozen=True)
 class Bench:
     data: str
     source_dbm: float
-    high: float
-    low: float
+    high: float | None
+    low: float | None
     cycles: int = 49
 
 
-# window starts in seconds, source power as available power in dBm
+# window starts in seconds, source power as available power in dBm; the system
+# bench takes its windows from the controller
 BENCHES = {
     "gain": Bench(data="gain.dat", source_dbm=-25.0, high=10e-9, low=100e-9),
-    "system": Bench(data="system.dat", source_dbm=-10.0, high=1.50e-6, low=1.62e-6),
+    "system": Bench(data="system.dat", source_dbm=-10.0, high=None, low=None),
 }
 
 
@@ -44,6 +53,81 @@ def measure(time, output, source_dbm, high, low, cycles, frequency=FREQUENCY):
     }
 
 
+def logic_level(name, value):
+    """Half of a logic vector's high level, which must be well above 0 V."""
+    value = np.asarray(value, dtype=float)
+    high = value.max()
+    if not high > 0.5:
+        raise DataError(f"{name} never rises above 0.5 V (greatest {high:.3g} V)")
+    return 0.5 * high
+
+
+def rising_edges(time, value, threshold):
+    """Times at which value crosses threshold upwards, interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value >= threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def completions(time, ready, mode, request):
+    """Start times of the windows in which the controller reports completion, with the mode of each.
+
+    A completion starts where ready rises while mode equals the request, and
+    lasts while ready stays high.
+    """
+    time = np.asarray(time, dtype=float)
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise DataError("a completion needs a rising time scale of at least 2 samples")
+    ready_level = logic_level("ready", ready)
+    mode_level = logic_level("mode", mode)
+    request_level = logic_level("mode_req", request)
+
+    found = []
+    for edge in rising_edges(time, ready, ready_level):
+        mode_high = np.interp(edge, time, mode) >= mode_level
+        request_high = np.interp(edge, time, request) >= request_level
+        if mode_high == request_high:
+            found.append((float(edge), "high" if mode_high else "low"))
+    return found
+
+
+def held_until(time, ready, start, stop):
+    """Whether ready stays high from start to stop."""
+    time = np.asarray(time, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    level = logic_level("ready", ready)
+    # strictly after start, where a breakpoint can repeat the edge's time
+    inside = (time > start) & (time <= stop)
+    return bool(np.all(ready[inside] >= level)) and np.interp(stop, time, ready) >= level
+
+
+def measure_system(time, output, ready, mode, request, source_dbm, cycles, frequency=FREQUENCY):
+    """Gain in each window of completion for the requests low, high, low, and the step."""
+    found = completions(time, ready, mode, request)
+    if tuple(level for _, level in found) != SEQUENCE:
+        seen = ", ".join(f"{level} at {start * 1e6:.4g} us" for start, level in found) or "none"
+        raise WindowError(f"expected completions {', '.join(SEQUENCE)}, found {seen}")
+
+    figures = {}
+    names = ("low_first", "high", "low")
+    for (start, _), name in zip(found, names):
+        stop = start + cycles / frequency
+        if not held_until(time, ready, start, stop):
+            raise WindowError(f"ready falls inside the {name} window from {start:.6g} s")
+        try:
+            peak = tone_peak(time, output, frequency, start, cycles)
+        except WindowError as error:
+            raise WindowError(f"{name} window: {error}") from None
+        figures[f"gain_{name}_db"] = dbm_from_peak(peak, LOAD_OHMS) - source_dbm
+        figures[f"ready_{name}_us"] = start * 1e6
+    figures["step_db"] = figures["gain_high_db"] - figures["gain_low_db"]
+    figures["step_rise_db"] = figures["gain_high_db"] - figures["gain_low_first_db"]
+    return figures
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(
         prog="python3 -m shred.gain",
@@ -57,13 +141,15 @@ def parse(argv):
     parser.add_argument("--system", action="store_true", help="use the system bench defaults")
     parser.add_argument("--data", help=f"wrdata file ({gain.data}, {system.data} with --system)")
     parser.add_argument("--source-dbm", type=float, help=f"available source power in dBm {both('source_dbm')}")
-    parser.add_argument("--high", type=float, help=f"high-mode window start in s {both('high')}")
-    parser.add_argument("--low", type=float, help=f"low-mode window start in s {both('low')}")
+    parser.add_argument("--high", type=float, help=f"high-mode window start in s ({gain.high:g})")
+    parser.add_argument("--low", type=float, help=f"low-mode window start in s ({gain.low:g})")
     parser.add_argument("--cycles", type=int, help=f"carrier periods in each window {both('cycles')}")
     parser.add_argument("--frequency", type=float, default=FREQUENCY, help="carrier in Hz (%(default)g)")
     args = parser.parse_args(argv)
 
     bench = BENCHES["system" if args.system else "gain"]
+    if args.system and (args.high is not None or args.low is not None):
+        parser.error("the system bench takes its windows from the controller, not from --high and --low")
     for name in ("data", "source_dbm", "high", "low", "cycles"):
         if getattr(args, name) is None:
             setattr(args, name, getattr(bench, name))
@@ -75,6 +161,9 @@ def main(argv=None):
     record = waveform.read(cli.data_path(args.data))
     record.expect_scale("time")
     try:
+        if args.system:
+            return measure_system(record.scale, record[OUTPUT], record[READY], record[MODE], record[REQUEST],
+                                  args.source_dbm, args.cycles, args.frequency)
         return measure(record.scale, record[OUTPUT], args.source_dbm, args.high, args.low, args.cycles, args.frequency)
     except WindowError as error:
         raise WindowError(f"{record.path}: {error}") from None

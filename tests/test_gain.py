@@ -65,13 +65,85 @@ def test_data_is_found_in_the_run_folder(gain_file, monkeypatch):
     assert gain.main([])["step_db"] == pytest.approx(14.0, abs=0.01)
 
 
-def test_system_defaults(tmp_path, wrdata, monkeypatch):
-    bench = gain.BENCHES["system"]
-    mode_record(tmp_path / bench.data, wrdata, bench.high, bench.low, bench.source_dbm, 10.0, -4.5)
+# controller timeline of the system bench stand-in: ready rises at each
+# completion, mode follows the request two cycles late
+READY_RISES = (2.164e-6, 2.602e-6, 3.039e-6)
+REQUEST_EDGES = (2.207e-6, 2.637e-6)
+MODE_EDGES = (2.289e-6, 2.727e-6)
+SYSTEM_STOP = 3.065e-6
+
+
+def logic(time, edges, start_high=False, level=1.8):
+    state = np.full(len(time), start_high)
+    for edge in edges:
+        state ^= time >= edge
+    return np.where(state, level, 0.0)
+
+
+def system_record(path, wrdata, gains, source_dbm=-10.0, ready_rises=READY_RISES, mode_edges=MODE_EDGES):
+    """Tone whose gain steps with mode, and the controller's vectors."""
+    time = np.arange(0.0, SYSTEM_STOP, 1e-9)
+    for start in ready_rises:
+        time = np.concatenate((time, np.arange(start - 2 * T, start + 52 * T, T / 40)))
+    time = np.unique(np.append(time[time <= SYSTEM_STOP], SYSTEM_STOP))
+
+    mode = logic(time, mode_edges)
+    ready = np.zeros(len(time))
+    falls = list(mode_edges) + [np.inf]
+    for rise in ready_rises:
+        ready[(time >= rise) & (time < min(fall for fall in falls if fall > rise))] = 1.8
+    amplitude = np.where(mode > 0.9, output_peak(source_dbm, gains[1]), output_peak(source_dbm, gains[0]))
+    if len(gains) == 3:
+        amplitude = np.where((mode < 0.9) & (time < mode_edges[0]), output_peak(source_dbm, gains[2]), amplitude)
+    return wrdata(path, "time", time, {
+        "v(rfout)": 0.6 + amplitude * np.sin(2 * np.pi * F * time + 1.1),
+        "v(ready)": ready,
+        "v(mode_logic)": mode,
+        "v(mode_req)": logic(time, REQUEST_EDGES),
+    })
+
+
+def test_system_windows_follow_the_controller(tmp_path, wrdata, monkeypatch):
+    system_record(tmp_path / "system.dat", wrdata, (-4.5, 10.0, -4.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     figures = gain.main(["--system"])
     assert figures["gain_high_db"] == pytest.approx(10.0, abs=0.01)
+    assert figures["gain_low_db"] == pytest.approx(-4.5, abs=0.01)
+    assert figures["gain_low_first_db"] == pytest.approx(-4.0, abs=0.01)
     assert figures["step_db"] == pytest.approx(14.5, abs=0.01)
+    assert figures["step_rise_db"] == pytest.approx(14.0, abs=0.01)
+    assert figures["ready_high_us"] == pytest.approx(2.602, abs=1e-3)
+
+
+def test_system_step_sign_follows_the_mode(tmp_path, wrdata):
+    path = system_record(tmp_path / "system.dat", wrdata, (10.0, -4.5))
+    figures = gain.main(["--system", "--data", str(path)])
+    assert figures["step_db"] == pytest.approx(-14.5, abs=0.01)
+
+
+def test_ready_with_mode_unequal_to_request_is_no_completion(tmp_path, wrdata):
+    # mode stays low, so the second ready rise reports low against a high request
+    path = system_record(tmp_path / "system.dat", wrdata, (-4.5, 10.0), mode_edges=(2.289e-6, 2.290e-6))
+    with pytest.raises(gain.WindowError, match="expected completions"):
+        gain.main(["--system", "--data", str(path)])
+
+
+def test_missing_completion_fails(tmp_path, wrdata):
+    path = system_record(tmp_path / "system.dat", wrdata, (-4.5, 10.0), ready_rises=READY_RISES[:2])
+    with pytest.raises(gain.WindowError, match="expected completions"):
+        gain.main(["--system", "--data", str(path)])
+
+
+def test_ready_falling_inside_a_window_fails(tmp_path, wrdata):
+    # the last completion starts 10 ns before the record ends, short of 49 periods
+    path = system_record(tmp_path / "system.dat", wrdata, (-4.5, 10.0), ready_rises=READY_RISES[:2] + (3.055e-6,))
+    with pytest.raises(gain.WindowError):
+        gain.main(["--system", "--data", str(path)])
+
+
+def test_system_needs_the_controller_vectors(gain_file):
+    with pytest.raises(gain.DataError, match="ready"):
+        gain.main(["--system", "--data", str(gain_file)])
 
 
 def test_matched_load_from_ngspice_has_no_gain(cases):
