@@ -20,3 +20,7 @@ class CompressionError(MeasureError):
 
 class SimulationError(MeasureError):
     """An ngspice run failed."""
+
+
+class FlowError(MeasureError):
+    """The layout flow or a timing run failed, or a tool is missing."""
