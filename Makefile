@@ -5,7 +5,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 SAMPLES := 200
 JOBS ?= 2
 
-.PHONY: all test signoff typical compress schematic mismatch plots ground gds picture $(BENCHES) clean
+.PHONY: all test signoff typical compress schematic mismatch plots ground gds picture flow $(BENCHES) clean
 
 all: test signoff
 
@@ -69,6 +69,10 @@ gds:
 # picture of the drawn array in doc/
 picture: gds
 	python3 doc/array_picture.py
+
+# mode controller through the stock digital flow to a routed GDS in build/flow, timed at the slow and fast corners
+flow:
+	python3 -m shred.flow
 
 clean:
 	rm -rf build .pytest_cache

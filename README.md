@@ -123,6 +123,20 @@ The replica in shred_bias carries 15 times a segment's source resistance, and it
 
 The planted layout fault `tests/faults/array_source_strips_short.patch` stops the metal over the M1 sources at the diffusion, so no source reaches its pin. LVS in `signoff/shred_array.toml` catches it.
 
+## Mode controller layout
+
+`python3 -m shred.flow` (`make flow`, and the bench flow in `signoff/shred.toml`) takes `rtl/shred_ctrl.sv` through the stock OpenROAD-flow-scripts flow for sky130hd in `$FLOW_HOME`, with the settings in `flow/config.mk` and the constraints in `flow/shred_ctrl.sdc`, to a routed GDS. Everything it writes stays in `build/flow`, or in the run folder when signoff runs it. Yosys reads the SystemVerilog with its own frontend, the flow's default; yosys-slang gives the same logic (equiv_induct). The controller maps to 11 flip-flops on a 70 × 70 um die with a 50 × 50 um core, wide enough for VDD and VSS straps of the stock power grid on metal 4 and metal 5. A run takes about a minute on three cores.
+
+The flow repairs timing at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) libraries together. The port delays count from the mean clock arrival at the registers (the sign-off tool's `sdc.tcl`), so the flow skips its own repair after clock tree synthesis and repairs in `flow/post_cts.tcl` once the constraints are read again against the built tree. The script then times the final database with the flow's extracted SPEF in one OpenROAD session for each corner, with 5 % early and late derates, and prints the worst slack over both corners and the detailed router's final violation count.
+
+| Figure | slow | fast | printed |
+|---|---|---|---|
+| Setup slack, recovery included (ns) | 3.83 | 4.59 | 3.83 |
+| Hold slack, removal included (ns) | 0.64 | 0.16 | 0.16 |
+| Routing violations | | | 0 |
+
+Both setup figures are the 5 ns bound on mode_req to the first synchroniser stage; the clocked paths keep more than 24 ns. The reset is released by a synchroniser outside the block, so its release has a clocked budget and meets recovery and removal; the flow's hold repair puts a delay cell on rst_n to meet removal. mode_req has the bound and no hold check.
+
 ## Testbenches
 
 Each bench is a plain ngspice deck in `benches/`. The Python package `shred/` reads what a deck writes and prints the figures (FFT of settled windows for gain, scikit-rf for S-parameters).
@@ -137,6 +151,7 @@ Each bench is a plain ngspice deck in `benches/`. The Python package `shred/` re
 | system | transient from a supply ramp, MODE low, high, low, −10 dBm tone | step_db, gain_high_db | about 650 s |
 | array | the gain bench in `signoff/shred_array.toml` | step_db | 40 s |
 | compress | command, 15 input levels in high mode (make target only) | p1db_dbm, p1db_input_dbm, gain_small_db, m1_margin_p1db_v, m2_margin_p1db_v | about 20 s a level |
+| flow | command, the mode controller through the digital flow to a routed GDS | setup_slack_ns, hold_slack_ns, route_violations | about 60 s wall time |
 
 The CPU times are ngspice user time for one run of each deck as the sign-off tool writes it, on this project's machine. The extracted array lists every finger as its own device, which makes a transient about 20 times slower than on the schematic.
 
@@ -146,7 +161,7 @@ The compress bench takes the least Vds − Vdsat of each device over the settled
 
 ## Tools
 
-The project needs ngspice 45, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+The project needs ngspice 45, Magic, netgen and KLayout, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
 On a fresh machine, this draws the array and runs every bench once at typical:
 
