@@ -1,22 +1,22 @@
 CONFIG := signoff/shred.toml
 CORNER ?= tt
-BENCHES := gain sparam idle bias startup system
+BENCHES := gain sparam idle bias startup mode system
 CORNERS := tt ss_hot ss_cold ff_cold
 SAMPLES := 200
 JOBS ?= 2
 
-.PHONY: all test signoff typical compress schematic mismatch plots ground gds picture logic $(BENCHES) clean
+.PHONY: all test signoff typical compress schematic mismatch plots ground gds picture logic flow ctrl crossed $(BENCHES) clean
 
 all: test signoff
 
 test:
 	python3 -m pytest -q tests
 
-signoff: gds
+signoff: gds ctrl
 	signoff run $(CONFIG)
 
 # every bench once at one corner, the main job at typical
-typical: gds $(BENCHES)
+typical: gds ctrl $(BENCHES)
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -70,9 +70,18 @@ logic:
 gds:
 	python3 layout/shred_array.py
 
+# the mode controller compiled for d_cosim in the system bench
+ctrl:
+	mkdir -p build/ctrl
+	iverilog -g2012 -o build/ctrl/shred_ctrl rtl/shred_ctrl.sv
+
 # picture of the drawn array in doc/
 picture: gds
 	python3 doc/array_picture.py
+
+# mode controller through the stock digital flow to a routed GDS in build/flow, timed at the slow and fast corners
+flow:
+	python3 -m shred.flow
 
 clean:
 	rm -rf build .pytest_cache
