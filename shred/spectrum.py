@@ -8,14 +8,26 @@ from shred import MeasureError, WindowError
 
 def tone_peak(time, value, frequency, start, cycles, points_per_cycle=32):
     """Peak amplitude (V) of the tone at frequency over cycles periods from start."""
+    samples = window_samples(time, value, frequency, start, cycles, points_per_cycle)
+    phase = np.exp(-2j * np.pi * np.arange(len(samples)) / points_per_cycle)
+    return float(abs(2.0 * np.dot(samples, phase) / len(samples)))
+
+
+def window_mean(time, value, frequency, start, cycles, points_per_cycle=32):
+    """Mean of value over cycles periods of frequency from start."""
+    return float(np.mean(window_samples(time, value, frequency, start, cycles, points_per_cycle)))
+
+
+def window_samples(time, value, frequency, start, cycles, points_per_cycle=32):
+    """Value resampled at points_per_cycle points a period over cycles periods from start."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value)
     if time.ndim != 1 or time.shape != value.shape or len(time) < 4:
-        raise MeasureError("a tone needs matching time and value vectors of at least 4 samples")
+        raise MeasureError("a window needs matching time and value vectors of at least 4 samples")
     if np.iscomplexobj(value):
-        raise MeasureError("a tone must be measured on a real transient vector")
+        raise MeasureError("a window must be read from a real transient vector")
     if frequency <= 0 or cycles < 1 or cycles != int(cycles) or points_per_cycle < 4:
-        raise MeasureError(f"bad tone window: {cycles} cycles at {frequency} Hz, {points_per_cycle} points a cycle")
+        raise MeasureError(f"bad window: {cycles} cycles at {frequency} Hz, {points_per_cycle} points a cycle")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time runs backwards in the record (more than one run in one file?)")
 
@@ -33,10 +45,7 @@ def tone_peak(time, value, frequency, start, cycles, points_per_cycle=32):
     keep = np.append(np.diff(time) > 0, True)
     spline = CubicSpline(time[keep], value[keep])
     count = int(cycles) * points_per_cycle
-    samples = spline(start + np.arange(count) * (period / points_per_cycle))
-
-    phase = np.exp(-2j * np.pi * np.arange(count) / points_per_cycle)
-    return float(abs(2.0 * np.dot(samples, phase) / count))
+    return spline(start + np.arange(count) * (period / points_per_cycle))
 
 
 def dbm_from_peak(v_peak, r=50.0):

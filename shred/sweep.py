@@ -24,7 +24,6 @@ OUTPUT = "v(rfout)"
 SEGMENTS = (1, 2, 3, 4, 5)
 DEVICES = ("m1", "m2")
 
-PARAMETER = re.compile(r"^[ \t]*\.param[ \t]+source_peak[ \t]*=.*$", re.IGNORECASE | re.MULTILINE)
 ERROR_LINE = re.compile(r"^\s*error\b.*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -110,14 +109,18 @@ def window_least(time, value, start, stop):
     return float(value[inside].min())
 
 
-def deck_text(template, header, netlist, source_peak, root=ROOT):
+def deck_text(template, header, netlist, source_peak, root=ROOT, **parameters):
+    """The deck from template, with the header and netlist included and each .param line given its value."""
     lines = template.replace("$ROOT", str(root)).splitlines()
     if not lines:
-        raise DataError("sweep deck is empty")
+        raise DataError("deck template is empty")
     body = "\n".join(lines[1:])
-    body, count = PARAMETER.subn(f".param source_peak = {source_peak:.9g}", body)
-    if count != 1:
-        raise DataError(f"sweep deck must hold one '.param source_peak' line, found {count}")
+    values = {"source_peak": f"{source_peak:.9g}", **parameters}
+    for name, value in values.items():
+        line = re.compile(rf"^[ \t]*\.param[ \t]+{name}[ \t]*=.*$", re.IGNORECASE | re.MULTILINE)
+        body, count = line.subn(f".param {name} = {value}", body)
+        if count != 1:
+            raise DataError(f"deck must hold one '.param {name}' line, found {count}")
     return f'{lines[0]}\n.include "{header}"\n.include "{netlist}"\n{body}\n'
 
 
@@ -126,7 +129,27 @@ def tag(level):
     return f"pin_{text}"
 
 
-def simulate(deck):
+def read_template(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise DataError(f"{path}: cannot read: {error.strerror}") from None
+
+
+def prepare(folder, name, text, deck_name="sweep.sp", data="sweep.dat"):
+    """Write text as a deck in its own run folder under folder, with no record left from an earlier run."""
+    run_folder = folder / name
+    run_folder.mkdir(exist_ok=True)
+    (run_folder / data).unlink(missing_ok=True)
+    # ngspice looks for .spiceinit in its working folder, which is one level down here
+    if (folder / ".spiceinit").is_file():
+        shutil.copy(folder / ".spiceinit", run_folder / ".spiceinit")
+    deck = run_folder / deck_name
+    deck.write_text(text)
+    return deck
+
+
+def simulate(deck, data="sweep.dat"):
     """Run ngspice on deck in its folder and return the record it wrote."""
     folder = deck.parent
     try:
@@ -146,7 +169,19 @@ def simulate(deck):
     if result.returncode != 0 or error:
         detail = error.group(0).strip() if error else "no error line"
         raise SimulationError(f"{deck}: ngspice exit {result.returncode}: {detail}")
-    return waveform.read(folder / "sweep.dat")
+    return waveform.read(folder / data)
+
+
+def simulate_all(decks, jobs, data="sweep.dat"):
+    """Records of decks in order, with at most jobs ngspice runs at once."""
+    # stop queued runs after the first failure
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(simulate, deck, data) for deck in decks]
+        try:
+            return [future.result() for future in futures]
+        except MeasureError:
+            pool.shutdown(cancel_futures=True)
+            raise
 
 
 def output_dbm(record, start=START, cycles=CYCLES, frequency=FREQUENCY):
@@ -205,31 +240,13 @@ def parse(argv):
 def main(argv=None):
     args = parse(argv)
     header, netlist, folder = environment()
-    try:
-        template = args.deck.read_text()
-    except OSError as error:
-        raise DataError(f"{args.deck}: cannot read: {error.strerror}") from None
+    template = read_template(args.deck)
 
     decks = []
     for level in levels(*args.levels):
-        run_folder = folder / tag(level)
-        run_folder.mkdir(exist_ok=True)
-        (run_folder / "sweep.dat").unlink(missing_ok=True)
-        # ngspice looks for .spiceinit in its working folder, which is one level down here
-        if (folder / ".spiceinit").is_file():
-            shutil.copy(folder / ".spiceinit", run_folder / ".spiceinit")
-        deck = run_folder / "sweep.sp"
-        deck.write_text(deck_text(template, header, netlist, available_peak(level, SOURCE_OHMS)))
-        decks.append((level, deck))
-
-    # stop queued runs after the first failure
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(simulate, deck) for _, deck in decks]
-        try:
-            records = [future.result() for future in futures]
-        except MeasureError:
-            pool.shutdown(cancel_futures=True)
-            raise
+        text = deck_text(template, header, netlist, available_peak(level, SOURCE_OHMS))
+        decks.append((level, prepare(folder, tag(level), text)))
+    records = simulate_all([deck for _, deck in decks], args.jobs)
 
     pin = np.array([level for level, _ in decks])
     pout = np.array([output_dbm(record, args.start, args.cycles) for record in records])
