@@ -20,3 +20,7 @@ class CompressionError(MeasureError):
 
 class SimulationError(MeasureError):
     """An ngspice run failed."""
+
+
+class FitError(MeasureError):
+    """A model does not fit the simulated points."""
