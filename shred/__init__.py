@@ -24,3 +24,7 @@ class SimulationError(MeasureError):
 
 class FlowError(MeasureError):
     """The layout flow or a timing run failed, or a tool is missing."""
+
+
+class FitError(MeasureError):
+    """A model does not fit the simulated points."""
