@@ -22,8 +22,16 @@ def envelope(time, value, frequency, start, stop):
     if count < 1:
         raise WindowError(f"no whole carrier period from {start:.6g} s to {stop:.6g} s")
     starts = start + period * np.arange(count)
-    peaks = np.array([tone_peak(time, value, frequency, begin, 1) for begin in starts])
-    return starts, peaks
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value)
+
+    # one period at a time, from a slice around it, to keep each spline short
+    peaks = []
+    for begin in starts:
+        first = max(np.searchsorted(time, begin - period) - 1, 0)
+        last = np.searchsorted(time, begin + 2 * period) + 1
+        peaks.append(tone_peak(time[first:last], value[first:last], frequency, begin, 1))
+    return starts, np.array(peaks)
 
 
 def settle_after(time, value, edge, stop, frequency=FREQUENCY, final=FINAL, tolerance_db=TOLERANCE_DB):
@@ -69,7 +77,7 @@ def main(argv=None):
         rise = settle_after(time, output, RISE, STOP, tolerance_db=args.tolerance_db)
     except (WindowError, SettleError) as error:
         raise type(error)(f"{record.path}: {error}") from None
-    return {"settle_fall_ns": fall * 1e9, "settle_rise_ns": rise * 1e9}
+    return {"settle_ns": max(fall, rise) * 1e9, "settle_fall_ns": fall * 1e9, "settle_rise_ns": rise * 1e9}
 
 
 if __name__ == "__main__":
