@@ -24,6 +24,8 @@ izout 0 xdut.bias dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * mode 1 is high mode, mode 0 low mode
 foreach mode 1 0
@@ -69,6 +71,7 @@ foreach mode 1 0
     let ugf_mhz = ugf / 1e6
     set ugf_$mode = $&ugf_mhz
   end
+  wrdata loop_{$mode}.dat t
 
   * output impedance, loop closed
   alter iloop acmag = 0
@@ -77,6 +80,7 @@ foreach mode 1 0
   let zm = mag(v(xdut.bias))
   meas ac zmax max zm
   set z_$mode = $&zmax
+  wrdata zout_{$mode}.dat v(xdut.bias)
   alter izout acmag = 0
 end
 
