@@ -51,10 +51,8 @@ mismatch:
 	mv build/mismatch.part build/mismatch.txt
 	cat build/mismatch.txt
 
-# datasheet plots in doc/, from the compression sweep and the sparam bench at tt
-plots: compress
-	signoff sim $(CONFIG) sparam --corner tt
-	cp build/signoff/shred.sim.sparam/spec/sparam/tt/sparam_*.dat build/plots/
+# datasheet plots in doc/, from the run folders of the last make signoff
+plots:
 	PYTHONPATH=. python3 doc/plots.py
 
 # S-parameters at tt against the VSS return inductance and the shared source resistance
