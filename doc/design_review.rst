@@ -61,8 +61,8 @@ Second review
    * - 2
      - ready stays high for two or three cycles after a mode request, so the radio can start a burst in the old mode.
      - high
-     - Not built yet. The mode controller must drop ready on the same clock edge that takes the request, and completion is mode equal to the request with ready asserted.
-     - pending (shred_ctrl)
+     - shred_ctrl drops ready on the same clock edge that takes the synchronised request into mode, so completion is mode equal to the request with ready asserted.
+     - logic bench (row logic_bench); system bench, whose windows start at each completion
    * - 3
      - RFIN is said to be DC-blocked, but the 50 ohm termination went straight to VSS.
      - medium
@@ -71,8 +71,8 @@ Second review
    * - 4
      - ready can rise 250 ns after reset while the bias is still settling after power-up.
      - medium
-     - Not built yet. The controller must hold ready low after reset for a count that covers the 2 us start-up limit.
-     - pending (shred_ctrl); startup bench measures the bias settling from the start of the ramp
+     - shred_ctrl holds ready low for 66 cycles (2.06 us) after reset is released, which covers the 2 us start-up limit when reset is released no earlier than the start of the supply ramp.
+     - logic bench and reset test (rows logic_bench, logic_reset); startup bench measures the bias settling from the start of the ramp; system bench prints the time at which ready first rises
    * - 5
      - Nothing puts the extracted array back into the benches that judge acceptance.
      - high
@@ -118,3 +118,48 @@ The landed schematic and the plan for the corners and layout step were read agai
      - medium
      - `make compress` runs every corner, and the README gives every corner's figure.
      - `make compress`
+
+Fourth review
+-------------
+
+The plan for the model, the mode controller and the whole-circuit run with the controller acting was read against the landed figures before it was built. Each case was worked through by hand or with a short ngspice run, and the plan was fixed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 1
+     - An XSPICE bridge with a band between its low and high thresholds passes 0, unknown, 1 to the Verilog, which counts as two rising edges. In a trial run ready rose 1.06 us after reset instead of 2.06 us, inside the 2 us start-up limit.
+     - high
+     - The bridge into the controller has one threshold at 0.9 V, so no input is ever unknown.
+     - system bench (ready_low_first_us, 66 cycles after the first edge); logic bench counts every start-up in cycles
+   * - 2
+     - A request taken during the start-up count would reload the count with the settle count alone, so ready could rise 312 ns after the request while the bias is still settling.
+     - medium
+     - A change during the start-up count keeps the longer of the two waits.
+     - logic bench, which makes over a hundred changes inside the start-up count
+   * - 3
+     - ready could rise before the output has settled after a mode change. The slower edge is high mode, where the gates of segments 2 to 5 charge through Rb1 and Rb2 and the tone is within 0.05 dB of its final amplitude only after 163 ns at ss_cold.
+     - high
+     - The settle count is 10 cycles (312 ns). The mode bench holds the settling under 250 ns at every corner (project row mode_settle), so a slower circuit fails before the count stops covering it.
+     - mode bench, row mode_settle; system bench, whose windows start where ready rises
+   * - 4
+     - A system bench that measures at fixed times passes whether or not the controller ever reports completion.
+     - high
+     - The windows start where ready rises with mode equal to the request, and the bench fails unless it finds three completions in the order low, high, low and ready stays high through each window.
+     - system bench, rows function and function_typical
+   * - 5
+     - A model checked only on the points it was fitted to shows nothing about its error. With the low-mode level −9 dBm in the fit, the held-out low-mode point (−10 dBm out, −8.95 dBm in at tt) would sit 0.05 dB from a fitted level.
+     - medium
+     - Each mode is fitted to six levels and checked by a seventh transistor run at a level the fit never used, in high mode at the model's own input 1 dB point and in low mode at the input for −10 dBm out. The low-mode levels are −25, −18, −13, −7, −3 and +1 dBm, so the check is an interpolation between fitted levels 2 dB or more apart.
+     - model bench, rows model_gain_high and model_gain_low
+   * - 6
+     - A 3.07 us whole-circuit run at 12.7 ps steps would take about 20 minutes a corner on the extracted array, past the CI budget.
+     - medium
+     - The tone starts at 2 us, after the controller's start-up count has begun, and the run takes steps of at most 1 ns with trtol=1, so the steps shrink only where the tone runs. On the gain bench the step differed by 0.002 dB from a run at 12.7 ps steps. The whole run takes 8.7 minutes at tt.
+     - system bench CPU time in the README
