@@ -76,3 +76,8 @@ Shared source bus over its step budget
 --------------------------------------
 
 The undrawn bus that joins S1 to S5 and runs to the VSS pad was first taken as 10 um of metal 4, 0.14 ohm from segment 1's pin to the pad. `make ground` on the extracted array showed it cost 0.10 dB of step at tt against a budget of 0.1 dB. The bus is now 20 um wide, 0.07 ohm, which costs 0.05 dB.
+
+Controller edges counted twice in the whole-circuit run
+-------------------------------------------------------
+
+The first system bench with shred_ctrl in d_cosim fed the clock through an analog-to-digital bridge with thresholds at 0.6 and 1.2 V. Between them the bridge reports an unknown state, and Verilog takes both 0 to unknown and unknown to 1 as rising edges, so every clock edge was counted twice. ready rose 1.06 us after reset instead of 2.06 us, inside the 2 us start-up limit, and 156 ns after a mode change instead of 312 ns. The bridges now have one threshold at 0.9 V, and the bench prints the time at which ready rises after reset.
