@@ -76,3 +76,16 @@ Shared source bus over its step budget
 --------------------------------------
 
 The undrawn bus that joins S1 to S5 and runs to the VSS pad was first taken as 10 um of metal 4, 0.14 ohm from segment 1's pin to the pad. `make ground` on the extracted array showed it cost 0.10 dB of step at tt against a budget of 0.1 dB. The bus is now 20 um wide, 0.07 ohm, which costs 0.05 dB.
+
+Bias buffer at the hot, low-supply crossings
+--------------------------------------------
+
+The bias and start-up benches at the ten crossings that the locked corners leave out (extracted array, other blocks on the schematic) gave a high-mode output impedance of 13.3 ohm at ff_hot_low, 13.6 ohm at ff_hot_low_high_rc and 16.2 ohm at fs_hot_low, all at 1.62 V and 85 C. With IREF held at zero, BIAS ended at 0.84, 0.98 and 1.21 V at the same three crossings, so the array would have drawn current without its reference.
+
+Both came from the lvt threshold, which falls to 0.06 V at fs_hot_low. The follower's drain sits at its gate level, so its Vsd is its Vsg, and the operating point there left it only 8 mV above its saturation voltage with a gm/gds of 3.2. The shunt's Vsg, which is the Vsd of the pull-up xmu, fell to 0.25 V, and xmu kept only 45 mV over its saturation voltage with 49 uS of output conductance, against 8 uS at tt. With its gate held at VDD by xmh, the shunt leaked 13.8 uA into the 100 kohm pulldown. VREF stayed at 0.06 to 0.12 V without IREF, and the reference mirror leaked under 0.2 nA into it, so shred_bias needed no change.
+
+The follower and both copies now have their n-wells on VDD. The body effect lowers X by about 0.1 V, and the follower keeps 0.11 V over its saturation voltage at fs_hot_low, with a gm/gds of 6.6. The shunt is 0.5 um long instead of 0.35 um, which keeps xmu 0.19 V above its saturation voltage there, at 11 uS, and cuts the shunt leakage to 3.8 uA. With the wells on VDD, the follower's body transconductance still acts above the pole at its gate, which raised the loop crossover at tt from 255 to 411 MHz and left 50 to 59 degrees of phase margin in low mode. A 2.2 kohm resistor in series with the 0.2 pF compensation capacitor puts a zero near the crossover and gained 4 to 8 degrees at no cost in output impedance. A small detector grounds BIAS through a 3 kohm switch whenever VREF is below an NMOS threshold, and it draws under 0.1 uA in operation.
+
+At the four locked corners and the ten crossings, the output impedance is now 2.4 to 7.3 ohm in high mode and 1.7 to 5.3 ohm in low mode. The phase margin is 57 to 79 degrees, settling is 1.06 to 1.16 us, and BIAS ends under 16 mV without IREF. BIAS moved by at most 0.3 mV at the locked corners, the gain and the step at tt and ss_hot moved by less than 0.01 dB, and the DC power at tt by 0.01 mW. At fs_hot_low, the offset of BIAS from VREF rose from 2.3 to 7.9 mV, close to the 10 mV at fs_cold_high. Before the change, the copy's pull-up ran in triode at that corner, and the low offset came from its lost current. The least saturation margin in the buffer is now xmn's at sf_cold_low, 0.11 V, down from 0.22 V.
+
+Several variants were set aside. The body change alone gave 12.2 ohm at fs_hot_low, and the longer shunt alone gave 10.2 ohm at ff_hot_low_high_rc. With the body change, PMOS mirrors twice as wide gave 8.5 ohm at fs_hot_low, against 6.5 ohm for the longer shunt, and added drain capacitance at LOOPA. A 0.5 um follower lowered X to 0.07 V at sf_cold_low and gave 13.9 ohm there. Compensation of 0.3 pF with no resistor gave 53 degrees at ss_hot in low mode for 8.0 ohm at ff_hot_low_high_rc, and a 4.7 kohm resistor gave 4 to 8 degrees less than 2.2 kohm.

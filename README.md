@@ -101,7 +101,7 @@ Every RF testbench feeds VDD through 0.05 ohm and 0.5 nH and returns VSS through
 | shred_array | `circuits/shred_array.sp`, drawn by `layout/shred_array.py` | five segments: M1 nfet_01v8 90/0.15 um (45 fingers), cascode M2 nfet_g5v0d10v5 300/0.5 um (30 fingers), gate switch M3 nfet_01v8 1/0.15 um; segment 1's switch is a dummy held off; each segment's M1 sources on their own pin S1 to S5 |
 | shred_input | `circuits/shred_input.sp` | 50 ohm res_high_po termination behind 9.8 pF, 0.7 pF coupling, Rb1 20 kohm and Rb2 10 kohm per segment |
 | shred_bias | `circuits/shred_bias.sp` | IREF mirrors, a 1/15 replica of one segment (single-finger devices with a matched source resistance) that sets VREF at 3.35 mA a segment, CASC held at VDD through 2 kohm with 20 pF |
-| shred_fvf | `circuits/shred_fvf.sp` | bias line buffer, a folded flipped voltage follower: pfet_01v8_lvt follower with its well on BIAS, pfet_01v8_lvt shunt, folding cascode, level shift from two 1/40 copies of the follower branch; loop opened at the shunt gate (LOOPA, LOOPB) |
+| shred_fvf | `circuits/shred_fvf.sp` | bias line buffer, a folded flipped voltage follower: pfet_01v8_lvt follower with its well on VDD, pfet_01v8_lvt shunt, folding cascode, level shift from two 1/40 copies of the follower branch, a switch that grounds BIAS while VREF is absent; loop opened at the shunt gate (LOOPA, LOOPB) |
 | shred_driver | `circuits/shred_driver.sp` | three inverters, SW = not MODE |
 | shred_match | `circuits/shred_match.sp` | 2.7 nH coil of Q 10 (inductor, 416 ohm parallel loss, 0.3 ohm winding), 2 pF series MIM, 50 pF supply decoupling |
 | shred_wires | `circuits/shred_wires.sp` | estimated capacitance of the undrawn connections between the array and its neighbours |
