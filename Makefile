@@ -64,6 +64,11 @@ ground:
 logic:
 	python3 -m shred.logic
 
+# the shortest benches, the mode change and the model at the crossings of benches/crossed.toml, not part of CI
+CROSSINGS := ss_cold_high,ss_cold_low_rc,ss_hot_high_rc,ff_hot_low,ff_hot_low_high_rc,ff_cold_high_rc,sf_cold_low,fs_hot_low,sf_hot_high,fs_cold_high
+crossed: gds ctrl
+	signoff sim benches/crossed.toml idle sparam bias startup mode model --corner $(CROSSINGS) -j $(JOBS) --out build/crossed
+
 # drawn array, never committed
 gds:
 	python3 layout/shred_array.py
