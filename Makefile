@@ -1,6 +1,6 @@
 CONFIG := signoff/shred.toml
 CORNER ?= tt
-BENCHES := gain sparam idle bias startup mode system
+BENCHES := gain sparam idle bias startup mode system model
 CORNERS := tt ss_hot ss_cold ff_cold
 SAMPLES := 200
 JOBS ?= 2

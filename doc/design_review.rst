@@ -71,7 +71,7 @@ Second review
    * - 4
      - ready can rise 250 ns after reset while the bias is still settling after power-up.
      - medium
-     - shred_ctrl holds ready low for 66 cycles (2.06 us) after reset is released, which covers the 2 us start-up limit when reset is released no earlier than the start of the supply ramp.
+     - shred_ctrl holds ready low until the 66th clock edge after reset is released, at least 2.03 us, which covers the 2 us start-up limit when reset is released no earlier than the start of the supply ramp.
      - logic bench and reset test (rows logic_bench, logic_reset); startup bench measures the bias settling from the start of the ramp; system bench prints the time at which ready first rises
    * - 5
      - Nothing puts the extracted array back into the benches that judge acceptance.

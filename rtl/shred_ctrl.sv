@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module shred_ctrl #(
-    // 66 cycles of 31.25 ns hold ready low for 2.06 us, past the 2 us start-up limit
+    // ready rises on the 66th edge after reset, at least 2.03 us later, past the 2 us start-up limit
     parameter int START_CYCLES = 66,
     // 10 cycles (312 ns) against 163 ns for the output tone to settle within 0.05 dB at ss_cold
     parameter int SETTLE_CYCLES = 10
