@@ -224,7 +224,7 @@ Each planted fault is a patch that the sign-off tool applies to a copy of the pr
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/driver_even_stages.patch` | the mode driver loses its last inverter, so SW follows MODE | row iq_ratio (`signoff/shred.toml`) |
-| `tests/faults/casc_decoupling_small.patch` | the CASC decoupling drawn at the 1 pF size of the VREF capacitor instead of 20 pF, so the cascode gates follow the drain swing through Cgd | model row p1db: +2.66 dBm at ss_hot, and under +5 dBm at ss_cold too, in the sign-off run |
+| `tests/faults/casc_decoupling_small.patch` | the CASC decoupling drawn at the 1 pF size of the VREF capacitor instead of 20 pF, so the cascode gates follow the drain swing through Cgd | model row p1db: +2.66 dBm at ss_hot and +4.20 dBm at ss_cold in the sign-off run (+7.44 at tt, +10.46 at ff_cold) |
 | `tests/faults/ctrl_sync_bypass.patch` | the request synchroniser bypassed, so MODE takes mode_req directly | row logic_bench (686 errors) |
 | `tests/faults/array_source_strips_short.patch` | the metal over the M1 sources stops at the diffusion | LVS in `signoff/shred_array.toml` |
 
