@@ -6,7 +6,7 @@ SHRED is the transmit driver of a wireless microcontroller on SKY130. It takes a
 Operation
 ---------
 
-The core is five equal common-source segments that share one input network, one gate bias line and one output node. Each segment is an nfet_01v8 (M1, 90/0.15 um) under an nfet_g5v0d10v5 cascode (M2, 300/0.5 um). Segment 1 is always on. Segments 2 to 5 are switched together by MODE. Every on segment runs at the same current density in both modes, so gm is in proportion to the number of on segments and the step is 20·log10(5) = 13.98 dB into a fixed load. The step measures 13.55 to 13.75 dB over the corners and mismatch, because the shared output network and source impedance take a little more of the low mode's signal than of the high mode's.
+The core is five equal common-source segments that share one input network, one gate bias line and one output node. Each segment is an nfet_01v8 (M1, 90/0.15 um) under an nfet_g5v0d10v5 cascode (M2, 300/0.5 um). Segment 1 is always on. Segments 2 to 5 are switched together by MODE. Every on segment runs at the same current density in both modes, so gm is in proportion to the number of on segments and the step is 20·log10(5) = 13.98 dB into a fixed load. The step measures 13.55 to 13.75 dB over the corners and mismatch, because in high mode the four extra gates load RFIN a little more, and the larger output swing reaches each M1 drain through its cascode and modulates M1 through its output conductance.
 
 The mode switch acts on the bias path only. Each gate is fed from RFIN by its own 0.7 pF coupling capacitor and biased from the BIAS line through two resistors in series (Rb1 20 kohm, Rb2 10 kohm). In low mode a small nfet_01v8 (M3) grounds the midpoint of the pair, so an off gate sits at 0 V DC while it still floats at the carrier. RFIN therefore sees the same network in both modes, and the input match does not move with the mode. The cascodes of all five segments stay biased in both modes, so the output node carries the same capacitance in both.
 

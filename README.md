@@ -58,7 +58,7 @@ The array (shred_array) is drawn, and every transistor figure below comes from i
 
 The DC power at ss_hot, ss_cold and ff_cold is printed but not bounded, because the specification bounds it at tt only. In the whole-circuit run, ready first rises at 2.166 us, on the 66th clock edge after the release of reset, and then 312 ns after each mode change, at every corner. The buffer's phase margin is least in low mode, and its output impedance is highest in high mode.
 
-The step sits 0.29 to 0.40 dB under 13.98 dB and spreads by 0.11 dB over the four corners, because the shared output network and source impedance take a little more of the low mode's signal. The model's P1dB at ss_hot, +7.11 dBm, is the row with the least margin, 2.1 dB.
+The step sits 0.29 to 0.40 dB under 13.98 dB and spreads by 0.11 dB over the four corners, because in high mode the four extra gates load RFIN and the larger output swing reaches M1's drain through the cascode (design failures document). The model's P1dB at ss_hot, +7.11 dBm, is the row with the least margin, 2.1 dB.
 
 ![Model over the transistor points](doc/model.png)
 ![Gain step at each corner](doc/step.png)
@@ -256,7 +256,7 @@ and this passes the tests:
 
 ## Open items
 
-`signoff/pending` is empty: every row of the specification is built and met, and the four planted faults are caught. What the runs do not cover is written here plainly.
+Every row of the specification is built and met, and the four planted faults are caught. `signoff/pending` holds one row of the project's own, `crossed_m1_margin`, for the crossing below. What the runs do not cover is written here plainly.
 
 - Only shred_array is drawn. The bias blocks, the input network, the driver and the output match are schematic, and the controller is routed on its own, not placed beside the analog core.
 - The coil of the output match is an inductor with a parallel loss resistor for Q 10, because the kit has no simulated spiral of this value.
@@ -264,4 +264,4 @@ and this passes the tests:
 - Input S11 is judged at tt only, as the specification asks. The crossings give −10.7 to −11.5 dB.
 - No noise analysis was run. The specification sets no noise limit.
 - The DC power in high mode is 36.7 mW at ff_cold and up to 37.1 mW at the 1.98 V crossings, over 35 mW, which the specification bounds at tt only.
-- At the crossing fs_hot_low, M1's idle margin is 0.228 V, under the 0.26 V that the project row m1_margin holds at ss_hot and ss_cold. The model's P1dB there is +6.50 dBm, so the row that the margin guards is met.
+- At the crossing fs_hot_low, M1's idle margin is 0.228 V, under the 0.26 V that the project row m1_margin holds at ss_hot and ss_cold. The model's P1dB there is +6.50 dBm, so the row that the margin guards is met. The case stays listed in `signoff/pending` as crossed_m1_margin.
