@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -38,3 +39,28 @@ def wrdata():
 @pytest.fixture
 def cases():
     return CASES
+
+
+def install_ngspice(folder, monkeypatch, script_text):
+    """Put an executable stand-in named ngspice first on PATH."""
+    script = folder / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text(script_text)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}{os.pathsep}{os.environ['PATH']}")
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    """A run folder with the environment that signoff gives a command bench."""
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text("")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return folder

@@ -1,9 +1,9 @@
 import math
-import os
 import sys
 
 import numpy as np
 import pytest
+from conftest import install_ngspice as fake_ngspice
 
 from shred import CompressionError, DataError, MeasureError, SimulationError, WindowError, model, waveform
 
@@ -44,29 +44,10 @@ with open("model.dat", "w") as record:
 
 
 def install_ngspice(folder, monkeypatch, kind="rapp"):
-    script = folder / "bin" / "ngspice"
-    script.parent.mkdir()
     curves = {mode: (curve.g0, curve.a_sat, curve.p) for mode, curve in (("high", HIGH), ("low", LOW))}
-    script.write_text(FAKE_NGSPICE.format(
+    fake_ngspice(folder, monkeypatch, FAKE_NGSPICE.format(
         python=sys.executable, kind=kind, curves=curves, quiescent=QUIESCENT, slope=SLOPE,
     ))
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{script.parent}{os.pathsep}{os.environ['PATH']}")
-
-
-@pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    header = tmp_path / "header.sp"
-    header.write_text(".param vdd=1.8\n")
-    netlist = tmp_path / "netlist.sp"
-    netlist.write_text("")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    return folder
 
 
 def curve_points(curve, levels):

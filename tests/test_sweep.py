@@ -1,10 +1,10 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import install_ngspice as fake_ngspice
 from scipy.optimize import brentq
 
 from shred import CompressionError, DataError, MeasureError, SimulationError, WindowError, cli, sweep
@@ -54,28 +54,10 @@ with open("sweep.dat", "w") as out:
 
 
 def install_ngspice(folder, monkeypatch, mode="tanh"):
-    script = folder / "bin" / "ngspice"
-    script.parent.mkdir()
-    script.write_text(FAKE_NGSPICE.format(
+    fake_ngspice(folder, monkeypatch, FAKE_NGSPICE.format(
         python=sys.executable, mode=mode, saturation=SATURATION, gain=VOLTAGE_GAIN,
         m1_offsets=list(M1_OFFSETS), m2_offsets=list(M2_OFFSETS), slope=MARGIN_SLOPE, ripple=RIPPLE,
     ))
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{script.parent}{os.pathsep}{os.environ['PATH']}")
-
-
-@pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    header = tmp_path / "header.sp"
-    header.write_text(".param vdd=1.8\n")
-    netlist = tmp_path / "netlist.sp"
-    netlist.write_text("")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    return folder
 
 
 def test_piecewise_curve():
