@@ -24,15 +24,21 @@ vrequest request_source 0 pwl(0 0 2.206u 0 2.207u 1.8 2.637u 1.8 2.638u 0)
 rrequest request_source mode_req 1k
 crequest mode_req 0 20f
 
+* auto mode held off
+rauto auto_en 0 1k
+rburst tx_on 0 1k
+rdet det 0 1k
+
 * mode controller in icarus
-ainput [clk rst_n mode_req] [clk_d rst_n_d mode_req_d] logic_in
+ainput [clk rst_n mode_req auto_en tx_on det] [clk_d rst_n_d mode_req_d auto_en_d tx_on_d det_d] logic_in
 .model logic_in adc_bridge(in_low=0.9 in_high=0.9)
-actrl [clk_d rst_n_d mode_req_d] [mode_d ready_d] shred_ctrl
+actrl [clk_d rst_n_d mode_req_d auto_en_d tx_on_d det_d] [mode_d ready_d det_en_d] shred_ctrl
 .model shred_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/shred_ctrl"]
-aoutput [mode_d ready_d] [mode_logic ready] logic_out
+aoutput [mode_d ready_d det_en_d] [mode_logic ready det_en] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 rmode mode_logic mode 1k
 rready ready 0 100k
+rdeten det_en 0 100k
 
 * 0.2 V peak is -10 dBm available from 50 ohm, on from 2 us so that start-up runs at long steps
 vs source 0 dc 0 sin(0 0.2 2.45e9 2u)

@@ -27,8 +27,10 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 set_input_delay {*}$outside -max 5.0 [get_ports rst_n]
 set_input_delay {*}$outside -min 0.0 [get_ports rst_n]
 
-# mode_req changes at any time and meets only the first stage of the request synchroniser. Bound the wire from the
-# pin to that stage instead of timing it against the clock, and drop the hold check, which has no meaning there.
-set_input_delay {*}$outside 0.0 [get_ports mode_req]
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports mode_req]
-set_false_path -hold -from [get_ports mode_req]
+# mode_req, auto_en, tx_on and det change at any time, and each meets only the first stage of its own synchroniser.
+# Bound the wire from the pin to that stage instead of timing it against the clock, and drop the hold check, which has
+# no meaning there.
+set asynchronous [get_ports {mode_req auto_en tx_on det}]
+set_input_delay {*}$outside 0.0 $asynchronous
+set_max_delay 5.0 -ignore_clock_latency -from $asynchronous
+set_false_path -hold -from $asynchronous

@@ -5,10 +5,11 @@ import pytest
 
 from shred import DataError, SimulationError, cli, logic
 
-LOG = """mismatch at 218750 ps: mode 1 ready 0, model mode 0 ready 0
-4004 cycles: 100 changes in start-up, 145 in settle, 110 while ready, 124 ready rises, 27 resets
+LOG = """mismatch at 218750 ps: mode 1 ready 0 det_en 0, model mode 0 ready 0 det_en 0
+40004 cycles: 62 changes in start-up, 161 in settle, 640 while ready, 692 ready rises, 84 resets
+auto: 418 changes, 171 short det pulses, 444 det changes in settle, 33 gaps in high mode, 25 tx_on rises in a debounce, 46 resets, auto_en rises 114 low 52 high, falls 71 low 52 high
 errors = 3
-tests/logic/shred_ctrl_tb.sv:185: $finish called at 125125000 (1ps)
+tests/logic/shred_ctrl_tb.sv:387: $finish called at 1250125000 (1ps)
 """
 
 

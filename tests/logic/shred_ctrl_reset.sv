@@ -11,10 +11,14 @@ module shred_ctrl_reset;
     logic clk = 1'bx;
     logic rst_n = 1'bx;
     logic mode_req = 1'bx;
+    logic auto_en = 1'bx;
+    logic tx_on = 1'bx;
+    logic det = 1'bx;
     logic mode;
     logic ready;
+    logic det_en;
 
-    shred_ctrl dut (.clk, .rst_n, .mode_req, .mode, .ready);
+    shred_ctrl dut (.clk, .rst_n, .mode_req, .auto_en, .tx_on, .det, .mode, .ready, .det_en);
 
     int seed = SEED;
     int samples;
@@ -42,9 +46,9 @@ module shred_ctrl_reset;
 
     task automatic sample();
         samples++;
-        if ($isunknown(mode) || $isunknown(ready)) begin
+        if ($isunknown(mode) || $isunknown(ready) || $isunknown(det_en)) begin
             unknowns++;
-            if (unknowns <= REPORTED) $display("unknown at %0t ps: mode %b ready %b", $time, mode, ready);
+            if (unknowns <= REPORTED) $display("unknown at %0t ps: mode %b ready %b det_en %b", $time, mode, ready, det_en);
         end
     endtask
 
@@ -52,9 +56,14 @@ module shred_ctrl_reset;
         repeat (count) begin
             @(negedge clk);
             sample();
-            if (draw(8) == 0) begin
+            if (draw(4) == 0) begin
                 pause(1 + draw(PERIOD_PS));
-                mode_req = ~mode_req;
+                case (draw(4))
+                    0: mode_req = ~mode_req;
+                    1: auto_en = ~auto_en;
+                    2: tx_on = ~tx_on;
+                    default: det = ~det;
+                endcase
             end
         end
     endtask
@@ -69,20 +78,23 @@ module shred_ctrl_reset;
             sample();
         end
 
-        // clock running, request still unknown
+        // clock running, inputs still unknown
         running = 1'b1;
         repeat (8) begin
             @(negedge clk);
             sample();
         end
 
-        // requests driven, then release
+        // inputs driven, then release
         mode_req = draw(2);
+        auto_en = draw(2);
+        tx_on = draw(2);
+        det = draw(2);
         @(negedge clk);
         sample();
         pause(1 + draw(PERIOD_PS));
         rst_n = 1'b1;
-        run(dut.START_CYCLES + 4 * dut.SETTLE_CYCLES);
+        run(dut.START_CYCLES + 4 * dut.SETTLE_CYCLES + 2 * dut.AUTO_HOLD_CYCLES);
 
         // reset again in the middle of a sequence
         pause(1 + draw(PERIOD_PS));
@@ -93,7 +105,7 @@ module shred_ctrl_reset;
         end
         pause(1 + draw(PERIOD_PS));
         rst_n = 1'b1;
-        run(dut.START_CYCLES + 4 * dut.SETTLE_CYCLES);
+        run(dut.START_CYCLES + 4 * dut.SETTLE_CYCLES + 2 * dut.AUTO_HOLD_CYCLES);
 
         done = 1'b1;
     end
