@@ -28,6 +28,11 @@ USE = {"low": (0.7, -25.0, -10.0), "high": (0.3, -10.0, 5.0)}
 GRID = 301
 
 LOW_HELD_OUT_DBM = -10.0
+
+# auto mode: the detector's thresholds at RFOUT (dBm) and the bounds of the project's rows on them
+THRESHOLD_UP_DBM = -10.0
+THRESHOLD_UP_ROW_DBM = (-12.0, -8.0)
+THRESHOLD_DOWN_ROW_DBM = (-14.0, -10.0)
 BACKOFF_DB = 6.0
 TONE_SAMPLES = 1024
 
@@ -171,19 +176,35 @@ def uniform_mean(values, x):
     return float(np.trapezoid(values, x) / (x[-1] - x[0]))
 
 
-def average_efficiency(modes, vdd, use=USE, grid=GRID):
+def average_efficiency(modes, vdd, use=USE, grid=GRID, boundary=None):
     """Average output power over average DC power, switching modes and in high mode alone.
 
     Each mode's share of time spreads uniformly in output dBm over its range of
-    use, and each output level draws the DC power of the mode that serves it.
+    use. With no boundary each range is served by its own mode. With a boundary
+    (dBm), every level below it is served in low mode and every level above it
+    in high mode, as when auto mode switches there.
     """
     output = switched = high_only = 0.0
     for mode, (share, lowest, highest) in use.items():
         pout_dbm = np.linspace(lowest, highest, grid)
         output += share * uniform_mean(amplitude(pout_dbm) ** 2, pout_dbm)
-        switched += share * uniform_mean(modes[mode].dc_power(pout_dbm, vdd), pout_dbm)
         high_only += share * uniform_mean(modes["high"].dc_power(pout_dbm, vdd), pout_dbm)
+        if boundary is None:
+            switched += share * uniform_mean(modes[mode].dc_power(pout_dbm, vdd), pout_dbm)
+            continue
+        for served, low_end, high_end in (("low", lowest, min(highest, boundary)), ("high", max(lowest, boundary), highest)):
+            if high_end <= low_end:
+                continue
+            part = np.linspace(low_end, high_end, grid)
+            fraction = (high_end - low_end) / (highest - lowest)
+            switched += share * fraction * uniform_mean(modes[served].dc_power(part, vdd), part)
     return output / switched, output / high_only
+
+
+def compression_db(curve, pout_dbm):
+    """Gain compression (dB) of curve at the output level pout_dbm."""
+    a_in = curve.input(amplitude(pout_dbm))
+    return float(20.0 * math.log10(curve.g0) - (pout_dbm - dbm(a_in)))
 
 
 def intermodulation(transfer, tone, samples=TONE_SAMPLES):
@@ -372,12 +393,22 @@ def main(argv=None):
         return float(gains.max() - gains[0])
 
     switched, high_only = average_efficiency(modes, vdd)
+
+    # auto mode, with the thresholds at the limits of their rows
+    auto_least = min(THRESHOLD_UP_ROW_DBM[0], THRESHOLD_DOWN_ROW_DBM[0])
+    auto_greatest = max(THRESHOLD_UP_ROW_DBM[1], THRESHOLD_DOWN_ROW_DBM[1])
+    auto_low_switched, _ = average_efficiency(modes, vdd, boundary=auto_least)
+    auto_high_switched, _ = average_efficiency(modes, vdd, boundary=auto_greatest)
     a1 = high.curve.compression_input()
     lowest = {mode: next(point for point in points if point.mode == mode) for mode in MODES}
     return {
         "p1db_dbm": float(dbm(high.curve.output(a1))),
         "p1db_input_dbm": float(dbm(a1)),
         "eff_ratio": switched / high_only,
+        "eff_ratio_auto_early": auto_low_switched / high_only,
+        "eff_ratio_auto_late": auto_high_switched / high_only,
+        "compression_low_up_db": compression_db(low.curve, THRESHOLD_UP_DBM + 2.0),
+        "compression_low_up_greatest_db": compression_db(low.curve, THRESHOLD_UP_ROW_DBM[1] + 2.0),
         "gain_error_high_db": gain_error("high"),
         "gain_error_low_db": gain_error("low"),
         "imd3_dbc": imd3_dbc(high.curve),

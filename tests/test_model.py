@@ -226,3 +226,29 @@ def test_missing_supply_voltage_fails(run_folder, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(MeasureError, match="SIGNOFF_VDD is not set"):
         model.main([])
+
+
+def test_ideal_class_a_eff_ratio_with_a_boundary():
+    # high mode from -14 dBm serves 4 of the low range's 15 dB, and low mode to -8 dBm takes 2 of the high range's
+    level = np.array([-60.0, 20.0])
+    current = 20e-3
+    modes = {
+        "high": model.Mode(HIGH, model.SupplyCurrent(level, [current, current])),
+        "low": model.Mode(LOW, model.SupplyCurrent(level, [current / 5, current / 5])),
+    }
+    _, high_only = model.average_efficiency(modes, 1.8)
+    early, _ = model.average_efficiency(modes, 1.8, boundary=-14.0)
+    late, _ = model.average_efficiency(modes, 1.8, boundary=-8.0)
+    same, _ = model.average_efficiency(modes, 1.8, boundary=-10.0)
+    assert early / high_only == pytest.approx(1 / (0.7 * 11 / 15 * 0.2 + 0.7 * 4 / 15 + 0.3), abs=0.01)
+    assert late / high_only == pytest.approx(1 / (0.7 * 0.2 + 0.3 * 2 / 15 * 0.2 + 0.3 * 13 / 15), abs=0.01)
+    assert same == pytest.approx(model.average_efficiency(modes, 1.8)[0], rel=1e-6)
+
+
+def test_compression_at_a_level():
+    curve = model.Rapp(10.0, float(model.amplitude(0.0)), 2.0)
+    assert model.compression_db(curve, -40.0) == pytest.approx(0.0, abs=1e-3)
+    a1 = curve.compression_input()
+    assert model.compression_db(curve, float(model.dbm(curve.output(a1)))) == pytest.approx(1.0, abs=1e-6)
+    with pytest.raises(model.MeasureError):
+        model.compression_db(curve, 1.0)
