@@ -5,7 +5,8 @@ shred gain bench, -25 dBm tone, high mode then low mode
 vdd vdd_board 0 {vdd}
 rvdd vdd_board vdd_pad 0.05
 lvdd vdd_pad vdd 0.5n
-iref vdd_board iref 50u
+.param iref_current = 50u
+iref vdd_board iref {iref_current}
 rgnd vss ret 0.05
 lgnd ret 0 0.05n
 

@@ -6,7 +6,8 @@ shred idle bench, no drive, each mode
 vdd vdd_board 0 {vdd}
 rvdd vdd_board vdd_pad 0.05
 lvdd vdd_pad vdd 0.5n
-iref vdd_board iref 50u
+.param iref_current = 50u
+iref vdd_board iref {iref_current}
 rgnd vss ret 0.05
 lgnd ret 0 0.05n
 vmode mode_source 0 {vdd}
