@@ -1,4 +1,4 @@
-shred s-parameter bench, both modes
+shred s-parameter bench, both modes, each port driven in turn
 .include $ROOT/circuits/shred_top.sp
 
 * supply, reference and package returns
@@ -12,9 +12,11 @@ lgnd ret 0 {ground_henry}
 vmode mode_source 0 {vdd}
 rmode mode_source mode 1k
 
+* ports, 50 ohm each
 vs source 0 dc 0 ac 1
 rs source rfin 50
-rl rfout 0 50
+vl load 0 dc 0 ac 0
+rl rfout load 50
 
 xdut rfin rfout mode iref vdd vss shred_top
 
@@ -23,10 +25,24 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(rfout)
-ac lin 101 2e9 3e9
-wrdata sparam_high.dat v(rfin) v(rfout)
-alter vmode dc=0
-ac lin 101 2e9 3e9
-wrdata sparam_low.dat v(rfin) v(rfout)
+
+* 25 MHz steps put 2.400 and 2.450 GHz on the grid, and 2.4835 GHz interpolates within 0.002 dB
+* port 2 is driven first, so the plot that wrdata writes from is port 1's
+foreach mode high low
+  alter vs acmag=0
+  alter vl acmag=1
+  ac lin 397 0.1e9 10e9
+  set reverse = $curplot
+
+  alter vs acmag=1
+  alter vl acmag=0
+  ac lin 397 0.1e9 10e9
+  let rfin_reverse = {$reverse}.v(rfin)
+  let rfout_reverse = {$reverse}.v(rfout)
+  wrdata sparam_{$mode}.dat v(rfin) v(rfout) rfin_reverse rfout_reverse
+
+  * low mode next
+  alter vmode dc=0
+end
 .endc
 .end
