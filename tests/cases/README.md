@@ -1,6 +1,6 @@
 # Test cases
 
-The ngspice data files here are generated from the decks beside them and are committed with those decks. `tone.dat` comes from `ngspice -b tone.sp`, and `sparam_high.dat` and `sparam_low.dat` come from `ngspice -b divider.sp`.
+The ngspice data files here are generated from the decks beside them and are committed with those decks. `tone.dat` comes from `ngspice -b tone.sp`, `sparam_high.dat` and `sparam_low.dat` come from `ngspice -b divider.sp`, and `sparam_twoport_25.dat` and `sparam_twoport_100.dat` come from `ngspice -b sparam_twoport.sp`, which drives the same divider from each port in turn.
 
 `flow_slow.rpt` and `flow_fast.rpt` are cut from the timing reports that `python3 -m shred.flow` writes, keeping the header lines, two paths and the worst slacks. `route_clean.log` is the end of the detailed router's log from the same run. `route_short.log` and `route_short.rpt` come from the same router on an earlier placement of the design, stopped after its first iteration, with one short left.
 
