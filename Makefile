@@ -1,11 +1,11 @@
 CONFIG := signoff/shred.toml
 CORNER ?= tt
-BENCHES := gain sparam idle bias startup mode system model
+BENCHES := gain sparam idle bias startup mode system model detect overdrive auto
 CORNERS := tt ss_hot ss_cold ff_cold
 SAMPLES := 200
 JOBS ?= 2
 
-.PHONY: all test signoff typical compress schematic mismatch plots ground iref gds picture logic flow ctrl crossed $(BENCHES) clean
+.PHONY: all test signoff typical compress schematic mismatch plots ground iref auto-corners gds picture logic flow ctrl crossed $(BENCHES) clean
 
 all: test signoff
 
@@ -59,6 +59,10 @@ plots:
 ground:
 	signoff sim $(CONFIG) sparam --corner tt --at ground_henry=0,0.05n,0.1n,0.2n
 	signoff sim $(CONFIG) sparam --corner tt --at r_shared=0,0.05,0.1,0.25,0.5,1
+
+# the auto run at all four corners, where CI runs tt and ss_hot
+auto-corners: gds ctrl
+	signoff sim $(CONFIG) auto --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/auto
 
 # gain and idle at tt at the ends of the datasheet's IREF range, not part of CI
 iref: gds ctrl

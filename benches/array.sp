@@ -6,6 +6,7 @@ shred array bench, the gain bench around the extracted array
 .include $ROOT/circuits/shred_driver.sp
 .include $ROOT/circuits/shred_match.sp
 .include $ROOT/circuits/shred_wires.sp
+.include $ROOT/circuits/shred_detect.sp
 .include $ROOT/circuits/shred_top.sp
 
 * supply, reference and package returns
@@ -25,7 +26,11 @@ vs source 0 dc 0 sin(0 35.57m 2.45e9)
 rs source rfin 50
 rl rfout 0 50
 
-xdut rfin rfout mode iref vdd vss shred_top
+* detector off, as in manual mode
+ren en 0 1k
+rdet det 0 100k
+
+xdut rfin rfout mode iref en det vdd vss shred_top
 
 .control
 set num_threads=1

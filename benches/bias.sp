@@ -15,7 +15,11 @@ rmode mode_in mode 1k
 rin rfin 0 50
 rout rfout 0 50
 
-xdut rfin rfout mode iref loopa loopb vdd vss shred_open
+* detector off, as in manual mode
+ren en 0 1k
+rdet det 0 100k
+
+xdut rfin rfout mode iref en det loopa loopb vdd vss shred_open
 
 * tian probe, and a test current into the bias line
 vloop loopb loopa dc 0 ac 0

@@ -19,7 +19,11 @@ vs source 0 dc 0 sin(0 35.57m 2.45e9)
 rs source rfin 50
 rl rfout 0 50
 
-xdut rfin rfout mode iref vdd vss shred_top
+* detector off, as in manual mode
+ren en 0 1k
+rdet det 0 100k
+
+xdut rfin rfout mode iref en det vdd vss shred_top
 
 .control
 set num_threads=1

@@ -16,7 +16,11 @@ rmode mode_source mode 1k
 rs rfin 0 50
 rl rfout 0 50
 
-xdut rfin rfout mode iref vdd vss shred_top
+* detector on, as in auto mode
+ren vdd_board en 1k
+rdet det 0 100k
+
+xdut rfin rfout mode iref en det vdd vss shred_top
 
 .control
 set num_threads=1

@@ -21,15 +21,19 @@ cload rfout load 1
 rload load 0 50
 lload rfout 0 1
 
-xdut rfin rfout mode iref vdd vss shred_top
+* detector on, as in auto mode
+ren vdd_board en 1k
+rdet det 0 100k
+
+xdut rfin rfout mode iref en det vdd vss shred_top
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* nets of every device the carrier drives, labelled in the array's top cell
-set nets = ( vdd vss xdut.xcore.casc xdut.xcore.out xdut.xcore.sw )
+* nets of every device the carrier drives, labelled in the array's top cell, and the detector's sensing device
+set nets = ( vdd vss xdut.xcore.casc xdut.xcore.out xdut.xcore.sw xdut.xcore.xdetect.sg xdut.xcore.xdetect.sd )
 foreach segment 1 2 3 4 5
   set nets = ( $nets xdut.xcore.g{$segment} xdut.xcore.xarray.d{$segment} xdut.xcore.s{$segment} xdut.xcore.b{$segment} )
 end

@@ -14,7 +14,11 @@ rmode vdd mode 1k
 rin rfin 0 50
 rout rfout 0 50
 
-xdut rfin rfout mode iref vdd vss shred_top
+* detector off, as in manual mode
+ren en 0 1k
+rdet det 0 100k
+
+xdut rfin rfout mode iref en det vdd vss shred_top
 
 .save v(xdut.xcore.bias) v(xdut.xcore.casc)
 

@@ -24,10 +24,9 @@ vrequest request_source 0 pwl(0 0 2.206u 0 2.207u 1.8 2.637u 1.8 2.638u 0)
 rrequest request_source mode_req 1k
 crequest mode_req 0 20f
 
-* auto mode held off
+* auto mode held off, so det_en keeps the detector off
 rauto auto_en 0 1k
 rburst tx_on 0 1k
-rdet det 0 1k
 
 * mode controller in icarus
 ainput [clk rst_n mode_req auto_en tx_on det] [clk_d rst_n_d mode_req_d auto_en_d tx_on_d det_d] logic_in
@@ -38,14 +37,14 @@ aoutput [mode_d ready_d det_en_d] [mode_logic ready det_en] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 rmode mode_logic mode 1k
 rready ready 0 100k
-rdeten det_en 0 100k
+ren det_en en 1k
 
 * 0.2 V peak is -10 dBm available from 50 ohm, on from 2 us so that start-up runs at long steps
 vs source 0 dc 0 sin(0 0.2 2.45e9 2u)
 rs source rfin 50
 rl rfout 0 50
 
-xdut rfin rfout mode iref vdd vss shred_top
+xdut rfin rfout mode iref en det vdd vss shred_top
 
 .control
 set num_threads=1

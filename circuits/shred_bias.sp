@@ -3,11 +3,11 @@
 .subckt shred_bias IREF VREF CASC IDET SR VDD VSS
 
 * reference mirror
-xmn0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ long, so the ratios hold over drain voltage
-xmn1 PG IREF VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of IREF feeds the pmos mirror
-xmp0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 6.25 uA per 5 um finger, weakly inverted
-xmp1 VREF PG VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=190 nf=38 ad=27.55 as=29 pd=201.02 ps=211.6 $ 1/15 of a 3.35 mA segment plus about 10 uA for the level shift in shred_fvf
-xmp2 IDET PG VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 12.5 uA into the detector's reference string
+xmn0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ long, so the ratios hold over drain voltage, and large, because IDET sets the detector's thresholds
+xmn1 PG IREF VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half of IREF feeds the pmos mirror
+xmp0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 3.1 uA per 5 um finger
+xmp1 VREF PG VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=380 nf=76 ad=55.1 as=56.55 pd=402.04 ps=412.62 $ 1/15 of a 3.35 mA segment plus about 10 uA for the level shift in shred_fvf
+xmp2 IDET PG VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 25 uA into the detector's reference string, which charges its tap at enable
 
 * segment replica
 * the replica's sources leave on SR, and shred_top returns them through the copy's source resistance

@@ -14,7 +14,7 @@
 * 10 um of bus cost 0.10 dB of step at tt in make ground, against a budget of 0.1 dB, so the bus is 20 um wide
 .param r_shared=0.07
 
-.subckt shred_open RFIN RFOUT MODE IREF LOOPA LOOPB VDD VSS
+.subckt shred_open RFIN RFOUT MODE IREF EN DET LOOPA LOOPB VDD VSS
 xinput RFIN BIAS G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 VSS shred_input
 xarray G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 SW CASC OUT VSS S1 S2 S3 S4 S5 shred_array
 rs1 S1 SRC {r_segment}
@@ -29,8 +29,9 @@ xbias IREF VREF CASC IDET SR VDD SRC shred_bias $ the replica's ground meets the
 rsr SR SRC {15 * r_segment} $ a 1/15 copy of a segment's fingers and straps, so the replica loses the same Vgs
 xfvf VREF BIAS LOOPA LOOPB VDD VSS shred_fvf
 xdriver MODE SW VDD VSS shred_driver
+xdetect RFOUT MODE EN IDET DET VDD VSS shred_detect
 .ends
 
-.subckt shred_top RFIN RFOUT MODE IREF VDD VSS
-xcore RFIN RFOUT MODE IREF LOOP LOOP VDD VSS shred_open
+.subckt shred_top RFIN RFOUT MODE IREF EN DET VDD VSS
+xcore RFIN RFOUT MODE IREF EN DET LOOP LOOP VDD VSS shred_open
 .ends

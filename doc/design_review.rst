@@ -163,3 +163,43 @@ The plan for the model, the mode controller and the whole-circuit run with the c
      - medium
      - The tone starts at 2 us, after the controller's start-up count has begun, and the run takes steps of at most 1 ns with trtol=1, so the steps shrink only where the tone runs. On the gain bench the step differed by 0.002 dB from a run at 12.7 ps steps. The whole run takes 8.7 minutes at tt.
      - system bench CPU time in the README
+
+Fifth review
+------------
+
+The plan for auto mode, for drawing the remaining blocks and for the stability and overdrive rows was read against the as-built circuit and its sign-off figures, with two short runs of kit devices (a res_high_po carrying 50 uA over the resistor corners and temperature, and the gate capacitance of one nfet_01v8). The auto-mode part was then built with the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 1
+     - The reference offset is IDET through a res_high_po, and the benches feed an ideal IREF. The resistor gives 0.3361 V at tt, 0.2872 V at res low and −40 C and 0.3905 V at res high and 85 C for 50 uA, which moves both thresholds by −1.37 and +1.30 dB, so a ± 1 dB threshold row fails on this term alone.
+     - high
+     - The threshold rows are ± 2 dB, with ± 1 dB kept as the design target, and the datasheet also gives the thresholds for an IREF made as a voltage over a res_high_po, where the term cancels.
+     - detect bench at every corner, rows detect_up_dbm and detect_down_dbm
+   * - 2
+     - A tap small enough for a 0.05 dB loading budget at RFOUT (about 23 fF) leaves a gate of about 6 um², whose offset moves the threshold by about 0.33 per sigma, more for P_dn. Past about 1.9 sigma the high-mode reference falls below the sensing side's idle current and the part stays in high mode.
+     - high
+     - The match is retuned with the tap in place, so the tap is sized for mismatch (4 pF of MIM into a 320 um² thick-oxide gate, 0.65 pF at RFOUT). DET with no carrier is a row in both modes at every corner and sample. The sensing gate sees 0.85 of RFOUT and is a g5v0d10v5 device, so it stays inside 5.5 V at 3 : 1 VSWR.
+     - detect bench, 12 samples at tt and ss_hot; rows det_idle and det_idle_mismatch; overdrive bench, which includes the sensing device
+   * - 3
+     - With no carrier DET is 0, so between bursts auto would fall to low mode, and the next burst would start in low mode with the drive set for high mode, 3.5 dB over the overdrive drive at ss_hot.
+     - high
+     - shred_ctrl samples det only while tx_on is high, so the mode holds across gaps, and holds off for 4 cycles (125 ns) after tx_on rises, against 31 ns for DET to settle on a burst.
+     - logic bench (gaps held in high mode, tx_on rising during a debounce); auto bench, whose gap between bursts must not change the mode
+   * - 4
+     - det_en rises with auto_en, and the debounce may hold a stale 0 from while the detector was off, so a part in manual high mode at −8 dBm would drop to low mode and rise again about 0.4 us later.
+     - medium
+     - In manual mode the debounced value follows the request, so auto_en rising asks for no change, and det is not sampled for 16 cycles (500 ns) after auto_en rises, against an enable time of at most 452 ns.
+     - logic bench (auto_en toggled in each mode); detect bench, figure enable_ns
+   * - 5
+     - The overdrive row took 1.98 V as the limit of every thin-oxide device, which equals VDD at ff_cold, and the carrier's ripple on the on-chip supply would give every device across the rails a negative margin.
+     - medium
+     - The limits apply to the devices whose terminals the carrier drives (M1, M2, the gate switches and the detector's sensing device), and the on-chip VDD peak is printed as its own figure.
+     - overdrive bench at every corner, row overdrive_margin_v and figure vdd_peak_v

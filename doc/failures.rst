@@ -94,3 +94,25 @@ The follower and both copies now have their n-wells on VDD. The body effect lowe
 At the four locked corners and the ten crossings, the output impedance is now 2.4 to 7.3 ohm in high mode and 1.7 to 5.3 ohm in low mode. The phase margin is 57 to 79 degrees, settling is 1.06 to 1.16 us, and BIAS ends under 16 mV without IREF. BIAS moved by at most 0.3 mV at the locked corners, the gain and the step at tt and ss_hot moved by less than 0.01 dB, and the DC power at tt by 0.01 mW. At fs_hot_low, the offset of BIAS from VREF rose from 2.3 to 7.9 mV, close to the 10 mV at fs_cold_high. Before the change, the copy's pull-up ran in triode at that corner, and the low offset came from its lost current. The least saturation margin in the buffer is now xmn's at sf_cold_low, 0.11 V, down from 0.22 V.
 
 Several variants were set aside. The body change alone gave 12.2 ohm at fs_hot_low, and the longer shunt alone gave 10.2 ohm at ff_hot_low_high_rc. With the body change, PMOS mirrors twice as wide gave 8.5 ohm at fs_hot_low, against 6.5 ohm for the longer shunt, and added drain capacitance at LOOPA. A 0.5 um follower lowered X to 0.07 V at sf_cold_low and gave 13.9 ohm there. Compensation of 0.3 pF with no resistor gave 53 degrees at ss_hot in low mode for 8.0 ohm at ff_hot_low_high_rc, and a 4.7 kohm resistor gave 4 to 8 degrees less than 2.2 kohm.
+
+Output stage conditionally stable above 6 GHz
+---------------------------------------------
+
+The S-parameter bench, run on the extracted array from 0.1 to 10 GHz with both ports driven, gave a least Edwards–Sinsky factor of 0.871, 0.912, 0.840 and 0.876 at tt, ss_hot, ss_cold and ff_cold, every time in high mode at 10 GHz, and under 1 from 5.8 to 6.4 GHz upwards. Low mode stayed at 1.00 or more. At 10 GHz the output was nearly lossless (|S22| 0.987), and the 0.05 nH VSS bond, which carries the output current, fed it back to the input (S12 −22.6 dB at 10 GHz against −36.5 dB at the carrier). With no bond inductance the factor was 0.998, and with 0.1 nH it was 0.783. Four attempts on schematic copies at tt did not clear it at an acceptable cost: 20 ohm gate resistors (0.891), a series 25 ohm and 0.5 pF at OUT (met, but 1.0 dB of gain), damping on the M1 drains (0.962, and 1.2 dB of gain) and a damping arm at RFIN (0.884, with S11 at −9.0 dB). The fix is a damping arm of 0.5 pF and 25 ohm from RFOUT to VSS in shred_match, which makes the output lossy above the carrier and takes about 7 % of the output at 2.45 GHz. The least factor is now 1.01 at every corner, at 0.1 GHz, where the 50 ohm ports alone set it, and S22 improved from −3.2 to −7.4 dB at tt.
+
+Output match retuned for the detector's tap
+-------------------------------------------
+
+The detector's tap shows 0.65 pF at RFOUT and the damping arm 0.5 pF in series with 25 ohm. With both in place and the match unchanged (2.7 nH, 2 pF), the high-mode response peaked below 2.4 GHz. Restoring the drain load to 71 ohm with a 4.1 pF series capacitor and a 2.25 nH coil centred the response but gave 11.9 dB of gain at tt, because the smaller coil loses more. The match is now 2.35 nH with 2.5 pF, centred on 2.44 GHz, which presents about 110 ohm at the drain and gives 12.90 dB at tt against 12.78 dB before. The model's P1dB fell from +9.86 to +9.05 dBm at tt and from +7.11 to +6.77 dBm at ss_hot, because the arm takes its share of the output and the higher load line brings M2's knee closer.
+
+Detector threshold probes at ss_cold
+------------------------------------
+
+In the first detector, the threshold search at ss_cold read P_up and P_dn about 2 dB high, and after a step to 1 dB under the P_dn it had found, DET had still not fallen 120 ns later. The reference pair's gates are switched between taps of the string by transmission gates, and the taps sit near 0.95 V. At ss_cold a standard NMOS and PMOS there barely turn on, so each swing of RD, coupled through the pair's gate–drain capacitance, moved the pair gates by 5 to 9 mV, and they took hundreds of nanoseconds to recover. The switches are now lvt devices, and the pair gates settle within 50 ns.
+
+Detector mismatch
+-----------------
+
+The first detector had a threshold spread of 0.50 dB (P_up) and 0.68 dB (P_dn) standard deviation over 12 samples at tt, and at ss_hot one sample put P_dn at −14.18 dBm and another below −15 dBm. The decision was taken by a one-sixth copy of the mirror output and of the reference pair, whose small devices set most of the offset, and the lvt mirror was 60 um² a device. The decision is now taken by an lvt differential pair that reads RD against SD, where the 120 kohm between them turns the current difference into a voltage, so 2 mV of offset in that pair is only 17 nA. The mirror was made 160 um² at a Vov three times the sensing device's. A standard PMOS mirror, tried for its lower mismatch, left SD at 0.29 V at ss_cold and the decision pair without current, so the mirror stays lvt. The spread was then 0.44 and 0.51 dB at tt and 0.45 and 0.56 dB at ss_hot, with the worst sample 0.24 dB inside the P_dn row. The sensing device, the reference pair and the mirror were then doubled, with a tap of 4 pF for the same share of RFOUT at the larger gate.
+
+The larger tap made the enable time exceed the bench's 480 ns window, because IDET charges the tap through the bias of the sensing gate. IDET was raised from 12.5 to 25 uA, with string units of half the resistance, and the enable time is back to 340 to 450 ns.

@@ -5,9 +5,9 @@ module shred_ctrl #(
     parameter int START_CYCLES = 66,
     // 10 cycles (312 ns) against 163 ns for the output tone to settle within 0.05 dB at ss_cold
     parameter int SETTLE_CYCLES = 10,
-    // edges without det sampling after tx_on rises, for the detector to settle on the burst
-    parameter int TX_HOLD_CYCLES = 8,
-    // edges without det sampling after auto_en rises, for the detector to settle from its enable
+    // 4 cycles (125 ns) after tx_on rises, against 31 ns for DET to settle on a burst at ss_hot
+    parameter int TX_HOLD_CYCLES = 4,
+    // 16 cycles (500 ns) after auto_en rises, against 435 ns for the detector to enable at ss_cold
     parameter int AUTO_HOLD_CYCLES = 16
 ) (
     input  logic clk,

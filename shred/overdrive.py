@@ -76,9 +76,12 @@ def segment(number):
     ]
 
 
-# Every net named here must also be saved by benches/overdrive.sp. The detector's sensing
-# device is to be added to this list, with its nets added to the deck's list of nets.
-DEVICES = [device for number in range(1, 6) for device in segment(number)]
+# every net named here must also be saved by benches/overdrive.sp
+DETECTOR = [
+    Device("detector_sense", "nfet_g5v0d10v5", gate="xdut.xcore.xdetect.sg", drain="xdut.xcore.xdetect.sd",
+           source=VSS, body=VSS),
+]
+DEVICES = [device for number in range(1, 6) for device in segment(number)] + DETECTOR
 
 
 def window(time, start, cycles, frequency=FREQUENCY):

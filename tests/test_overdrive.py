@@ -18,7 +18,7 @@ def carrier(cycles=3):
 
 
 def nets_at_rest(time):
-    """Every net of the segment devices and the supply, quiet."""
+    """Every net of the segment devices, the detector's sensing device and the supply, quiet."""
     nets = {name: np.zeros_like(time) for name in ("vdd", "vss", "xdut.xcore.casc", "xdut.xcore.out", "xdut.xcore.sw")}
     nets["vdd"] += 1.8
     nets["xdut.xcore.casc"] += 1.8
@@ -28,6 +28,8 @@ def nets_at_rest(time):
         nets[f"xdut.xcore.xarray.d{number}"] = np.full_like(time, 0.7)
         nets[f"xdut.xcore.s{number}"] = np.full_like(time, 0.02)
         nets[f"xdut.xcore.b{number}"] = np.full_like(time, 0.5)
+    nets["xdut.xcore.xdetect.sg"] = np.full_like(time, 1.0)
+    nets["xdut.xcore.xdetect.sd"] = np.full_like(time, 1.1)
     return nets
 
 
@@ -107,7 +109,7 @@ def test_least_over_loads(first, second):
     assert figures["overdrive_margin_vswr180_v"] == pytest.approx(1.98 - 0.5 - second)
     assert (least.device, least.pair, least.load) == ("m1_3", ("gate", "body"), worse)
     assert figures["vdd_peak_v"] == pytest.approx(1.8 + 0.05 * 1.2)
-    assert len(every) == 2 * (10 * 6 + 5 * 5)
+    assert len(every) == 2 * (10 * 6 + 6 * 5)
 
 
 def test_window_is_only_the_cycles_asked_for():
@@ -177,7 +179,7 @@ def test_bench_files(run_folder, capsys):
     table = (run_folder / "overdrive_margins.csv").read_text().splitlines()
     assert table[0] == "load,device,pair,limit_v,peak_v,margin_v"
     assert table[1].startswith("vswr270,m2_")
-    assert len(table) == 1 + 5 * (10 * 6 + 5 * 5)
+    assert len(table) == 1 + 5 * (10 * 6 + 6 * 5)
 
 
 def test_garbled_record_fails(run_folder, capsys):
@@ -204,7 +206,8 @@ def test_missing_load_fails(run_folder, capsys):
 
 def test_segment_devices():
     devices = {device.name: device for device in overdrive.DEVICES}
-    assert len(devices) == 15
+    assert len(devices) == 16
+    assert devices["detector_sense"].gate == "xdut.xcore.xdetect.sg" and devices["detector_sense"].model == "nfet_g5v0d10v5"
     assert devices["m1_4"].source == "xdut.xcore.s4" and devices["m1_4"].body == "vss"
     assert devices["m2_4"].source == devices["m1_4"].drain == "xdut.xcore.xarray.d4"
     assert devices["m2_4"].drain == "xdut.xcore.out" and devices["m2_4"].model == "nfet_g5v0d10v5"
