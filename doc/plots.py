@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from shred import model, waveform  # noqa: E402
+from shred import auto, model, sparam, waveform  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 RUNS = ROOT / "build" / "signoff" / "shred" / "spec"
@@ -134,21 +134,74 @@ def bias(runs):
 
 
 def sparameters(runs):
-    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for mode in ("high", "low"):
-        record = waveform.read(runs / "sparam" / "tt" / f"sparam_{mode}.dat")
-        frequency = record.scale / 1e9
-        s21 = 2 * record["v(rfout)"]
-        s11 = 2 * record["v(rfin)"] - 1
-        axis.plot(frequency, 20 * np.log10(abs(s21)), label=f"S21 {mode}")
-        axis.plot(frequency, 20 * np.log10(abs(s11)), linestyle="--", label=f"S11 {mode}")
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("dB")
-    axis.set_title("S-parameters at tt, extracted array, sparam bench", fontsize=9)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
+    figure, (magnitude, stability) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
+    for mode, colour in (("high", "C0"), ("low", "C1")):
+        net = sparam.load(runs / "sparam" / "tt" / f"sparam_{mode}.dat", 1.0, mode)
+        frequency = net.frequency.f / 1e9
+        for (row, column), name, style in (((1, 0), "S21", "-"), ((0, 0), "S11", "--"), ((1, 1), "S22", ":")):
+            magnitude.semilogx(frequency, 20 * np.log10(abs(net.s[:, row, column])), color=colour, linestyle=style,
+                               label=f"{name} {mode}")
+        stability.semilogx(frequency, sparam.mu(net.s), color=colour, label=f"{mode} mode")
+    magnitude.axvline(2.45, color="0.5", linewidth=0.8)
+    magnitude.set_xlabel("frequency (GHz)")
+    magnitude.set_ylabel("dB")
+    magnitude.set_ylim(-40, 20)
+    magnitude.set_title("S-parameters at tt", fontsize=9)
+    magnitude.legend(fontsize=6, ncol=2)
+    stability.axhline(1, color="0.3", linewidth=0.8)
+    stability.set_xlabel("frequency (GHz)")
+    stability.set_ylabel("Edwards-Sinsky mu")
+    stability.set_title("Stability at tt, limit mu >= 1", fontsize=9)
+    stability.legend(fontsize=7)
+    for axis in (magnitude, stability):
+        axis.grid(True, alpha=0.3)
+    figure.suptitle("Extracted array, other blocks schematic, sparam bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "sparam.png")
+
+
+def envelope(time, output, frequency=2.45e9):
+    """Output power (dBm into 50 ohm) over each whole carrier period, from the fundamental of that period."""
+    period = 1.0 / frequency
+    starts = np.arange(time[0], time[-1] - period, period)
+    power = []
+    for start in starts:
+        inside = (time >= start) & (time < start + period)
+        if np.count_nonzero(inside) < 8:
+            power.append(np.nan)
+            continue
+        sample = np.interp(start + np.arange(32) * period / 32, time, output)
+        peak = abs(2 * np.dot(sample, np.exp(-2j * np.pi * np.arange(32) / 32)) / 32)
+        power.append(10 * np.log10(max(peak, 1e-9) ** 2 / 100 / 1e-3))
+    return starts, np.array(power)
+
+
+def auto_run(runs):
+    record = waveform.read(runs / "auto" / "tt" / "auto" / "auto.dat")
+    time = record.scale
+    start = auto.Sequence().first_start - 0.1e-6
+    keep = time >= start
+    time, output = time[keep], record["v(rfout)"][keep]
+    starts, power = envelope(time, output)
+    figure, axis = plt.subplots(figsize=(8, 3.4), dpi=100)
+    axis.plot(starts * 1e6, power, color="C0", linewidth=0.8, label="RFOUT, each carrier period")
+    axis.axhline(auto.THRESHOLD_UP_DBM, color="C3", linestyle="--", linewidth=0.8, label="P_up")
+    axis.axhline(auto.THRESHOLD_DOWN_DBM, color="C2", linestyle="--", linewidth=0.8, label="P_dn")
+    axis.set_ylim(-35, 10)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("output power (dBm)")
+    logic = axis.twinx()
+    logic.plot(time * 1e6, record["v(mode_logic)"][keep], color="C1", linewidth=1, label="MODE")
+    logic.plot(time * 1e6, record["v(tx_on)"][keep], color="0.5", linewidth=1, linestyle=":", label="tx_on")
+    logic.set_ylabel("logic level (V)")
+    logic.set_ylim(-0.2, 6)
+    axis.set_title("Auto mode at tt, whole circuit with shred_ctrl, extracted array, auto bench", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    handles = axis.get_legend_handles_labels()[0] + logic.get_legend_handles_labels()[0]
+    labels = axis.get_legend_handles_labels()[1] + logic.get_legend_handles_labels()[1]
+    axis.legend(handles, labels, fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "auto.png")
 
 
 if __name__ == "__main__":
@@ -157,3 +210,4 @@ if __name__ == "__main__":
     step(runs)
     bias(runs)
     sparameters(runs)
+    auto_run(runs)
