@@ -113,6 +113,6 @@ In the first detector, the threshold search at ss_cold read P_up and P_dn about 
 Detector mismatch
 -----------------
 
-The first detector had a threshold spread of 0.50 dB (P_up) and 0.68 dB (P_dn) standard deviation over 12 samples at tt, and at ss_hot one sample put P_dn at −14.18 dBm and another below −15 dBm. The decision was taken by a one-sixth copy of the mirror output and of the reference pair, whose small devices set most of the offset, and the lvt mirror was 60 um² a device. The decision is now taken by an lvt differential pair that reads RD against SD, where the 120 kohm between them turns the current difference into a voltage, so 2 mV of offset in that pair is only 17 nA. The mirror was made 160 um² at a Vov three times the sensing device's. A standard PMOS mirror, tried for its lower mismatch, left SD at 0.29 V at ss_cold and the decision pair without current, so the mirror stays lvt. The spread was then 0.44 and 0.51 dB at tt and 0.45 and 0.56 dB at ss_hot, with the worst sample 0.24 dB inside the P_dn row. The sensing device, the reference pair and the mirror were then doubled, with a tap of 4 pF for the same share of RFOUT at the larger gate.
+The first detector had a threshold spread of 0.50 dB (P_up) and 0.68 dB (P_dn) standard deviation over 12 samples at tt, and at ss_hot one sample put P_dn at −14.18 dBm and another below −15 dBm. The decision was taken by a one-sixth copy of the mirror output and of the reference pair, whose small devices set most of the offset, and the lvt mirror was 60 um² a device. The decision is now taken by an lvt differential pair that reads RD against SD, where the 120 kohm between them turns the current difference into a voltage, so 2 mV of offset in that pair is only 17 nA. The mirror was made 160 um² at a Vov three times the sensing device's. A standard PMOS mirror, tried for its lower mismatch, left SD at 0.29 V at ss_cold and the decision pair without current, so the mirror stays lvt. The spread was then 0.44 and 0.51 dB at tt and 0.45 and 0.56 dB at ss_hot, with the worst sample 0.24 dB inside the P_dn row. The sensing device, the reference pair and the mirror were then doubled, with a tap of 4 pF for the same share of RFOUT at the larger gate. The spread fell only to 0.39 and 0.45 dB at tt, and the worst sample at ss_hot put P_dn at −14.00 dBm. P_up and P_dn of a sample moved together (hysteresis spread 0.08 dB), which points at the size of the offsets rather than at an offset in the comparison. Over the 12 samples the threshold followed IDET with a correlation of 0.76 and about 1.8 dB per dB of IDET, because IDET also sets the sensing side's bias. IDET came through a 4 um² NMOS and a 20 um² PMOS mirror in shred_bias. The reference mirror there is now 4 um long (32 and 16 um wide) and the PMOS mirror 2 um long, with every ratio kept, and the spread is 0.25 and 0.32 dB at tt and 0.31 and 0.41 dB at ss_hot, where the worst P_dn is −13.48 dBm. String units of four times the area changed nothing, so they were kept small. The bias rows moved by less than 0.1 ohm and 0.1 degree at tt.
 
 The larger tap made the enable time exceed the bench's 480 ns window, because IDET charges the tap through the bias of the sensing gate. IDET was raised from 12.5 to 25 uA, with string units of half the resistance, and the enable time is back to 340 to 450 ns.
