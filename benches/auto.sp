@@ -2,14 +2,12 @@ shred auto mode bench, two bursts through shred_ctrl in auto, the detector choos
 .include $ROOT/circuits/shred_top.sp
 
 * burst levels as source peaks, and the times of the sequence
-.param below_peak = 0.1
 .param above_peak = 0.2
 .param source_peak = 0.02
 .param first_start = 2.3u
-.param first_step = 2.7u
-.param first_stop = 3.45u
-.param second_start = 3.75u
-.param stop_time = 4.75u
+.param first_stop = 3.15u
+.param second_start = 3.35u
+.param stop_time = 4.2u
 
 * supply and reference, on from the start
 vdd vdd_board 0 {vdd}
@@ -50,10 +48,9 @@ rmode mode_logic mode 1k
 ren det_en en 1k
 rready ready 0 100k
 
-* carrier: the first burst steps from below P_up to above it, the second lies below P_dn
-venvelope envelope 0 pwl(0 0 {first_start} 0 {first_start + 1n} {below_peak} {first_step} {below_peak}
-+ {first_step + 1n} {above_peak} {first_stop} {above_peak} {first_stop + 1n} 0
-+ {second_start} 0 {second_start + 1n} {source_peak})
+* carrier: the first burst lies above P_up, the second below P_dn
+venvelope envelope 0 pwl(0 0 {first_start} 0 {first_start + 1n} {above_peak} {first_stop} {above_peak}
++ {first_stop + 1n} 0 {second_start} 0 {second_start + 1n} {source_peak})
 bsource source 0 v = v(envelope) * sin(2 * pi * 2.45e9 * time)
 rs source rfin 50
 rl rfout 0 50

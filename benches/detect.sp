@@ -1,6 +1,7 @@
 shred detector bench, threshold searches, step response and enable
 .param source_peak = 0.1
-.param search_steps = 7
+.param iref_current = 50u
+.param search_steps = 8
 .param probe_time = 90n
 .param amp = 0
 .param step_amp = 0
@@ -9,13 +10,13 @@ shred detector bench, threshold searches, step response and enable
 .param en_start = {vdd}
 .param en_time = 20n
 
-* bisection ranges in dB about source_peak, 25 points a carrier cycle
+* bisection ranges in dB about source_peak, 25 points a carrier cycle, 8 dB in 8 steps for 0.03 dB
 .csparam steps = {search_steps}
 .csparam reference = {source_peak}
-.csparam up_low = -3
-.csparam up_high = 3
-.csparam down_low = -5
-.csparam down_high = 1
+.csparam up_low = -4
+.csparam up_high = 4
+.csparam down_low = -6
+.csparam down_high = 2
 .csparam half = {vdd / 2}
 .csparam supply = {vdd}
 .csparam tstep = {1 / (25 * 2.45e9)}
@@ -29,7 +30,7 @@ shred detector bench, threshold searches, step response and enable
 vdd vdd_board 0 {vdd}
 rvdd vdd_board vdd_pad 0.05
 lvdd vdd_pad vdd 0.5n
-iref vdd_board iref 50u
+iref vdd_board iref {iref_current}
 rgnd vss ret 0.05
 lgnd ret 0 0.05n
 
@@ -167,10 +168,12 @@ wrdata burst.dat v(det)
 setplot const
 
 * enable at 20 ns, with that carrier and with none
+* at half the points a carrier cycle, because only the time at which DET rises is read here
+let coarse = 2 * tstep
 alterparam en_start = 0
 alterparam step_time = 0
 reset
-tran $&tstep $&enable 0 $&tstep
+tran $&coarse $&enable 0 $&coarse
 wrdata enable.dat v(det)
 alterparam step_amp = 0
 reset

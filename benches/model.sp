@@ -2,6 +2,7 @@ shred model bench, one tone in one mode
 .include $ROOT/circuits/shred_top.sp
 .param source_peak = 0.0356
 .param mode_level = {vdd}
+.param detector_level = 0
 
 * supply, reference and package returns
 vdd vdd_board 0 {vdd}
@@ -18,8 +19,9 @@ vs source 0 dc 0 sin(0 {source_peak} 2.45e9)
 rs source rfin 50
 rl rfout 0 50
 
-* detector off, as in manual mode
-ren en 0 1k
+* detector off, as in manual mode, unless a bench in auto mode sets detector_level
+ven detector_source 0 {detector_level}
+ren detector_source en 1k
 rdet det 0 100k
 
 xdut rfin rfout mode iref en det vdd vss shred_top

@@ -21,19 +21,20 @@ CYCLES = 49
 THRESHOLD_UP_DBM = -10.0
 THRESHOLD_DOWN_DBM = -12.0
 MARGIN_DB = 2.0
-# the first burst starts this far under P_up, so that it must not switch before its step
-UNDER_DB = 4.0
 
 
 @dataclass(frozen=True)
 class Sequence:
-    """Times (s) of the auto run: the first burst steps across P_up, the second starts under P_dn."""
+    """Times (s) of the auto run: the first burst starts over P_up in low mode, the second under P_dn in high mode.
+
+    Each burst lasts until ready has risen after its change and the debounce has taken
+    more than 4 samples in the new mode, so that a second change would show.
+    """
 
     first_start: float = 2.3e-6
-    first_step: float = 2.7e-6
-    first_stop: float = 3.45e-6
-    second_start: float = 3.75e-6
-    stop_time: float = 4.75e-6
+    first_stop: float = 3.15e-6
+    second_start: float = 3.35e-6
+    stop_time: float = 4.2e-6
 
     def parameters(self):
         return {name: f"{getattr(self, name):.9g}" for name in self.__dataclass_fields__}
@@ -47,12 +48,12 @@ def edges(time, value, threshold):
 
 
 def mode_changes(time, mode, sequence):
-    """Count of MODE changes after reset, and the delay of the rise after the first burst's step and of the fall
+    """Count of MODE changes after reset, and the delay of the rise after the first burst's start and of the fall
     after the second burst's start.
 
     A change that the crossings do not explain (a fall in the first burst, a rise
-    in the second, or a change before the step) still counts, so the count alone
-    shows a limit cycle or a false switch.
+    in the second, or a change before the first burst) still counts, so the count
+    alone shows a limit cycle or a false switch.
     """
     time = np.asarray(time, dtype=float)
     if len(time) < 2 or np.any(np.diff(time) < 0):
@@ -60,31 +61,30 @@ def mode_changes(time, mode, sequence):
     level = logic_level("mode", mode)
     changes = edges(time, mode, level)
 
-    rise = next((t for t, sense in changes if sense > 0 and sequence.first_step <= t < sequence.second_start), None)
+    rise = next((t for t, sense in changes if sense > 0 and sequence.first_start <= t < sequence.second_start), None)
     fall = next((t for t, sense in changes if sense < 0 and t >= sequence.second_start), None)
     if rise is None:
-        raise WindowError(f"MODE never rises after the first burst crosses P_up at {sequence.first_step * 1e6:.4g} us")
+        raise WindowError(f"MODE never rises after the first burst starts over P_up at {sequence.first_start * 1e6:.4g} us")
     if fall is None:
         raise WindowError(f"MODE never falls after the second burst starts at {sequence.second_start * 1e6:.4g} us")
     return {
         "changes": len(changes),
-        "delay_up_us": (rise - sequence.first_step) * 1e6,
+        "delay_up_us": (rise - sequence.first_start) * 1e6,
         "delay_down_us": (fall - sequence.second_start) * 1e6,
-        "delay_us": max(rise - sequence.first_step, fall - sequence.second_start) * 1e6,
+        "delay_us": max(rise - sequence.first_start, fall - sequence.second_start) * 1e6,
         "mode_rise_us": rise * 1e6,
         "mode_fall_us": fall * 1e6,
     }
 
 
 def burst_levels(time, output, mode, sequence, cycles=CYCLES, frequency=FREQUENCY):
-    """RFOUT power (dBm) in the last cycles before each crossing's change, and before each burst ends."""
+    """RFOUT power (dBm) in the last cycles before each change, and before each burst ends."""
     span = cycles / frequency
     level = logic_level("mode", mode)
     changes = edges(time, mode, level)
-    rise = next(t for t, sense in changes if sense > 0 and t >= sequence.first_step)
+    rise = next(t for t, sense in changes if sense > 0 and t >= sequence.first_start)
     fall = next(t for t, sense in changes if sense < 0 and t >= sequence.second_start)
     windows = {
-        "below_dbm": sequence.first_step - span,
         "above_dbm": rise - span,
         "first_high_dbm": sequence.first_stop - span,
         "second_dbm": fall - span,
@@ -106,7 +106,6 @@ def calibrate(bench):
     low, high = points
     targets = {
         "above": THRESHOLD_UP_DBM + MARGIN_DB - low.gain_db,
-        "below": THRESHOLD_UP_DBM - UNDER_DB - low.gain_db,
         "second": THRESHOLD_DOWN_DBM - MARGIN_DB - high.gain_db,
     }
     return targets, points
@@ -115,7 +114,7 @@ def calibrate(bench):
 def parse(argv):
     parser = argparse.ArgumentParser(
         prog="python3 -m shred.auto",
-        description="Auto mode through shred_ctrl: two bursts across the detector's thresholds, MODE changes counted.",
+        description="Auto mode through shred_ctrl: two bursts past the detector's thresholds, MODE changes counted.",
     )
     parser.add_argument("--deck", type=Path, default=DECK, help="deck template (%(default)s)")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once (%(default)s)")
@@ -128,14 +127,14 @@ def main(argv=None):
     sequence = Sequence()
 
     # burst levels
+    # with the detector on, because its biased sensing gate loads RFOUT more than an idle one
     calibration = model.Bench(sweep.read_template(CALIBRATION_DECK), header, netlist, folder, args.jobs,
-                              sweep.START, sweep.CYCLES)
+                              sweep.START, sweep.CYCLES, (("detector_level", "{vdd}"),))
     targets, points = calibrate(calibration)
 
     # auto run
     text = sweep.deck_text(
         sweep.read_template(args.deck), header, netlist, available_peak(targets["second"], sweep.SOURCE_OHMS),
-        below_peak=f"{available_peak(targets['below'], sweep.SOURCE_OHMS):.9g}",
         above_peak=f"{available_peak(targets['above'], sweep.SOURCE_OHMS):.9g}",
         **sequence.parameters(),
     )

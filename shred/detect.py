@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +16,7 @@ from shred.worst import worst
 DECK = sweep.ROOT / "benches" / "detect.sp"
 FREQUENCY = 2.45e9
 LOAD_OHMS = 50.0
-STEPS = 7
+STEPS = 8
 PROBE_NS = 90.0
 RESOLUTION_DB = 0.05
 
@@ -179,9 +180,13 @@ def main(argv=None):
     header, netlist, folder = sweep.environment()
     half = 0.5 * supply_voltage()
 
+    # a reference current set with signoff's --at reaches a command bench only through its environment
+    current = {}
+    if os.environ.get("SIGNOFF_IREF_CURRENT"):
+        current["iref_current"] = os.environ["SIGNOFF_IREF_CURRENT"]
     text = sweep.deck_text(
         sweep.read_template(args.deck), header, netlist, REFERENCE_PEAK,
-        search_steps=str(args.steps), probe_time=f"{args.probe_ns:g}n",
+        search_steps=str(args.steps), probe_time=f"{args.probe_ns:g}n", **current,
     )
     run_folder = folder / "detect"
     if run_folder.is_dir():

@@ -282,6 +282,7 @@ class Bench:
     jobs: int
     start: float
     cycles: int
+    parameters: tuple = ()
 
     def run(self, levels, held_out=False):
         """One point for each (mode, available input dBm) in levels."""
@@ -289,7 +290,7 @@ class Bench:
         for mode, level in levels:
             text = sweep.deck_text(
                 self.template, self.header, self.netlist, available_peak(level, sweep.SOURCE_OHMS),
-                mode_level=MODE_LEVEL[mode],
+                mode_level=MODE_LEVEL[mode], **dict(self.parameters),
             )
             name = f"{mode}_held_out" if held_out else f"{mode}_{sweep.tag(level)}"
             decks.append(sweep.prepare(self.folder, name, text, "model.sp", DATA))

@@ -22,7 +22,7 @@ def timeline(extra=()):
 
 @pytest.mark.parametrize("up, down", [(0.25e-6, 0.5e-6), (0.6e-6, 0.3e-6)])
 def test_delays_and_count(up, down):
-    rise = SEQUENCE.first_step + up
+    rise = SEQUENCE.first_start + up
     fall = SEQUENCE.second_start + down
     time = timeline([rise, rise + 0.2e-9, fall, fall + 0.2e-9])
     figures = auto.mode_changes(time, mode_wave(time, [rise, fall]), SEQUENCE)
@@ -33,9 +33,9 @@ def test_delays_and_count(up, down):
 
 
 def test_a_false_switch_is_counted():
-    # low mode falls back between bursts and rises again, a limit cycle of one period
-    early = SEQUENCE.first_start + 0.1e-6
-    changes = [early, early + 0.1e-6, SEQUENCE.first_step + 0.3e-6, SEQUENCE.second_start + 0.4e-6]
+    # a rise and fall before the first burst, as from a debounce that sampled with no carrier
+    early = SEQUENCE.first_start - 0.3e-6
+    changes = [early, early + 0.1e-6, SEQUENCE.first_start + 0.3e-6, SEQUENCE.second_start + 0.4e-6]
     time = timeline()
     figures = auto.mode_changes(time, mode_wave(time, changes), SEQUENCE)
     assert figures["changes"] == 4
@@ -50,7 +50,7 @@ def test_no_rise_fails():
 def test_no_fall_fails():
     time = timeline()
     with pytest.raises(WindowError, match="never falls"):
-        auto.mode_changes(time, mode_wave(time, [SEQUENCE.first_step + 0.3e-6]), SEQUENCE)
+        auto.mode_changes(time, mode_wave(time, [SEQUENCE.first_start + 0.3e-6]), SEQUENCE)
 
 
 def test_flat_mode_fails():
@@ -66,11 +66,10 @@ def test_time_running_backwards_fails():
 
 
 def test_burst_levels_read_each_window():
-    rise = SEQUENCE.first_step + 0.25e-6
+    rise = SEQUENCE.first_start + 0.35e-6
     fall = SEQUENCE.second_start + 0.5e-6
     time = np.unique(np.concatenate((timeline(), np.arange(2.2e-6, SEQUENCE.stop_time, T / 40))))
     peaks = [
-        (SEQUENCE.first_step, available_peak(-14.0) / 2),
         (rise, available_peak(-8.0) / 2),
         (SEQUENCE.first_stop, available_peak(6.0) / 2),
         (SEQUENCE.second_start, 0.0),
@@ -84,7 +83,6 @@ def test_burst_levels_read_each_window():
         start = stop
     output = amplitude * np.sin(2 * np.pi * F * time)
     figures = auto.burst_levels(time, output, mode_wave(time, [rise, fall]), SEQUENCE)
-    assert figures["below_dbm"] == pytest.approx(-14.0, abs=0.02)
     assert figures["above_dbm"] == pytest.approx(-8.0, abs=0.02)
     assert figures["first_high_dbm"] == pytest.approx(6.0, abs=0.02)
     assert figures["second_dbm"] == pytest.approx(-14.0, abs=0.02)
