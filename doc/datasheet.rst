@@ -469,6 +469,37 @@ Reset is asynchronous and active low, and leaves MODE low (low mode) and ready l
 
 The controller's bench compares it with a cycle model for about 4000 cycles of requests at random phases, back to back, during both counts and across resets, and finds 0 mismatches. A reset test from unknown inputs finds 0 unknown outputs. Through the stock OpenROAD flow for sky130hd it maps to 11 flip-flops on a 70 × 70 um die and routes with no violation. With 5 % early and late derates, its worst setup slack is 3.84 ns at the slow library (ss, 1.60 V, 100 °C) and its worst hold slack 0.16 ns at the fast library (ff, 1.95 V, −40 °C), from the logic and flow benches of the sign-off run.
 
+Auto mode
+---------
+
+In auto mode the output power detector shred_detect reads RFOUT, and shred_ctrl sets MODE from its output DET. The rule is one comparison with a threshold that MODE chooses. In low mode DET is 1 when RFOUT is above P_up (−10 dBm), and in high mode DET is 1 when RFOUT is above P_dn (−12 dBm). MODE therefore rises when the output passes P_up in low mode and falls when it drops under P_dn in high mode. After a rise the output is one step higher, far above P_dn, and after a fall one step lower, far under P_up, so the rule has no limit cycle. The radio's power-control loop should move its drive by the calibrated step when the mode changes, and it can read the mode from MODE.
+
+The detector compares average currents. A capacitive tap of 4 pF passes 0.85 of RFOUT to the gate of a thick-oxide sensing device (nfet_g5v0d10v5, 160/2 um), and a reference pair of half its width each has its gates ΔV above and below the sensing gate's bias. In a square-law device the sensing device and the pair carry the same average current when the gate amplitude is √2·ΔV, whatever the device's k and bias, so the threshold is set by ΔV and the tap ratio. ΔV is IDET, 25 uA mirrored from IREF in shred_bias, through a string of ten equal res_high_po units, and MODE selects five units (low mode) or four units (high mode) on each side, so P_dn lies 1.94 dB under P_up. An lvt PMOS mirror compares the two currents, 60 kohm between its two sides turns their difference into a voltage, and a differential pair and the output gate turn that into DET. The mirror's gate capacitance filters the carrier. With EN low, IDET is cut, the string and both sides are parked and DET is held at 0.
+
+.. list-table:: Auto-mode ports
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Direction
+     - Description
+   * - auto_en
+     - input (shred_ctrl)
+     - asynchronous, 1 = auto mode; mode_req is then ignored
+   * - tx_on
+     - input (shred_ctrl)
+     - asynchronous, high while a burst is on; det is sampled only then
+   * - det_en
+     - internal
+     - from shred_ctrl to EN of shred_detect, the synchronised auto_en
+   * - DET
+     - internal
+     - from shred_detect to det of shred_ctrl, 1 = output above the threshold of the present mode
+
+shred_ctrl passes auto_en, tx_on and det through two-flop synchronisers. In auto it samples det only while tx_on is high, ready is high and no hold count runs, and it takes a new value of det only after 4 equal samples in a row (125 ns). It holds off for 4 cycles (125 ns) after tx_on rises and for 16 cycles (500 ns) after auto_en rises. Each of those events, and each mode change, clears the debounce. Between bursts the mode holds, so a burst starts in the mode of the last one, and a change of auto_en never changes the mode by itself. A change taken in auto lowers ready for the settle count like a manual one.
+
+@@AUTO_TABLES@@
+
 Mode change and start-up
 ------------------------
 

@@ -172,9 +172,25 @@ The replica in shred_bias carries 15 times a segment's source resistance, and it
 The planted layout fault `tests/faults/array_source_strips_short.patch` stops the metal over the M1 sources at the diffusion, so no source reaches its pin. LVS in `signoff/shred_array.toml` catches it.
 ## Mode controller
 
-`rtl/shred_ctrl.sv` is synthesisable SystemVerilog. mode_req passes through a two-flop synchroniser. On the clock edge at which the synchronised request differs from MODE, MODE takes the request and ready falls, so a request is complete when MODE equals the request and ready is high. ready rises again 10 edges (312 ns) later, against at most 163 ns for the output to settle within 0.05 dB after a mode change on the extracted core (mode bench, ss_cold). After reset is released, ready stays low until the 66th clock edge, 2.03 to 2.06 us later depending on the phase of the release, which covers the 2 us start-up limit of the bias when reset is released no earlier than the start of the supply ramp. A change during the start-up count keeps the longer wait, and the edge that takes it does not count, so each such change delays ready by one edge. Reset is asynchronous and active low, and leaves MODE low and ready low.
+`rtl/shred_ctrl.sv` is synthesisable SystemVerilog. mode_req passes through a two-flop synchroniser. On the clock edge at which the synchronised request differs from MODE, MODE takes the request and ready falls, so a request is complete when MODE equals the request and ready is high. ready rises again 10 edges (312 ns) later, against at most 163 ns for the output to settle within 0.05 dB after a mode change on the extracted core (mode bench). After reset is released, ready stays low until the 66th clock edge, 2.03 to 2.06 us later depending on the phase of the release, which covers the 2 us start-up limit of the bias when reset is released no earlier than the start of the supply ramp. A change during the start-up count keeps the longer wait, and the edge that takes it does not count, so each such change delays ready by one edge. Reset is asynchronous and active low, and leaves MODE, ready and det_en low.
 
-`tests/logic/shred_ctrl_tb.sv` runs the controller against a cycle model written apart from the RTL, for about 4000 cycles of a 31.25 ns clock from a fixed seed. Requests arrive at random phases away from the clock edges, back to back, during the settle and start-up counts and as short pulses, and reset is asserted at random phases in the middle of sequences. The bench compares the outputs on every falling edge, counts an unknown output as an error, and also fails if any of five cases (changes in start-up, changes in settle, changes while ready, ready rising, resets) occurs fewer than 10 times. `tests/logic/shred_ctrl_reset.sv` starts with every input unknown and counts every sample at which mode or ready is unknown, in reset without a clock, in reset with the clock running and after release. `python3 -m shred.logic` runs both in Icarus and prints errors and reset_unknowns.
+In auto mode (auto_en high) the request is the detector's DET instead of mode_req. auto_en, tx_on and det each pass their own two-flop synchroniser, and det_en, which enables the detector, is the synchronised auto_en.
+
+| Rule | Behaviour |
+|---|---|
+| Request | synchronised mode_req with auto_en low; the debounced det with auto_en high, when mode_req is ignored |
+| Debounce | det counts only after 4 equal samples in a row (125 ns) |
+| Sampling | only while tx_on is high, ready is high and no hold count runs |
+| Hold after tx_on rises | 4 cycles (125 ns), against 31 ns for DET to settle on a burst (detect bench, burst_ns, ss_hot) |
+| Hold after auto_en rises | 16 cycles (500 ns), against 452 ns for the detector to enable (detect bench, enable_ns, ss_cold) |
+| Debounce cleared by | a mode change, tx_on rising, auto_en rising |
+| Between bursts | the mode holds, because det is not sampled while tx_on is low |
+| auto_en rising | asks for no change: in manual mode the debounced value follows the request |
+| auto_en falling | mode_req is the request again, and a difference is an ordinary change |
+
+With auto_en low the controller's outputs equal those of the manual-only controller cycle for cycle. In a steady burst, a change of det reaches MODE on the 7th edge (211 ns).
+
+`tests/logic/shred_ctrl_tb.sv` runs the controller against a cycle model written apart from the RTL, for 40,004 cycles of a 31.25 ns clock from a fixed seed. Requests, det, tx_on and auto_en change at random phases away from the clock edges, back to back, during the settle, hold and start-up counts and as short pulses, and reset is asserted at random phases in the middle of sequences, in manual and in auto. The bench compares the outputs on every falling edge, counts an unknown output as an error, and also fails if any of its cases occurs fewer than 10 times: changes in start-up, in settle and while ready, ready rising, resets, auto changes, det pulses shorter than the debounce, det changing during a settle count, gaps held in high mode, tx_on rising during a pending debounce, resets in auto, and auto_en rising and falling in each mode. `tests/logic/shred_ctrl_reset.sv` starts with every input unknown and counts every sample at which mode, ready or det_en is unknown, in reset without a clock, in reset with the clock running and after release. `python3 -m shred.logic` runs both in Icarus and prints errors and reset_unknowns.
 
 `python3 -m shred.flow` (`make flow`, and the bench flow in `signoff/shred.toml`) takes the controller through the stock OpenROAD-flow-scripts flow for sky130hd in `$FLOW_HOME`, with the settings in `flow/config.mk` and the constraints in `flow/shred_ctrl.sdc`, to a routed GDS. Everything it writes stays in `build/flow`, or in the run folder when signoff runs it. Yosys reads the SystemVerilog with its own frontend. The controller maps to 11 flip-flops on a 70 × 70 um die with a 50 × 50 um core, wide enough for VDD and VSS straps of the stock power grid on metal 4 and metal 5.
 
