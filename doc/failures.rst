@@ -116,3 +116,23 @@ Detector mismatch
 The first detector had a threshold spread of 0.50 dB (P_up) and 0.68 dB (P_dn) standard deviation over 12 samples at tt, and at ss_hot one sample put P_dn at −14.18 dBm and another below −15 dBm. The decision was taken by a one-sixth copy of the mirror output and of the reference pair, whose small devices set most of the offset, and the lvt mirror was 60 um² a device. The decision is now taken by an lvt differential pair that reads RD against SD, where the 120 kohm between them turns the current difference into a voltage, so 2 mV of offset in that pair is only 17 nA. The mirror was made 160 um² at a Vov three times the sensing device's. A standard PMOS mirror, tried for its lower mismatch, left SD at 0.29 V at ss_cold and the decision pair without current, so the mirror stays lvt. The spread was then 0.44 and 0.51 dB at tt and 0.45 and 0.56 dB at ss_hot, with the worst sample 0.24 dB inside the P_dn row. The sensing device, the reference pair and the mirror were then doubled, with a tap of 4 pF for the same share of RFOUT at the larger gate. The spread fell only to 0.39 and 0.45 dB at tt, and the worst sample at ss_hot put P_dn at −14.00 dBm. P_up and P_dn of a sample moved together (hysteresis spread 0.08 dB), which points at the size of the offsets rather than at an offset in the comparison. Over the 12 samples the threshold followed IDET with a correlation of 0.76 and about 1.8 dB per dB of IDET, because IDET also sets the sensing side's bias. IDET came through a 4 um² NMOS and a 20 um² PMOS mirror in shred_bias. The reference mirror there is now 4 um long (32 and 16 um wide) and the PMOS mirror 2 um long, with every ratio kept, and the spread is 0.25 and 0.32 dB at tt and 0.31 and 0.41 dB at ss_hot, where the worst P_dn is −13.48 dBm. String units of four times the area changed nothing, so they were kept small. The bias rows moved by less than 0.1 ohm and 0.1 degree at tt.
 
 The larger tap made the enable time exceed the bench's 480 ns window, because IDET charges the tap through the bias of the sensing gate. IDET was raised from 12.5 to 25 uA, with string units of half the resistance, and the enable time is back to 340 to 450 ns.
+
+Detector fault outside the threshold search
+-------------------------------------------
+
+The first sign-off run with the planted detector fault (tap selection on the opposite phase of MODE) gave a hysteresis of about −1.9 dB at tt, ss_hot and ff_cold, but at ss_cold the faulted P_dn lay above the top of the search (−9 dBm), the bench failed there, and the sign-off tool did not count the fault as caught. The searches now span 8 dB in 8 steps (−14 to −6 dBm for P_up and −16 to −8 dBm for P_dn), which holds the faulted thresholds at every corner with a resolution of 0.03 dB.
+
+Auto run calibrated with the detector off
+-----------------------------------------
+
+The auto bench sets its burst levels from one tone run in each mode at the same corner. With the detector off in those runs, the bursts came out 0.3 to 0.35 dB above their targets, because the sensing gate, biased in auto mode, loads RFOUT more than a parked one. The calibration runs now have the detector on.
+
+Sign-off run over the CI budget
+-------------------------------
+
+The first sign-off run with auto mode took 37 minutes in CI on 8 cores. The sign-off tool starts the benches in the order of the rows, so the two auto runs, about 15 minutes each and last among the rows, ran alone at the end. The auto rows now come first among the project's own rows, the bursts start past their thresholds instead of stepping across them (1.7 us of carrier in place of 2.15 us), and the detector's enable test runs at half the time points.
+
+Detector probe read two ways
+----------------------------
+
+In the second sign-off run one mismatch sample at tt failed its P_dn search with a bracket of 0.125 dB. At one probe DET was still rising through its last 2 ns. The deck took its decision from the time average of DET over that window (0.9002 V, high), while the post read the plain mean of the samples (0.8999 V, low), so the two disagreed on that probe and the post found a wider bracket. The post now takes the same time average.

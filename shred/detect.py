@@ -53,13 +53,20 @@ def tone_dbm(record):
 
 
 def final_level(record, half, window=DECIDE):
-    """Whether DET is high, from its mean over the last window of the record."""
-    time = record.scale
+    """Whether DET is high, from its time average over the last window of the record.
+
+    The deck decides each probe from the same average (meas avg), so the two must
+    agree where DET is still moving at the end of a probe.
+    """
+    time = np.asarray(record.scale, dtype=float)
     det = np.asarray(record["v(det)"], dtype=float)
-    inside = time >= time[-1] - window
+    start = time[-1] - window
+    inside = time > start
     if np.count_nonzero(inside) < 2:
         raise DataError(f"{record.path}: fewer than 2 samples in the last {window * 1e9:g} ns")
-    return bool(det[inside].mean() > half)
+    span = np.concatenate(([start], time[inside]))
+    value = np.concatenate(([np.interp(start, time, det)], det[inside]))
+    return bool(np.trapezoid(value, span) / window > half)
 
 
 def threshold(probes, resolution=RESOLUTION_DB):

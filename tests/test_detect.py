@@ -174,3 +174,22 @@ def test_command_line_refuses_an_empty_search(run_folder):
     with pytest.raises(MeasureError, match="at least one step"):
         detect.main(["--steps", "0"])
 
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_decision_is_the_time_average_of_det(rising):
+    # DET switches 0.2 ns into the last 2 ns, sampled densely before it switches, so the plain mean of
+    # the samples lies on the other side of half from the time average that the deck's meas avg takes
+    end = 100e-9
+    switch = end - 1.8e-9
+    time = np.unique(np.concatenate((
+        np.linspace(0.0, end - 2.1e-9, 50),
+        np.linspace(end - 2e-9, switch - 1e-12, 200),
+        np.linspace(switch, end, 5),
+    )))
+    before, after = (0.0, VDD) if rising else (VDD, 0.0)
+    det = np.where(time < switch, before, after)
+    record = detect.waveform.Record("probe.dat", "time", time, {"v(det)": det})
+    inside = time >= end - 2e-9
+    assert (det[inside].mean() > HALF) != rising
+    assert detect.final_level(record, HALF) == rising
