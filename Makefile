@@ -5,7 +5,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 SAMPLES := 200
 JOBS ?= 2
 
-.PHONY: all test signoff typical compress schematic mismatch plots ground iref auto-corners gds picture logic flow ctrl crossed $(BENCHES) clean
+.PHONY: all test signoff typical compress schematic mismatch plots ground iref auto-corners detector-on detector-iref gds picture logic flow ctrl crossed $(BENCHES) clean
 
 all: test signoff
 
@@ -55,14 +55,27 @@ mismatch:
 plots:
 	PYTHONPATH=. python3 doc/plots.py
 
-# S-parameters at tt against the VSS return inductance and the shared source resistance
+# S-parameters and stability against the VSS return inductance (tt, ss_cold) and the shared source resistance (tt),
+# where a sweep point outside a row's limit is printed as missed and the next sweep still runs
 ground:
-	signoff sim $(CONFIG) sparam --corner tt --at ground_henry=0,0.05n,0.1n,0.2n
-	signoff sim $(CONFIG) sparam --corner tt --at r_shared=0,0.05,0.1,0.25,0.5,1
+	-signoff sim $(CONFIG) sparam --corner tt,ss_cold --at ground_henry=0,0.05n,0.075n,0.09n,0.1n,0.2n
+	-signoff sim $(CONFIG) sparam --corner tt --at r_shared=0,0.05,0.1,0.25,0.5,1
 
 # the auto run at all four corners, where CI runs tt and ss_hot
 auto-corners: gds ctrl
 	signoff sim $(CONFIG) auto --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/auto
+
+# S-parameters and stability with the detector on, as in auto mode, not part of CI
+detector-on: gds ctrl
+	signoff sim $(CONFIG) sparam --corner tt,ss_hot,ss_cold,ff_cold --at detector_level=1.62 -j $(JOBS) --out build/detector_on
+
+# detector thresholds with IREF made as 1 V over a res_high_po (w 0.35, l 19.1), which gives 50 uA at tt
+# and 58.66, 46.68 and 58.25 uA at ss_hot, ss_cold and ff_cold with the kit's resistor corners, not part of CI
+detector-iref: gds ctrl
+	signoff sim $(CONFIG) detect --corner tt --samples 0 --out build/detector_iref/tt
+	signoff sim $(CONFIG) detect --corner ss_hot --samples 0 --at iref_current=58.66u --out build/detector_iref/ss_hot
+	signoff sim $(CONFIG) detect --corner ss_cold --samples 0 --at iref_current=46.68u --out build/detector_iref/ss_cold
+	signoff sim $(CONFIG) detect --corner ff_cold --samples 0 --at iref_current=58.25u --out build/detector_iref/ff_cold
 
 # gain and idle at tt at the ends of the datasheet's IREF range, not part of CI
 iref: gds ctrl

@@ -3,6 +3,7 @@ shred s-parameter bench, both modes, each port driven in turn
 
 * supply, reference and package returns
 .param ground_henry = 0.05n
+.param detector_level = 0
 vdd vdd_board 0 {vdd}
 rvdd vdd_board vdd_pad 0.05
 lvdd vdd_pad vdd 0.5n
@@ -18,8 +19,9 @@ rs source rfin 50
 vl load 0 dc 0 ac 0
 rl rfout load 50
 
-* detector off, as in manual mode
-ren en 0 1k
+* detector off, as in manual mode, unless detector_level is set
+ven detector_source 0 {detector_level}
+ren detector_source en 1k
 rdet det 0 100k
 
 xdut rfin rfout mode iref en det vdd vss shred_top

@@ -1,20 +1,20 @@
 SHRED 2.45 GHz segmented transmit driver
 ========================================
 
-SHRED is the transmit driver of a wireless microcontroller on SKY130. It takes a 2.45 GHz carrier from a 50 ohm source and drives a 50 ohm load in one of two modes. High mode gives about 12.8 dB of power gain at typical conditions, and low mode gives 13.6 dB less for a fifth of the core current. The step between the modes holds within 0.2 dB over process, supply, temperature and mismatch without a trim, so a power-control loop can calibrate it once and trust it.
+SHRED is the transmit driver of a wireless microcontroller on SKY130. It takes a 2.45 GHz carrier from a 50 ohm source and drives a 50 ohm load in one of two modes. High mode gives about 12.9 dB of power gain at typical conditions, and low mode gives 13.6 dB less for a fifth of the core current. The step between the modes holds within 0.25 dB over process, supply, temperature and mismatch without a trim, so a power-control loop can calibrate it once and trust it. In auto mode an on-chip detector chooses the mode from the output power.
 
 Operation
 ---------
 
-The core is five equal common-source segments that share one input network, one gate bias line and one output node. Each segment is an nfet_01v8 (M1, 90/0.15 um) under an nfet_g5v0d10v5 cascode (M2, 300/0.5 um). Segment 1 is always on. Segments 2 to 5 are switched together by MODE. Every on segment runs at the same current density in both modes, so gm is in proportion to the number of on segments and the step is 20·log10(5) = 13.98 dB into a fixed load. The step measures 13.55 to 13.75 dB over the corners and mismatch, because in high mode the four extra gates load RFIN a little more, and the larger output swing reaches each M1 drain through its cascode and modulates M1 through its output conductance.
+The core is five equal common-source segments that share one input network, one gate bias line and one output node. Each segment is an nfet_01v8 (M1, 90/0.15 um) under an nfet_g5v0d10v5 cascode (M2, 300/0.5 um). Segment 1 is always on. Segments 2 to 5 are switched together by MODE. Every on segment runs at the same current density in both modes, so gm is in proportion to the number of on segments and the step is 20·log10(5) = 13.98 dB into a fixed load. The step measures 13.43 to 13.68 dB over the corners and mismatch, because in high mode the four extra gates load RFIN a little more, and the larger output swing reaches each M1 drain through its cascode and modulates M1 through its output conductance.
 
 The mode switch acts on the bias path only. Each gate is fed from RFIN by its own 0.7 pF coupling capacitor and biased from the BIAS line through two resistors in series (Rb1 20 kohm, Rb2 10 kohm). In low mode a small nfet_01v8 (M3) grounds the midpoint of the pair, so an off gate sits at 0 V DC while it still floats at the carrier. RFIN therefore sees the same network in both modes, and the input match does not move with the mode. The cascodes of all five segments stay biased in both modes, so the output node carries the same capacitance in both.
 
 The bias line is set by a 1/15 replica of one segment, fed from the 50 uA reference IREF through PMOS mirrors, which puts 3.35 mA in each on segment. A folded flipped voltage follower (shred_fvf) copies the replica's gate voltage onto the BIAS line and holds its output impedance under 10 ohm up to 5 MHz, so a mode change does not pull the line. The common cascode gate CASC is held at VDD through 2 kohm with 20 pF of decoupling.
 
-The output is an L-match: a 2.7 nH coil of Q 10 from the drain node to VDD and a 2 pF series capacitor to RFOUT, with 50 pF of supply decoupling at the coil's supply end. The coil is outside the core and is modelled as an inductor with its loss.
+The output is an L-match: a 2.35 nH coil of Q 10 from the drain node to VDD and a 2.5 pF series capacitor to RFOUT, with 50 pF of supply decoupling at the coil's supply end. A damping arm of 0.5 pF and 25 ohm from RFOUT to VSS keeps the output lossy above the band, where the VSS bond would otherwise close a loop around the stage, and costs about 7 % of the output power at the carrier. The match is tuned with the detector's tap (0.65 pF at RFOUT) and the damping arm in place. The coil is outside the core and is modelled as an inductor with its loss.
 
-The mode controller shred_ctrl synchronises an asynchronous mode request to a 32 MHz clock, drives MODE, and reports with ready when the output has settled in the requested mode.
+The mode controller shred_ctrl synchronises an asynchronous mode request to a 32 MHz clock, drives MODE, and reports with ready when the output has settled in the requested mode. In auto mode an output power detector chooses the mode instead (see Auto mode).
 
 .. code-block:: text
 
@@ -29,7 +29,8 @@ The mode controller shred_ctrl synchronises an asynchronous mode request to a 32
    IREF ----> shred_bias --VREF--> shred_fvf --BIAS    |    |
                          --CASC------------------------+----+
    mode_req --> shred_ctrl --MODE--> shred_driver --SW-+
-   clk, rst_n       |
+   auto_en, tx_on   |  ^  +--det_en--> shred_detect <--tap-- RFOUT
+   clk, rst_n       |  +------------------ DET
                     +--> ready
 
 Ports
@@ -56,7 +57,7 @@ Ports
      - 1.62 to 1.98 V
    * - VSS
      - ground
-     - return to the board, at most 0.2 nH (see Application notes)
+     - return to the board, at most 0.075 nH (see Application notes)
    * - clk
      - input
      - 32 MHz controller clock, 1.8 V CMOS
@@ -69,9 +70,18 @@ Ports
    * - ready
      - output
      - high when MODE has followed the request and the output has settled
+   * - auto_en
+     - input
+     - asynchronous, 1 = auto mode, in which the detector chooses the mode and mode_req is ignored
+   * - tx_on
+     - input
+     - asynchronous, high while a burst is on; in auto mode the detector is read only then
    * - MODE
      - internal
      - from shred_ctrl to the core, 1 = high mode; also a core port for use without the controller
+   * - EN, DET
+     - internal
+     - detector enable from det_en of shred_ctrl, and the detector's output to det of shred_ctrl; also core ports
 
 Operating conditions
 --------------------
@@ -93,9 +103,9 @@ Operating conditions
      - 27
      - 85
    * - Reference current IREF (uA)
-     - 
+     - 45
      - 50
-     - 
+     - 55
    * - Carrier (GHz)
      - 
      - 2.45
@@ -120,7 +130,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V, 27 °C; ss_hot: slow, 1.62 V, 85 °C, low resistors and capacitors; ss_cold: slow, 1.62 V, −40 °C, high resistors and capacitors; ff_cold: fast, 1.98 V, −40 °C, low resistors and capacitors), and typical is tt. Every figure comes from `signoff run signoff/shred.toml` on the released design, from the bench named in the last column. "Extracted" means the array as Magic extracts it from the drawn layout (capacitance only, with the computed source resistance), with the other blocks as schematic. "Model" means the Rapp model fitted in the same run to transistor sweeps on the extracted array.
+Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V, 27 °C; ss_hot: slow, 1.62 V, 85 °C, low resistors and capacitors; ss_cold: slow, 1.62 V, −40 °C, high resistors and capacitors; ff_cold: fast, 1.98 V, −40 °C, low resistors and capacitors), and typical is tt. Every figure comes from `signoff run signoff/shred.toml` in the CI run of commit 522207e, from the bench named in the last column. "Extracted" means the array as Magic extracts it from the drawn layout (capacitance only, with the computed source resistance), with the other blocks as schematic. "Model" means the Rapp model fitted in the same run to transistor sweeps on the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -136,95 +146,95 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - Source
    * - Power gain, high mode
      - −25 dBm available input
-     - 10.62
-     - 12.78
-     - 13.75
+     - 10.79
+     - 12.92
+     - 13.81
      - dB
      - ≥ 9
      - extracted, gain bench
    * - Power gain, low mode
      - −25 dBm available input
-     - −3.07
-     - −0.86
-     - 0.17
+     - −2.81
+     - −0.65
+     - 0.34
      - dB
      - 
      - extracted, gain bench
    * - Gain step
      - −25 dBm available input
-     - 13.58
-     - 13.64
-     - 13.69
+     - 13.47
+     - 13.57
+     - 13.61
      - dB
      - 12.5 to 15.5
      - extracted, gain bench
    * - Gain step with mismatch
      - 12 samples a corner
-     - 13.55
+     - 13.43
      - 
-     - 13.75
+     - 13.68
      - dB
      - 12.5 to 15.5
      - extracted, gain bench
    * - Gain step, whole circuit with shred_ctrl
      - −10 dBm, from power-up
+     - 13.55
+     - 13.60
      - 13.62
-     - 13.65
-     - 13.68
      - dB
      - 12.5 to 15.5
      - extracted, system bench
    * - Output 1 dB compression, high mode
      - 
-     - +7.11
-     - +9.86
-     - +11.04
+     - +6.75
+     - +9.05
+     - +10.21
      - dBm
      - ≥ +5
      - model, model bench
    * - Input 1 dB compression, high mode
      - available power
-     - −4.03
-     - −1.88
-     - −1.70
+     - −4.61
+     - −2.84
+     - −2.58
      - dBm
      - 
      - model, model bench
    * - Saturated output, high mode
      - Rapp Asat
-     - +11.1
-     - +13.5
-     - +15.3
+     - +9.9
+     - +11.8
+     - +13.1
      - dBm
      - 
      - model, model bench
    * - IMD3, high mode
      - two tones, 6 dB below input P1dB
-     - −37.5
-     - −37.5
-     - −37.1
+     - −38.4
+     - −38.4
+     - −37.9
      - dBc
      - ≤ −30 (stretch)
      - model, model bench
    * - Average efficiency with mode switching
      - use profile
      - 1.64
-     - 1.89
-     - 2.24
+     - 1.87
+     - 2.17
      - %
      - 
      - model, model bench
    * - Average efficiency, high mode alone
      - use profile
      - 0.77
-     - 0.89
-     - 1.06
+     - 0.88
+     - 1.03
      - %
      - 
      - model, model bench
    * - Efficiency ratio
      - switching over high mode alone
-     - 2.10
+     - 2.11
      - 2.12
      - 2.12
      - 
@@ -232,63 +242,111 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - model, model bench
    * - Model gain error, high mode
      - at the model's input P1dB
-     - 0.002
-     - 0.018
-     - 0.018
+     - 0.012
+     - 0.012
+     - 0.035
      - dB
      - ≤ 0.5
      - model against extracted
    * - Model gain error, low mode
      - at −10 dBm output
-     - 0.009
-     - 0.009
-     - 0.014
+     - 0.008
+     - 0.008
+     - 0.012
      - dB
      - ≤ 0.5
      - model against extracted
    * - Supply current, high mode
-     - no drive
-     - 16.48
-     - 17.70
-     - 18.54
+     - no drive, detector on
+     - 17.18
+     - 17.95
+     - 18.63
      - mA
      - 
      - extracted, idle bench
    * - Supply current, low mode
-     - no drive
-     - 4.05
-     - 4.27
-     - 4.45
+     - no drive, detector on
+     - 4.30
+     - 4.40
+     - 4.54
      - mA
      - 
      - extracted, idle bench
    * - Low-mode quiescent current
      - share of high mode
-     - 24.0
-     - 24.1
-     - 24.6
+     - 24.4
+     - 24.5
+     - 25.0
      - %
      - ≤ 30
      - extracted, idle bench
    * - DC power, high mode
-     - no drive
-     - 26.7
-     - 31.9
-     - 36.7
+     - no drive, detector on
+     - 27.8
+     - 32.3
+     - 36.9
      - mW
      - ≤ 35 at tt
      - extracted, idle bench
+   * - Input S11, worse mode
+     - 2.45 GHz
+     - −11.7
+     - −11.5
+     - −10.6
+     - dB
+     - ≤ −10 at tt (stretch)
+     - extracted, sparam bench
+   * - Output S22, worse mode
+     - 2.45 GHz
+     - −7.7
+     - −7.4
+     - −7.1
+     - dB
+     - 
+     - extracted, sparam bench
+   * - Reverse S12, worse mode
+     - 2.45 GHz
+     - −35.9
+     - −34.9
+     - −33.9
+     - dB
+     - 
+     - extracted, sparam bench
+   * - Stability factor μ, least
+     - 0.1 to 10 GHz, worse mode
+     - 1.011
+     - 1.012
+     - 1.013
+     - 
+     - ≥ 1 (project row)
+     - extracted, sparam bench
+   * - Voltage margin in overdrive, least
+     - +5 dBm available, 50 ohm and 3 : 1 VSWR at four phases
+     - 0.524
+     - 0.625
+     - 0.689
+     - V
+     - ≥ 0 (project row)
+     - extracted, overdrive bench
+   * - On-chip VDD peak in overdrive
+     - same
+     - 1.682
+     - 1.878
+     - 2.085
+     - V
+     - 
+     - extracted, overdrive bench
    * - Bias buffer output impedance
      - DC to 5 MHz, worse mode
-     - 2.59
-     - 4.28
-     - 4.78
+     - 2.50
+     - 4.24
+     - 4.68
      - ohm
      - ≤ 10
      - schematic buffer, bias bench
    * - Bias buffer loop phase margin
      - worse mode
-     - 57.1
+     - 57.2
      - 61.3
      - 62.5
      - deg
@@ -296,16 +354,16 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - schematic buffer, bias bench
    * - Bias buffer loop crossover
      - worse mode
-     - 404
-     - 487
-     - 670
+     - 407
+     - 489
+     - 679
      - MHz
      - 
      - schematic buffer, bias bench
    * - Bias settling after a 1 us supply ramp
      - from the start of the ramp
      - 1.07
-     - 1.10
+     - 1.11
      - 1.14
      - us
      - ≤ 2
@@ -320,22 +378,22 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - extracted, startup bench
    * - Output settling after a mode change
      - within 0.05 dB, worse edge
-     - 110
+     - 109
      - 144
-     - 163
+     - 162
      - ns
      - ≤ 250 (project row)
      - extracted, mode bench
    * - Least idle Vds − Vdsat of M1
      - high mode
-     - 0.27
+     - 0.26
      - 0.48
      - 0.70
      - V
      - ≥ 0.26 at ss_hot, ss_cold (project row)
      - extracted, idle bench
 
-At tt the input S11 is −11.4 dB in high mode and −12.9 dB in low mode (extracted, sparam bench), and S21 is 12.78 dB in high mode. Over ten further crossings of process, supply, temperature and passives inside the operating conditions, every row above that has a limit holds (`make crossed`, README). The DC power limit of 35 mW applies at tt, and the power at 1.98 V reaches 36.7 mW at ff_cold.
+At tt the input S11 is −11.5 dB in high mode and −12.9 dB in low mode, and S21 is 12.93 dB in high mode, flat within 0.02 dB from 2.400 to 2.4835 GHz (extracted, sparam bench). The least stability factor lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.025, and above 5 GHz at least 1.066. The DC power limit of 35 mW applies at tt, and the power at 1.98 V reaches 36.9 mW at ff_cold. The detector's figures are under Auto mode.
 
 Model of gain and compression
 -----------------------------
@@ -368,72 +426,87 @@ IMD3 is taken with two equal tones whose average input power is 6 dB below the m
      - ss_cold
      - ff_cold
    * - G0, high mode (dB)
-     - 12.74
-     - 10.59
-     - 13.43
-     - 13.73
+     - 12.89
+     - 10.76
+     - 13.55
+     - 13.79
    * - G0, low mode (dB)
-     - −0.86
-     - −3.08
-     - −0.21
-     - 0.17
+     - −0.63
+     - −2.82
+     - −0.02
+     - 0.34
    * - Saturated output, high mode (dBm)
-     - +13.54
-     - +11.06
-     - +12.27
-     - +15.26
+     - +11.78
+     - +9.92
+     - +10.81
+     - +13.10
    * - Saturated output, low mode (dBm)
-     - +5.14
-     - −0.09
-     - +1.49
-     - +7.38
+     - +5.50
+     - +0.17
+     - +1.59
+     - +7.66
    * - p, high mode
-     - 1.47
-     - 1.41
-     - 1.43
-     - 1.35
+     - 1.75
+     - 1.61
+     - 1.70
+     - 1.70
    * - p, low mode
      - 0.92
      - 1.18
      - 1.11
-     - 0.87
+     - 0.86
    * - Fit error, high mode, rms (dB)
-     - 0.036
+     - 0.018
+     - 0.019
+     - 0.033
      - 0.017
-     - 0.023
-     - 0.010
    * - Fit error, low mode, rms (dB)
      - 0.005
      - 0.007
-     - 0.005
-     - 0.009
+     - 0.006
+     - 0.008
    * - Output P1dB, high mode (dBm)
-     - +9.86
-     - +7.11
-     - +8.40
-     - +11.04
+     - +9.05
+     - +6.75
+     - +7.94
+     - +10.21
    * - Step, model (dB)
+     - 13.52
      - 13.59
-     - 13.67
-     - 13.64
-     - 13.56
+     - 13.57
+     - 13.45
    * - Supply current at −25 dBm, high mode (mA)
-     - 17.71
-     - 17.10
-     - 16.49
-     - 18.55
+     - 17.88
+     - 17.46
+     - 17.08
+     - 18.56
    * - Supply current at −25 dBm, low mode (mA)
+     - 4.31
      - 4.27
      - 4.19
-     - 4.06
-     - 4.45
+     - 4.46
    * - Held-out low-mode input (dBm)
-     - −8.95
-     - −6.67
-     - −9.58
-     - −10.01
+     - −9.18
+     - −6.94
+     - −9.77
+     - −10.18
+   * - Low-mode compression at P_up + 2 dB (dB)
+     - 0.28
+     - 0.43
+     - 0.35
+     - 0.23
+   * - Efficiency ratio, high mode from −14 dBm
+     - 1.63
+     - 1.63
+     - 1.63
+     - 1.63
+   * - Efficiency ratio, low mode up to −8 dBm
+     - 2.26
+     - 2.26
+     - 2.25
+     - 2.27
 
-The low-mode curve is used only up to −10 dBm out, and its saturation is extrapolated beyond the highest simulated low-mode output (−1.2 dBm at tt), so psat_low is a fitted parameter rather than a measured output. No simulated point showed gain expansion before compression.
+The low-mode curve is used up to −6 dBm out (the compression at P_up + 2 dB with P_up at its row limit), and its saturation is extrapolated beyond the highest simulated low-mode output (−1.0 dBm at tt, −3.5 dBm at ss_hot), so psat_low is a fitted parameter rather than a measured output. No simulated point showed gain expansion before compression.
 
 Mode controller
 ---------------
@@ -456,6 +529,15 @@ shred_ctrl (`rtl/shred_ctrl.sv`) runs from a 32 MHz clock. mode_req is asynchron
    * - Reset release to ready high
      - 65 to 66
      - 2.03 to 2.06 us
+   * - det to MODE in a steady burst, auto mode
+     - 7
+     - at most 219 ns
+   * - Hold after tx_on rises, auto mode
+     - 4
+     - 125 ns
+   * - Hold after auto_en rises, auto mode
+     - 16
+     - 500 ns
 
 Reset is asynchronous and active low, and leaves MODE low (low mode) and ready low. A request that returns to its old level within one clock cycle may be missed, as with any synchroniser. The radio must wait for completion before it starts a burst in the new mode.
 
@@ -467,7 +549,7 @@ Reset is asynchronous and active low, and leaves MODE low (low mode) and ready l
    ready     ‾‾‾‾‾‾‾‾‾‾‾‾‾\______ ... ____/‾‾‾‾
                           |<-- 10 edges -->|
 
-The controller's bench compares it with a cycle model for about 4000 cycles of requests at random phases, back to back, during both counts and across resets, and finds 0 mismatches. A reset test from unknown inputs finds 0 unknown outputs. Through the stock OpenROAD flow for sky130hd it maps to 11 flip-flops on a 70 × 70 um die and routes with no violation. With 5 % early and late derates, its worst setup slack is 3.84 ns at the slow library (ss, 1.60 V, 100 °C) and its worst hold slack 0.16 ns at the fast library (ff, 1.95 V, −40 °C), from the logic and flow benches of the sign-off run.
+The controller's bench compares it with a cycle model for 40,004 cycles of requests, det, tx_on and auto_en changes at random phases, back to back, during every count and across resets, in manual and in auto, and finds 0 mismatches. A reset test from unknown inputs finds 0 unknown outputs. Through the stock OpenROAD flow for sky130hd it maps to 28 flip-flops on a 70 × 70 um die and routes with no violation. With 5 % early and late derates, its worst setup slack is 3.76 ns at the slow library (ss, 1.60 V, 100 °C) and its worst hold slack 0.17 ns at the fast library (ff, 1.95 V, −40 °C), from the logic and flow benches of the sign-off run.
 
 Auto mode
 ---------
@@ -498,12 +580,186 @@ The detector compares average currents. A capacitive tap of 4 pF passes 0.85 of 
 
 shred_ctrl passes auto_en, tx_on and det through two-flop synchronisers. In auto it samples det only while tx_on is high, ready is high and no hold count runs, and it takes a new value of det only after 4 equal samples in a row (125 ns). It holds off for 4 cycles (125 ns) after tx_on rises and for 16 cycles (500 ns) after auto_en rises. Each of those events, and each mode change, clears the debounce. Between bursts the mode holds, so a burst starts in the mode of the last one, and a change of auto_en never changes the mode by itself. A change taken in auto lowers ready for the settle count like a manual one.
 
-@@AUTO_TABLES@@
+The thresholds are set by ΔV, so they follow IDET·R of the kit's res_high_po. At tt P_up is −9.57 dBm and P_dn −11.51 dBm. With the ideal 50 uA IREF of the benches, both sit 1.1 to 1.2 dB lower at ss_hot and ff_cold, where the resistors are low, and 0.45 dB higher at ss_cold. Mismatch moves P_up and P_dn together, because its largest part is the scale of IDET, so the hysteresis stays within 1.81 to 2.16 dB in every sample. With no carrier DET is 0 in both modes at every corner and in every sample, and it never rises when the detector is enabled without a carrier (enable_idle_ns is 0 throughout).
+
+.. list-table:: Detector, schematic with shred_bias, detect bench of the sign-off run
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - P_up, DET rises in low mode (dBm)
+     - −9.57
+     - −10.68
+     - −9.12
+     - −10.79
+   * - P_dn, DET falls in high mode (dBm)
+     - −11.51
+     - −12.62
+     - −11.09
+     - −12.73
+   * - Hysteresis P_up − P_dn (dB)
+     - 1.94
+     - 1.94
+     - 1.97
+     - 1.94
+   * - DET with no carrier, worse mode
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Current, EN high (uA)
+     - 87.6
+     - 68.4
+     - 110.1
+     - 94.6
+   * - Current, EN low (nA)
+     - 1.58
+     - 4.20
+     - 0.03
+     - 0.39
+   * - DET after a step from 1 dB under to 1 dB over P_up (ns)
+     - 25
+     - 31
+     - 22
+     - 23
+   * - DET after a step from 1 dB over to 1 dB under P_dn (ns)
+     - 26
+     - 36
+     - 27
+     - 21
+   * - DET after a burst starts 2 dB over P_up (ns)
+     - 26
+     - 30
+     - 28
+     - 23
+   * - DET after EN rises, carrier 2 dB over P_up (ns)
+     - 373
+     - 342
+     - 438
+     - 340
+   * - Tap capacitance at RFOUT (fF)
+     - 647
+     - 622
+     - 667
+     - 645
+
+.. list-table:: Detector with mismatch, 12 samples, least to greatest, detect bench of the sign-off run
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - P_up (dBm)
+     - −10.13 to −9.23
+     - −11.34 to −10.24
+   * - P_dn (dBm)
+     - −12.23 to −11.07
+     - −13.49 to −12.06
+   * - Hysteresis (dB)
+     - 1.84 to 2.09
+     - 1.81 to 2.16
+   * - DET with no carrier
+     - 0 to 0
+     - 0 to 0
+   * - DET after EN rises (ns)
+     - 366 to 385
+     - 335 to 355
+
+Where the chip makes IREF as a voltage over a res_high_po, IREF follows the resistor's corner and the resistor term cancels. The table gives the thresholds for an IREF of 1 V over a res_high_po of 0.35 × 19.1 um, which is 50 uA at tt and 58.66, 46.68 and 58.25 uA at ss_hot, ss_cold and ff_cold (detect bench, `make detector-iref` on commit 522207e). The corner spread falls from 1.7 dB to 0.4 dB.
+
+.. list-table:: Thresholds with IREF made as a voltage over a res_high_po, detect bench
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - IREF (uA)
+     - 50
+     - 58.66
+     - 46.68
+     - 58.25
+   * - P_up (dBm)
+     - −9.57
+     - −9.31
+     - −9.71
+     - −9.45
+   * - P_dn (dBm)
+     - −11.51
+     - −11.28
+     - −11.65
+     - −11.42
+   * - Hysteresis (dB)
+     - 1.94
+     - 1.97
+     - 1.94
+     - 1.97
+
+The whole circuit runs auto mode in the auto bench, with shred_ctrl in d_cosim, from reset with auto_en already high. A first burst starts with RFOUT 2 dB over P_up in low mode and a second, after a gap, with RFOUT 2 dB under P_dn in high mode. Each burst lasts until ready has risen after its change and more than four samples have been taken in the new mode, so a second change would show.
+
+.. list-table:: Whole circuit in auto mode, extracted array, auto bench (tt and ss_hot in the sign-off run, ss_cold and ff_cold from make auto-corners)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - MODE changes over the run
+     - 2
+     - 2
+     - 2
+     - 2
+   * - MODE rises after the first burst starts (us)
+     - 0.366
+     - 0.366
+     - 0.366
+     - 0.366
+   * - MODE falls after the second burst starts (us)
+     - 0.347
+     - 0.347
+     - 0.347
+     - 0.347
+   * - RFOUT before the rise, low mode (dBm)
+     - −8.03
+     - −8.17
+     - −8.02
+     - −7.96
+   * - RFOUT at the end of the first burst, high mode (dBm)
+     - +5.46
+     - +5.20
+     - +5.50
+     - +5.52
+   * - RFOUT before the fall, high mode (dBm)
+     - −14.03
+     - −14.00
+     - −14.05
+     - −14.00
+   * - RFOUT at the end of the second burst, low mode (dBm)
+     - −27.61
+     - −27.60
+     - −27.73
+     - −27.45
+
+The delays are set by the controller: the two-flop synchroniser on tx_on, the 4-cycle hold, the two-flop synchroniser on det and 4 equal samples, and they are the same at every corner because DET settles within 31 ns. They are well inside the 1 us of the project's row auto_delay.
+
+With the detector enabled, its biased sensing gate loads RFOUT more than a parked one, and the gain rises a little in both modes. With EN high, S21 in high mode at 2.45 GHz is 13.29, 11.16, 13.95 and 14.20 dB at tt, ss_hot, ss_cold and ff_cold, 0.35 to 0.40 dB more than with the detector off, and the step is 13.54, 13.58, 13.60 and 13.44 dB, within 0.04 dB of its value with the detector off. The least stability factor is then 1.011, 1.011, 1.007 and 1.002 (extracted, sparam bench with the detector on, `make detector-on` on commit 522207e). A power-control loop that was calibrated in manual mode should allow for the 0.4 dB in auto mode.
+
+The model gives the low-mode compression at P_up + 2 dB, the highest level that low mode serves before auto switches (0.23 to 0.43 dB over the corners, 0.35 to 0.76 dB with P_up at the upper limit of its row, −8 dBm). With the thresholds at the limits of their rows, the average efficiency ratio is 1.63 when high mode serves every level from −14 dBm and 2.26 when low mode serves every level up to −8 dBm. With hysteresis the levels between P_dn and P_up are served in the mode the output came from, so in auto the ratio lies between two such figures for the thresholds as built.
+
 
 Mode change and start-up
 ------------------------
 
-After a falling MODE edge the output tone is within 0.05 dB of its low-mode amplitude after 32 to 48 ns, set by the gate switches discharging the bias midpoints. After a rising edge the gates of segments 2 to 5 charge through Rb1 and Rb2, and the tone is within 0.05 dB of its high-mode amplitude after 110 to 163 ns. The controller's settle count of 312 ns covers the slowest corner by a factor of 1.9.
+After a falling MODE edge the output tone is within 0.05 dB of its low-mode amplitude after 33 to 42 ns, set by the gate switches discharging the bias midpoints. After a rising edge the gates of segments 2 to 5 charge through Rb1 and Rb2, and the tone is within 0.05 dB of its high-mode amplitude after 109 to 162 ns. The controller's settle count of 312 ns covers the slowest corner by a factor of 1.9.
 
 .. list-table:: Mode change and start-up, extracted array, mode, startup and system benches of the sign-off run
    :header-rows: 1
@@ -515,17 +771,17 @@ After a falling MODE edge the output tone is within 0.05 dB of its low-mode ampl
      - ss_cold
      - ff_cold
    * - Settling after MODE falls, 0.05 dB (ns)
-     - 38
-     - 32
-     - 48
+     - 35
+     - 33
+     - 42
      - 37
    * - Settling after MODE rises, 0.05 dB (ns)
      - 144
-     - 110
-     - 163
+     - 109
+     - 162
      - 118
    * - Bias settled after a 1 us ramp, 1 % (us)
-     - 1.10
+     - 1.11
      - 1.07
      - 1.14
      - 1.07
@@ -540,10 +796,10 @@ After a falling MODE edge the output tone is within 0.05 dB of its low-mode ampl
      - 2.166
      - 2.166
    * - Gain step, whole circuit with the controller (dB)
-     - 13.65
-     - 13.68
-     - 13.65
+     - 13.60
+     - 13.60
      - 13.62
+     - 13.55
 
 The start-up bench ramps VDD and IREF together over 1 us and measures from the start of the ramp until BIAS and CASC stay within 1 % of their final values. In the whole-circuit run, reset is released 113 ns after the start of the supply ramp. Without IREF, a detector in the buffer grounds the bias line, so the array draws no current.
 
@@ -553,12 +809,47 @@ Application notes
 Ground return
 ~~~~~~~~~~~~~
 
-All five segments return their current through the VSS connection, while low mode returns only one segment's, so a shared impedance there moves the step. On the extracted array at tt, S21 high minus S21 low is 13.50, 13.65, 13.76 and 13.89 dB for a VSS return inductance of 0, 0.05, 0.1 and 0.2 nH, and 13.70, 13.66, 13.63, 13.52, 13.34 and 13.01 dB for a shared source resistance of 0, 0.05, 0.1, 0.25, 0.5 and 1 ohm (`make ground` on commit 251b418, before the bias buffer's last change, which moved the step by less than 0.01 dB). The return should be kept at or under 0.2 nH and 0.1 ohm. The benches carry 0.05 ohm and 0.05 nH.
+All five segments return their current through the VSS connection, while low mode returns only one segment's, so a shared impedance there moves the step, and the output current through it feeds back to the input. On the extracted array, S21 high minus S21 low at tt is 13.48, 13.57, 13.60, 13.62 and 13.68 dB for a VSS return inductance of 0, 0.05, 0.075, 0.1 and 0.2 nH, and the least stability factor from 0.1 to 10 GHz is 1.012 up to 0.075 nH at tt and ss_cold, 0.995 and 0.990 at 0.1 nH and 0.90 and 0.89 at 0.2 nH. Against a shared source resistance of 0, 0.05, 0.1, 0.25, 0.5 and 1 ohm, the step at tt is 13.61, 13.58, 13.55, 13.45, 13.29 and 12.99 dB (`make ground` on commit 522207e). The return must be kept at or under 0.075 nH and 0.1 ohm. The benches carry 0.05 ohm and 0.05 nH.
 
 Reference current
 ~~~~~~~~~~~~~~~~~
 
-IREF must be a 50 uA current sunk into the IP from the chip's reference. The segment current follows it in proportion. Without IREF, BIAS stays low and the array draws no current (see bias_no_iref_v below).
+IREF must be a 50 uA current sunk into the IP from the chip's reference, within 45 to 55 uA. The segment current follows it in proportion, and so does the detector's reference offset. Without IREF, BIAS stays low and the array draws no current.
+
+.. list-table:: At the ends of the IREF range, tt, extracted array, gain and idle benches (make iref)
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - IREF (uA)
+     - Gain, high mode (dB)
+     - Gain, low mode (dB)
+     - Step (dB)
+     - DC power, high mode (mW)
+     - Low-mode current (%)
+     - M1 idle margin (V)
+   * - 45
+     - 12.59
+     - −1.00
+     - 13.59
+     - 29.2
+     - 24.6
+     - 0.499
+   * - 50
+     - 12.92
+     - −0.65
+     - 13.57
+     - 32.3
+     - 24.5
+     - 0.480
+   * - 55
+     - 13.19
+     - −0.35
+     - 13.54
+     - 35.4
+     - 24.4
+     - 0.462
+
+At 55 uA the DC power with the detector on exceeds the 35 mW that applies at 50 uA.
 
 Supply decoupling
 ~~~~~~~~~~~~~~~~~
@@ -568,12 +859,12 @@ The coil's RF current closes through the 50 pF MIM capacitor at its supply end, 
 Output network
 ~~~~~~~~~~~~~~
 
-The coil is not part of the core. The figures assume 2.7 nH with a Q of 10 at 2.45 GHz and 0.3 ohm of winding resistance.
+The coil is not part of the core. The figures assume 2.35 nH with a Q of 10 at 2.45 GHz and 0.3 ohm of winding resistance, with the series capacitor, the damping arm and the detector's tap on chip. Any further capacitance at RFOUT retunes the match by about 2 dB/pF of high-mode gain.
 
 Not covered
 -----------
 
-Only the array is drawn and extracted. The bias blocks, the input network, the mode driver and the output match are simulated as schematics, and the controller is routed on its own. The output coil is an inductor with a parallel loss resistor, because the kit has no simulated spiral of this value. IMD3 is a model figure without AM-PM. No noise analysis was run, and the specification sets no noise limit. Input S11 is judged at tt only.
+Only the array is drawn and extracted. The bias blocks, the input network, the mode driver, the detector and the output match are simulated as schematics, and the controller is routed on its own. The auto run is simulated at tt and ss_hot in every sign-off run and at the other two corners by `make auto-corners`. The output coil is an inductor with a parallel loss resistor, because the kit has no simulated spiral of this value. IMD3 is a model figure without AM-PM. No noise analysis was run, and the specification sets no noise limit. Input S11 is judged at tt only.
 
 Plots
 -----
@@ -585,6 +876,8 @@ Plots
 .. image:: bias.png
 
 .. image:: sparam.png
+
+.. image:: auto.png
 
 .. image:: shred_array.png
 

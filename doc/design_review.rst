@@ -196,7 +196,7 @@ The plan for auto mode, for drawing the remaining blocks and for the stability a
    * - 4
      - det_en rises with auto_en, and the debounce may hold a stale 0 from while the detector was off, so a part in manual high mode at −8 dBm would drop to low mode and rise again about 0.4 us later.
      - medium
-     - In manual mode the debounced value follows the request, so auto_en rising asks for no change, and det is not sampled for 16 cycles (500 ns) after auto_en rises, against an enable time of at most 452 ns.
+     - In manual mode the debounced value follows the request, so auto_en rising asks for no change, and det is not sampled for 16 cycles (500 ns) after auto_en rises, against an enable time of at most 438 ns (ss_cold).
      - logic bench (auto_en toggled in each mode); detect bench, figure enable_ns
    * - 5
      - The overdrive row took 1.98 V as the limit of every thin-oxide device, which equals VDD at ff_cold, and the carrier's ripple on the on-chip supply would give every device across the rails a negative margin.

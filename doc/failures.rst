@@ -98,7 +98,7 @@ Several variants were set aside. The body change alone gave 12.2 ohm at fs_hot_l
 Output stage conditionally stable above 6 GHz
 ---------------------------------------------
 
-The S-parameter bench, run on the extracted array from 0.1 to 10 GHz with both ports driven, gave a least Edwards–Sinsky factor of 0.871, 0.912, 0.840 and 0.876 at tt, ss_hot, ss_cold and ff_cold, every time in high mode at 10 GHz, and under 1 from 5.8 to 6.4 GHz upwards. Low mode stayed at 1.00 or more. At 10 GHz the output was nearly lossless (|S22| 0.987), and the 0.05 nH VSS bond, which carries the output current, fed it back to the input (S12 −22.6 dB at 10 GHz against −36.5 dB at the carrier). With no bond inductance the factor was 0.998, and with 0.1 nH it was 0.783. Four attempts on schematic copies at tt did not clear it at an acceptable cost: 20 ohm gate resistors (0.891), a series 25 ohm and 0.5 pF at OUT (met, but 1.0 dB of gain), damping on the M1 drains (0.962, and 1.2 dB of gain) and a damping arm at RFIN (0.884, with S11 at −9.0 dB). The fix is a damping arm of 0.5 pF and 25 ohm from RFOUT to VSS in shred_match, which makes the output lossy above the carrier and takes about 7 % of the output at 2.45 GHz. The least factor is now 1.01 at every corner, at 0.1 GHz, where the 50 ohm ports alone set it, and S22 improved from −3.2 to −7.4 dB at tt.
+The S-parameter bench, run on the extracted array from 0.1 to 10 GHz with both ports driven, gave a least Edwards–Sinsky factor of 0.871, 0.912, 0.840 and 0.876 at tt, ss_hot, ss_cold and ff_cold, every time in high mode at 10 GHz, and under 1 from 5.8 to 6.4 GHz upwards. Low mode stayed at 1.00 or more. At 10 GHz the output was nearly lossless (an S22 magnitude of 0.987), and the 0.05 nH VSS bond, which carries the output current, fed it back to the input (S12 −22.6 dB at 10 GHz against −36.5 dB at the carrier). With no bond inductance the factor was 0.998, and with 0.1 nH it was 0.783. Four attempts on schematic copies at tt did not clear it at an acceptable cost: 20 ohm gate resistors (0.891), a series 25 ohm and 0.5 pF at OUT (met, but 1.0 dB of gain), damping on the M1 drains (0.962, and 1.2 dB of gain) and a damping arm at RFIN (0.884, with S11 at −9.0 dB). The fix is a damping arm of 0.5 pF and 25 ohm from RFOUT to VSS in shred_match, which makes the output lossy above the carrier and takes about 7 % of the output at 2.45 GHz. The least factor is now 1.01 at every corner, at 0.1 GHz, where the 50 ohm ports alone set it, and S22 improved from −3.2 to −7.4 dB at tt.
 
 Output match retuned for the detector's tap
 -------------------------------------------
@@ -136,3 +136,8 @@ Detector probe read two ways
 ----------------------------
 
 In the second sign-off run one mismatch sample at tt failed its P_dn search with a bracket of 0.125 dB. At one probe DET was still rising through its last 2 ns. The deck took its decision from the time average of DET over that window (0.9002 V, high), while the post read the plain mean of the samples (0.8999 V, low), so the two disagreed on that probe and the post found a wider bracket. The post now takes the same time average.
+
+Stability against the VSS return
+--------------------------------
+
+After the damping arm, `make ground` swept the VSS return inductance at tt and ss_cold. The least stability factor is 1.01 up to 0.075 nH, but 1.003 (tt) and 0.999 (ss_cold) at 0.09 nH, 0.995 and 0.990 at 0.1 nH and 0.90 and 0.89 at 0.2 nH, each time near 1.5 to 1.9 GHz in high mode, where the shared return closes a loop with the supply network's resonance. The earlier application note allowed 0.2 nH, which was set by the step alone. The return is now specified at 0.075 nH at most. A larger return would need damping of the supply decoupling as well, which was not tried.

@@ -101,7 +101,7 @@ def step(runs):
     axis.set_ylim(13.3, 14.1)
     axis.set_title("Gain step, extracted array, limits 12.5 to 15.5 dB", fontsize=9)
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, loc="lower right")
+    axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "step.png")
 

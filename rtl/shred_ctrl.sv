@@ -7,7 +7,7 @@ module shred_ctrl #(
     parameter int SETTLE_CYCLES = 10,
     // 4 cycles (125 ns) after tx_on rises, against 31 ns for DET to settle on a burst at ss_hot
     parameter int TX_HOLD_CYCLES = 4,
-    // 16 cycles (500 ns) after auto_en rises, against 435 ns for the detector to enable at ss_cold
+    // 16 cycles (500 ns) after auto_en rises, against 438 ns for the detector to enable at ss_cold
     parameter int AUTO_HOLD_CYCLES = 16
 ) (
     input  logic clk,

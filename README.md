@@ -7,70 +7,109 @@ The mode switch acts on the bias path only. Each gate is fed from RFIN by its ow
 ```
                           VDD
                            |
-                    shred_match: coil (Q 10) to VDD, series MIM to RFOUT
+                shred_match: coil (Q 10) to VDD, series MIM, damping arm to VSS
                            |
-RFIN --+-- shred_input --G1..G5, B1..B5--> shred_array --OUT--> shred_match --> RFOUT
-       |   50 ohm behind 9.8 pF, Cc to       ^      ^    ^   |
+RFIN --+-- shred_input --G1..G5, B1..B5--> shred_array --OUT--> shred_match --+--> RFOUT
+       |   50 ohm behind 9.8 pF, Cc to       ^      ^    ^   |                |
        |   each gate, Rb1 and Rb2            |      SW   CASC S1..S5 -- source resistance -- VSS
-       |                                     |      |    |
-IREF ----> shred_bias --VREF--> shred_fvf --BIAS    |    |
-                      --CASC------------------------+----+
-mode_req --> shred_ctrl --MODE--> shred_driver --SW-+
-clk, rst_n       +--> ready
+       |                                     |      |    |                    | tap
+IREF ----> shred_bias --VREF--> shred_fvf --BIAS    |    |                    v
+                      --CASC------------------------+----+             shred_detect --DET--+
+                      --IDET---------------------------------------------> ^    ^          |
+mode_req, auto_en, tx_on --> shred_ctrl --MODE--> shred_driver --SW-+     MODE  EN          |
+clk, rst_n                   ^    |  +--det_en-----------------------------------+          |
+                             |    +--> ready                                                |
+                             +--det---------------------------------------------------------+
 ```
 
-The mode controller shred_ctrl synchronises an asynchronous mode request to a 32 MHz clock, drives MODE and raises ready once the output has settled in the requested mode. The datasheet, `doc/datasheet.rst`, describes the IP for its users: operation, ports, operating conditions, electrical characteristics over the corners, the controller's timing and the application notes.
+The mode controller shred_ctrl synchronises an asynchronous mode request to a 32 MHz clock, drives MODE and raises ready once the output has settled in the requested mode. In auto mode the output power detector shred_detect chooses the mode instead: it compares the carrier at RFOUT with a threshold that MODE selects (P_up = −10 dBm in low mode, P_dn = −12 dBm in high mode), and shred_ctrl takes its output DET, debounced and only while a burst is on, as the request. The datasheet, `doc/datasheet.rst`, describes the IP for its users: operation, ports, operating conditions, electrical characteristics over the corners, auto mode, the controller's timing and the application notes.
 
 ## Results
 
-The array (shred_array) is drawn, and every transistor figure below comes from its netlist as Magic extracts it (capacitance only) in the same run, with the other blocks as schematic. The bias buffer's figures are those of its schematic loaded by the extracted array, and the model's figures come from the Python model fitted in the same run to transistor sweeps on the extracted array. The run is `signoff run signoff/shred.toml` on the design as committed here, and it ends in SIGNOFF PASS, with every row met and the three planted faults of that configuration caught. The sign-off tool labels these rows "met on the schematic" because the other blocks are still schematic netlists. The limits are the specification's. Only a last line of SIGNOFF PASS is a sign-off. `signoff run signoff/shred_array.toml` also ends in SIGNOFF PASS: DRC in KLayout and Magic, LVS, extraction, row array_step at 13.64, 13.69, 13.65 and 13.58 dB at tt, ss_hot, ss_cold and ff_cold, and the planted layout fault.
+The array (shred_array) is drawn, and every transistor figure marked extracted comes from its netlist as Magic extracts it (capacitance only) in the same run, with the other blocks as schematic. The bias buffer's figures are those of its schematic loaded by the extracted array, and the detector's those of its schematic and of shred_bias alone, driven at RFOUT from 25 ohm (the match and the load in parallel). The model's figures come from the Python model fitted in the same run to transistor sweeps on the extracted array. The run is `signoff run signoff/shred.toml` in `.ci/run` on a clean clone of commit 522207e, and it ends in SIGNOFF PASS, with every row met and the four planted faults of that configuration caught. The sign-off tool labels these rows "met on the schematic" because the other blocks are still schematic netlists. The limits are the specification's, or the project's own where a row says so. Only a last line of SIGNOFF PASS is a sign-off. `signoff run signoff/shred_array.toml` in the same CI run also ends in SIGNOFF PASS: DRC in KLayout and Magic, LVS, extraction, row array_step at 13.57, 13.60, 13.61 and 13.47 dB at tt, ss_hot, ss_cold and ff_cold, and the planted layout fault.
 
 | Figure | Limit | Source | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Power gain, high mode (dB) | at least 9 | extracted | gain | 12.78 | 10.62 | 13.46 | 13.75 |
-| Power gain, low mode (dB) |  | extracted | gain | −0.86 | −3.07 | −0.19 | 0.17 |
-| Gain step (dB) | 12.5 to 15.5 | extracted | gain | 13.64 | 13.69 | 13.65 | 13.58 |
-| Gain step with mismatch, 12 samples, least to greatest (dB) | 12.5 to 15.5 | extracted | gain | 13.62 to 13.70 | 13.67 to 13.75 | 13.62 to 13.71 | 13.55 to 13.65 |
-| Whole circuit with shred_ctrl, gain step (dB) | 12.5 to 15.5 | extracted | system | 13.65 | 13.68 | 13.65 | 13.62 |
-| Whole circuit, gain step from the first low window (dB) |  | extracted | system | 13.65 | 13.67 | 13.65 | 13.62 |
-| Low-mode quiescent current (% of high mode) | at most 30 | extracted | idle | 24.1 | 24.5 | 24.6 | 24.0 |
-| DC power, high mode, no drive (mW) | at most 35 at tt | extracted | idle | 31.9 | 27.7 | 26.7 | 36.7 |
-| Least idle Vds − Vdsat of M1, high mode (V) | at least 0.26 at ss_hot and ss_cold (project row m1_margin) | extracted | idle | 0.482 | 0.268 | 0.275 | 0.699 |
-| Bias settled after a 1 us ramp (us) | at most 2 | extracted | startup | 1.10 | 1.07 | 1.14 | 1.07 |
-| BIAS with IREF held at zero (V) |  | extracted | startup | 0.000 | 0.000 | 0.000 | 0.000 |
-| Bias buffer output impedance, DC to 5 MHz, worse mode (ohm) | at most 10 | schematic buffer | bias | 4.28 | 4.78 | 2.59 | 3.44 |
-| Bias buffer loop phase margin, worse mode (deg) | at least 45 | schematic buffer | bias | 61.3 | 57.1 | 57.8 | 62.5 |
-| Output settling after a mode change, worse edge (ns) | at most 250 (project row mode_settle) | extracted | mode | 144 | 110 | 163 | 118 |
-| Output P1dB, high mode (dBm) | at least +5 | model | model | +9.86 | +7.11 | +8.40 | +11.04 |
-| Average efficiency ratio, switching over high mode alone | at least 1.8 | model | model | 2.12 | 2.11 | 2.10 | 2.12 |
-| Model against transistors, gain, high mode (dB) | at most 0.5 | model | model | 0.018 | 0.016 | 0.012 | 0.002 |
-| Model against transistors, gain, low mode (dB) | at most 0.5 | model | model | 0.009 | 0.009 | 0.009 | 0.014 |
-| IMD3 at 6 dB below compression (dBc, stretch) | at most −30 | model | model | −37.5 | −37.3 | −37.3 | −37.1 |
-| Input S11, worse mode (dB, stretch) | at most −10 at tt | extracted | sparam | −11.4 |  |  |  |
+| Power gain, high mode (dB) | at least 9 | extracted | gain | 12.92 | 10.79 | 13.58 | 13.81 |
+| Power gain, low mode (dB) |  | extracted | gain | −0.65 | −2.81 | −0.03 | 0.34 |
+| Gain step (dB) | 12.5 to 15.5 | extracted | gain | 13.57 | 13.60 | 13.61 | 13.47 |
+| Gain step with mismatch, 12 samples, least to greatest (dB) | 12.5 to 15.5 | extracted | gain | 13.54 to 13.63 | 13.58 to 13.67 | 13.58 to 13.68 | 13.43 to 13.54 |
+| Whole circuit with shred_ctrl, gain step (dB) | 12.5 to 15.5 | extracted | system | 13.60 | 13.60 | 13.62 | 13.55 |
+| Whole circuit, gain step from the first low window (dB) |  | extracted | system | 13.60 | 13.59 | 13.62 | 13.55 |
+| Low-mode quiescent current, detector on (% of high mode) | at most 30 | extracted | idle | 24.5 | 24.7 | 25.0 | 24.4 |
+| DC power, high mode, no drive, detector on (mW) | at most 35 at tt | extracted | idle | 32.3 | 28.4 | 27.8 | 36.9 |
+| Least idle Vds − Vdsat of M1, high mode (V) | at least 0.26 at ss_hot and ss_cold (project row m1_margin) | extracted | idle | 0.480 | 0.264 | 0.270 | 0.699 |
+| Bias settled after a 1 us ramp (us) | at most 2 | extracted | startup | 1.11 | 1.07 | 1.14 | 1.07 |
+| BIAS with IREF held at zero (mV) |  | extracted | startup | 0.02 | 0.10 | 0.00 | 0.00 |
+| Bias buffer output impedance, DC to 5 MHz, worse mode (ohm) | at most 10 | schematic buffer | bias | 4.24 | 4.68 | 2.50 | 3.44 |
+| Bias buffer loop phase margin, worse mode (deg) | at least 45 | schematic buffer | bias | 61.3 | 57.2 | 57.7 | 62.5 |
+| Output settling after a mode change, worse edge (ns) | at most 250 (project row mode_settle) | extracted | mode | 144 | 109 | 162 | 118 |
+| Output P1dB, high mode (dBm) | at least +5 | model | model | +9.05 | +6.75 | +7.94 | +10.21 |
+| Average efficiency ratio, switching over high mode alone | at least 1.8 | model | model | 2.12 | 2.11 | 2.11 | 2.12 |
+| Model against transistors, gain, high mode (dB) | at most 0.5 | model | model | 0.012 | 0.025 | 0.035 | 0.029 |
+| Model against transistors, gain, low mode (dB) | at most 0.5 | model | model | 0.008 | 0.010 | 0.010 | 0.012 |
+| IMD3 at 6 dB below compression (dBc, stretch) | at most −30 | model | model | −38.4 | −37.9 | −38.2 | −38.2 |
+| Input S11, worse mode (dB, stretch) | at most −10 at tt | extracted | sparam | −11.5 |  |  |  |
+| Input S11 at the other corners (dB, printed) |  | extracted | sparam |  | −10.9 | −11.7 | −10.6 |
+| Least Edwards–Sinsky μ, 0.1 to 10 GHz, worse mode | at least 1 (project row stability_mu) | extracted | sparam | 1.012 | 1.013 | 1.011 | 1.013 |
+| Output S22, worse mode (dB) |  | extracted | sparam | −7.4 | −7.1 | −7.7 | −7.1 |
+| Reverse S12, worse mode (dB) |  | extracted | sparam | −34.9 | −34.4 | −35.9 | −33.9 |
+| S21 high at 2.400 GHz (dB) |  | extracted | sparam | 12.92 | 10.72 | 13.65 | 13.72 |
+| S21 high at 2.4835 GHz (dB) |  | extracted | sparam | 12.90 | 10.80 | 13.54 | 13.82 |
+| S21 step at 2.400 GHz (dB) |  | extracted | sparam | 13.58 | 13.62 | 13.61 | 13.50 |
+| S21 step at 2.4835 GHz (dB) |  | extracted | sparam | 13.56 | 13.60 | 13.61 | 13.47 |
+| Least margin to the kit's voltage limits, +5 dBm into 50 ohm and 3 : 1 VSWR (V) | at least 0 (project row overdrive_margin_v) | extracted | overdrive | 0.625 | 0.624 | 0.524 | 0.689 |
+| On-chip VDD peak in overdrive (V) |  | extracted | overdrive | 1.878 | 1.686 | 1.682 | 2.085 |
+| Detector P_up, DET rises in low mode (dBm) | −12 to −8 (project row detect_up_dbm) | schematic | detect | −9.57 | −10.68 | −9.12 | −10.79 |
+| P_up with mismatch, 12 samples (dBm) | −12 to −8 | schematic | detect | −10.13 to −9.23 | −11.34 to −10.24 |  |  |
+| Detector P_dn, DET falls in high mode (dBm) | −14 to −10 (project row detect_down_dbm) | schematic | detect | −11.51 | −12.62 | −11.09 | −12.73 |
+| P_dn with mismatch, 12 samples (dBm) | −14 to −10 | schematic | detect | −12.23 to −11.07 | −13.49 to −12.06 |  |  |
+| Hysteresis P_up − P_dn (dB) | 1 to 3 (project row detect_hyst_db) | schematic | detect | 1.94 | 1.94 | 1.97 | 1.94 |
+| Hysteresis with mismatch, 12 samples (dB) | 1 to 3 | schematic | detect | 1.84 to 2.09 | 1.81 to 2.16 |  |  |
+| DET with no carrier, worse mode, every sample too | 0 (project row det_idle) | schematic | detect | 0 | 0 | 0 | 0 |
+| Detector current, EN high (uA) |  | schematic | detect | 87.6 | 68.4 | 110.1 | 94.6 |
+| Detector current, EN low (nA) |  | schematic | detect | 1.58 | 4.20 | 0.03 | 0.39 |
+| DET after a step from 1 dB under to 1 dB over P_up (ns) |  | schematic | detect | 25 | 31 | 22 | 23 |
+| DET after a step from 1 dB over to 1 dB under P_dn (ns) |  | schematic | detect | 26 | 36 | 27 | 21 |
+| DET after a burst starts 2 dB over P_up (ns) |  | schematic | detect | 26 | 30 | 28 | 23 |
+| DET after EN rises, carrier 2 dB over P_up (ns) |  | schematic | detect | 373 | 342 | 438 | 340 |
+| Tap capacitance at RFOUT (fF) |  | schematic | detect | 647 | 622 | 667 | 645 |
+| Auto run, MODE changes | exactly 2 (project row auto_function) | extracted | auto | 2 | 2 |  |  |
+| Auto run, MODE after the later crossing (us) | at most 1 (project row auto_delay) | extracted | auto | 0.366 | 0.366 |  |  |
+| Low-mode compression at P_up + 2 dB (dB) |  | model | model | 0.28 | 0.43 | 0.35 | 0.23 |
+| Efficiency ratio, high mode from −14 dBm (P_dn at its row's lower limit) |  | model | model | 1.63 | 1.63 | 1.63 | 1.63 |
+| Efficiency ratio, low mode up to −8 dBm (P_up at its row's upper limit) |  | model | model | 2.26 | 2.26 | 2.25 | 2.27 |
 
-| Figure | Limit | Source | Result |
-|---|---|---|---|
-| Controller bench, mismatches against the cycle model | 0 | Icarus | 0 |
-| Controller outputs unknown after reset | 0 | Icarus | 0 |
-| Controller setup slack, slow and fast, 5 % derate (ns) | at least 0 | OpenROAD flow, routed | 3.84 |
-| Controller hold slack, slow and fast, 5 % derate (ns) | at least 0 | OpenROAD flow, routed | 0.162 |
-| Controller routing violations | 0 | OpenROAD flow | 0 |
+The auto run is simulated at tt and ss_hot in CI, and at all four corners by `make auto-corners` on the same commit, which gave exactly 2 changes at ss_cold and ff_cold too, 0.366 us after the first burst's start and 0.347 us after the second's at every corner, with the bursts 1.83 to 2.04 dB over P_up and 2.00 to 2.05 dB under P_dn at RFOUT (`signoff sim signoff/shred.toml auto --corner ss_cold,ff_cold`, the two corners of the target that CI does not run, on commit 522207e). The DC power at ss_hot, ss_cold and ff_cold is printed but not bounded, because the specification bounds it at tt only. In the whole-circuit run, ready first rises at 2.166 us, on the 66th clock edge after the release of reset, and then 312 ns after each mode change, at every corner. The buffer's phase margin is least in low mode, and its output impedance is highest in high mode.
 
-The DC power at ss_hot, ss_cold and ff_cold is printed but not bounded, because the specification bounds it at tt only. In the whole-circuit run, ready first rises at 2.166 us, on the 66th clock edge after the release of reset, and then 312 ns after each mode change, at every corner. The buffer's phase margin is least in low mode, and its output impedance is highest in high mode.
+The step sits 0.3 to 0.5 dB under 13.98 dB and spreads by 0.14 dB over the four corners, because in high mode the four extra gates load RFIN and the larger output swing reaches M1's drain through the cascode (design failures document). The model's P1dB at ss_hot, +6.75 dBm, and M1's idle margin at ss_hot, 0.264 V against 0.26 V, are the rows with the least margin. The detector's thresholds are lowest at ss_hot and ff_cold, where the kit's resistors are low, and the worst sample puts P_dn 0.51 dB inside its row. The least stability factor, 1.011 to 1.013, lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.025 (ff_cold, 1.4 GHz, high mode), and above 5 GHz, where the stage was unstable before the damping arm, at least 1.066.
 
-The step sits 0.29 to 0.40 dB under 13.98 dB and spreads by 0.11 dB over the four corners, because in high mode the four extra gates load RFIN and the larger output swing reaches M1's drain through the cascode (design failures document). The model's P1dB at ss_hot, +7.11 dBm, is the row with the least margin, 2.1 dB.
+With the thresholds at the limits of their rows, the model's average efficiency ratio is 1.63 when high mode serves every level from −14 dBm up, under the 1.8 that the specification's row holds for a switch at −10 dBm, and 2.26 when low mode serves every level up to −8 dBm. With hysteresis, the levels between P_dn and P_up are served in the mode that the output came from, so the ratio in auto mode lies between two such figures for the thresholds as built. Both are printed and bound nothing.
 
 ![Model over the transistor points](doc/model.png)
 ![Gain step at each corner](doc/step.png)
 ![Bias buffer](doc/bias.png)
-![S-parameters at tt](doc/sparam.png)
+![S-parameters and stability at tt](doc/sparam.png)
+![Auto run at tt](doc/auto.png)
 ![Drawn array](doc/shred_array.png)
 
 The plots are made by `make plots` (generator `doc/plots.py`) from the run folders of the sign-off run above, and the array picture by `make picture` (generator `doc/array_picture.py`).
 
+### IREF range
+
+`make iref` runs the gain and idle benches at tt with IREF at the ends of the datasheet's range, extracted array, detector on in idle.
+
+| IREF (uA) | Gain, high mode (dB) | Gain, low mode (dB) | Step (dB) | DC power, high mode (mW) | Low-mode current (%) | M1 idle margin (V) |
+|---|---|---|---|---|---|---|
+| 45 | 12.59 | −1.00 | 13.59 | 29.2 | 24.6 | 0.499 |
+| 50 (sign-off run) | 12.92 | −0.65 | 13.57 | 32.3 | 24.5 | 0.480 |
+| 55 | 13.19 | −0.35 | 13.54 | 35.4 | 24.4 | 0.462 |
+
+The step moves by 0.05 dB over the range. At 55 uA the DC power with the detector on is 35.4 mW, over the 35 mW that the specification sets at typical conditions (50 uA), and `make iref` reports that row as missed there. The figures come from `make iref` on commit 522207e.
+
 ### Cost of layout
 
-The figures in this part and the next two come from runs on commit 251b418, before the bias buffer's wells were moved to VDD. That change moved BIAS by at most 0.3 mV and the gain and step by less than 0.01 dB at the locked corners, so these runs were not repeated.
+The figures in this part and the next come from runs on commit 251b418, before the bias buffer's wells were moved to VDD and before auto mode. They describe the array and its earlier output match (2.7 nH, 2 pF, no detector tap and no damping arm), and they were not repeated on the present design. The present match raises high-mode gain at tt from 12.78 to 12.92 dB and lowers the model's P1dB at tt from +9.86 to +9.05 dBm (Results above), so the compression figures below are those of the earlier match.
 
 The schematic figures come from `make schematic` and `make compress VIEW=schematic`, which simulate circuits/shred_array.sp in place of the extraction, with the same lumped source resistors and the same estimates for the undrawn connections. The extracted gain and step come from the sign-off run of that commit, and the extracted P1dB from `make compress`, the transistor sweep, whose 2 dB steps put the 1 dB point 0.1 to 0.3 dB below the model's.
 
@@ -99,9 +138,18 @@ At the 1.62 V corners M1 is closest to its saturation edge at the 1 dB point, wh
 
 ### Mismatch and ground
 
-With 200 fixed-seed mismatch samples at tt on the extracted array (`make mismatch JOBS=4`), the step lies between 13.54 and 13.73 dB, with a standard deviation of 0.038 dB.
+With 200 fixed-seed mismatch samples at tt on the extracted array (`make mismatch JOBS=4`, commit 251b418), the step lies between 13.54 and 13.73 dB, with a standard deviation of 0.038 dB. This run was not repeated with the present match, where the 12 samples of the sign-off run at tt give 13.54 to 13.63 dB.
 
-The step moves with the impedance shared by all segments. `make ground` runs the S-parameters at tt on the extracted array and prints S21 high minus S21 low (s21_step_db). Against the VSS return inductance it is 13.50, 13.65, 13.76 and 13.89 dB for 0, 0.05, 0.1 and 0.2 nH. Against the shared source resistance it is 13.70, 13.66, 13.63, 13.52, 13.34 and 13.01 dB for 0, 0.05, 0.1, 0.25, 0.5 and 1 ohm. The design's 0.07 ohm therefore costs 0.05 dB, within the 0.1 dB budget, and 0.25 ohm would cost 0.18 dB.
+The step moves with the impedance shared by all segments, and the stability factor with the VSS return. `make ground` runs the S-parameters on the extracted array of commit 522207e, with the present match, and prints S21 high minus S21 low (s21_step_db) and the least stability factor.
+
+| VSS return (nH) | 0 | 0.05 | 0.075 | 0.09 | 0.1 | 0.2 |
+|---|---|---|---|---|---|---|
+| Step at tt (dB) | 13.48 | 13.57 | 13.60 | 13.61 | 13.62 | 13.68 |
+| Least μ at tt | 1.012 | 1.012 | 1.012 | 1.003 | 0.995 | 0.901 |
+| Step at ss_cold (dB) | 13.56 | 13.61 | 13.62 | 13.63 | 13.63 | 13.65 |
+| Least μ at ss_cold | 1.011 | 1.011 | 1.011 | 0.999 | 0.990 | 0.892 |
+
+Past 0.075 nH the least factor moves from 0.1 GHz to 1.5 to 1.9 GHz in high mode, where the shared return closes a loop with the supply network's resonance, so the VSS return must stay at or under 0.075 nH (design failures document). Against the shared source resistance at tt the step is 13.61, 13.58, 13.55, 13.45, 13.29 and 12.99 dB for 0, 0.05, 0.1, 0.25, 0.5 and 1 ohm, and the stability factor does not move. The design's 0.07 ohm therefore costs 0.05 dB, within the 0.1 dB budget.
 
 ### Crossed corners
 
@@ -122,7 +170,7 @@ The locked corners pair slow process with low supply and fast process with high 
 
 Before the bias buffer was mended, its output impedance was 13.3, 13.6 and 16.2 ohm at ff_hot_low, ff_hot_low_high_rc and fs_hot_low, and BIAS rose to 0.84, 0.98 and 1.21 V there without IREF. The design failures document gives the cause and the fix. Every row of the specification now holds at every crossing. The rows bounded at tt only do not apply there: DC power exceeds 35 mW at the 1.98 V crossings. M1's idle margin at fs_hot_low, 0.228 V, is under the 0.26 V of the project row m1_margin, which holds at ss_hot and ss_cold, while the P1dB that the row guards is +6.50 dBm there.
 
-The controller was also timed at crossed libraries with the flow's timing script, the library swapped and the same 5 % derates, on the routed database of a flow run whose settle count was 8 instead of 10 (the same registers): worst setup slack 3.69 ns at ss, −40 °C, 1.60 V, and worst hold slack 0.23 ns at ff, 100 °C, 1.65 V. These runs are not part of any make target.
+The controller was also timed at crossed libraries with the flow's timing script, the library swapped and the same 5 % derates, on the routed database of a flow run whose settle count was 8 instead of 10 (the same registers): worst setup slack 3.69 ns at ss, −40 °C, 1.60 V, and worst hold slack 0.23 ns at ff, 100 °C, 1.65 V. These runs were made on the earlier controller without auto mode, are not part of any make target and were not repeated.
 
 ## Ports
 
@@ -131,13 +179,17 @@ The controller was also timed at crossed libraries with the flow's timing script
 | RFIN | input | 2.45 GHz, 50 ohm, DC-blocked inside by a 9.8 pF MIM capacitor in series with the termination |
 | RFOUT | output | into 50 ohm, DC-blocked inside |
 | MODE | input | 1.8 V CMOS, 1 = high mode (five segments on), driven by shred_ctrl |
-| IREF | input | 50 uA reference current sunk into the IP |
+| EN | input | 1.8 V CMOS, 1 = detector on, driven by det_en of shred_ctrl |
+| DET | output | 1.8 V CMOS, 1 = RFOUT above the threshold of the present mode, read by det of shred_ctrl |
+| IREF | input | 50 uA reference current sunk into the IP, 45 to 55 uA (see IREF range) |
 | VDD | supply | 1.62 to 1.98 V |
-| VSS | ground | return inductance to the board at most 0.2 nH; the benches carry 0.05 ohm and 0.05 nH |
+| VSS | ground | return inductance to the board at most 0.075 nH, for unconditional stability; the benches carry 0.05 ohm and 0.05 nH |
 | clk | input (shred_ctrl) | 32 MHz |
 | rst_n | input (shred_ctrl) | asynchronous reset, active low |
 | mode_req | input (shred_ctrl) | asynchronous mode request, 1 = high mode |
 | ready | output (shred_ctrl) | high when MODE equals the request and the output has settled |
+| auto_en | input (shred_ctrl) | asynchronous, 1 = auto mode, in which DET chooses the mode and mode_req is ignored |
+| tx_on | input (shred_ctrl) | asynchronous, high while a burst is on; det is sampled only then |
 
 Every RF testbench feeds VDD through 0.05 ohm and 0.5 nH and returns VSS through 0.05 ohm and 0.05 nH. The 50 pF decoupling at the coil's supply end keeps the supply bond resonance well below the band.
 
@@ -147,13 +199,14 @@ Every RF testbench feeds VDD through 0.05 ohm and 0.5 nH and returns VSS through
 |---|---|---|
 | shred_array | `circuits/shred_array.sp`, drawn by `layout/shred_array.py` | five segments: M1 nfet_01v8 90/0.15 um (45 fingers), cascode M2 nfet_g5v0d10v5 300/0.5 um (30 fingers), gate switch M3 nfet_01v8 1/0.15 um; segment 1's switch is a dummy held off; each segment's M1 sources on their own pin S1 to S5 |
 | shred_input | `circuits/shred_input.sp` | 50 ohm res_high_po termination behind 9.8 pF, 0.7 pF coupling, Rb1 20 kohm and Rb2 10 kohm per segment |
-| shred_bias | `circuits/shred_bias.sp` | IREF mirrors, a 1/15 replica of one segment (single-finger devices with a matched source resistance) that sets VREF at 3.35 mA a segment, CASC held at VDD through 2 kohm with 20 pF |
+| shred_bias | `circuits/shred_bias.sp` | IREF mirrors (4 um NMOS and 2 um PMOS devices, because IDET sets the detector's thresholds), a 1/15 replica of one segment (single-finger devices) that sets VREF at 3.35 mA a segment, the 25 uA IDET output for the detector, CASC held at VDD through 2 kohm with 20 pF; the replica's sources leave on SR |
 | shred_fvf | `circuits/shred_fvf.sp` | bias line buffer, a folded flipped voltage follower: pfet_01v8_lvt follower and level-shift copies with their wells on VDD, 0.5 um pfet_01v8_lvt shunt, folding cascode, 0.2 pF compensation with a 2.2 kohm zero resistor, and a detector that grounds BIAS while VREF is absent; loop opened at the shunt gate (LOOPA, LOOPB) |
 | shred_driver | `circuits/shred_driver.sp` | three inverters, SW = not MODE |
-| shred_match | `circuits/shred_match.sp` | 2.7 nH coil of Q 10 (inductor, 416 ohm parallel loss, 0.3 ohm winding), 2 pF series MIM, 50 pF supply decoupling |
+| shred_match | `circuits/shred_match.sp` | 2.35 nH coil of Q 10 (inductor, 362 ohm parallel loss, 0.3 ohm winding), 2.5 pF series MIM, a damping arm of 0.5 pF and 25 ohm (six res_high_po units) from RFOUT to VSS, 50 pF supply decoupling |
+| shred_detect | `circuits/shred_detect.sp` | output power detector: 4 pF tap from RFOUT to a thick-oxide sensing device 160/2 um, reference pair 80/2 um each at ±ΔV from a ten-unit res_high_po string fed by IDET, taps chosen by MODE through lvt transmission gates, lvt PMOS mirror with 60 kohm between its sides, lvt differential pair and the output gate to DET; EN low parks it |
 | shred_wires | `circuits/shred_wires.sp` | estimated capacitance of the undrawn connections between the array and its neighbours |
-| shred_top | `circuits/shred_top.sp` | the blocks wired together, with the array's source resistance as lumped resistors; `shred_open` has the bias loop open for the stability bench |
-| shred_ctrl | `rtl/shred_ctrl.sv` | mode controller: two-flop request synchroniser, mode register, a 7-bit count that holds ready low for 66 cycles after reset and 10 cycles after each mode change |
+| shred_top | `circuits/shred_top.sp` | the blocks wired together, with the array's and the replica's source resistance as lumped resistors; `shred_open` has the bias loop open for the stability bench |
+| shred_ctrl | `rtl/shred_ctrl.sv` | mode controller: two-flop synchronisers on mode_req, auto_en, tx_on and det, mode register, a 7-bit count that holds ready low for 66 cycles after reset and 10 cycles after each mode change, the det debounce and the hold counts of auto mode |
 
 ## Layout
 
@@ -182,27 +235,27 @@ In auto mode (auto_en high) the request is the detector's DET instead of mode_re
 | Debounce | det counts only after 4 equal samples in a row (125 ns) |
 | Sampling | only while tx_on is high, ready is high and no hold count runs |
 | Hold after tx_on rises | 4 cycles (125 ns), against 31 ns for DET to settle on a burst (detect bench, burst_ns, ss_hot) |
-| Hold after auto_en rises | 16 cycles (500 ns), against 452 ns for the detector to enable (detect bench, enable_ns, ss_cold) |
+| Hold after auto_en rises | 16 cycles (500 ns), against 438 ns for the detector to enable (detect bench, enable_ns, ss_cold) |
 | Debounce cleared by | a mode change, tx_on rising, auto_en rising |
 | Between bursts | the mode holds, because det is not sampled while tx_on is low |
 | auto_en rising | asks for no change: in manual mode the debounced value follows the request |
 | auto_en falling | mode_req is the request again, and a difference is an ordinary change |
 
-With auto_en low the controller's outputs equal those of the manual-only controller cycle for cycle. In a steady burst, a change of det reaches MODE on the 7th edge (211 ns).
+With auto_en low the controller's outputs equal those of the manual-only controller cycle for cycle. In a steady burst, a change of det reaches MODE on the 7th clock edge after it, at most 219 ns later.
 
 `tests/logic/shred_ctrl_tb.sv` runs the controller against a cycle model written apart from the RTL, for 40,004 cycles of a 31.25 ns clock from a fixed seed. Requests, det, tx_on and auto_en change at random phases away from the clock edges, back to back, during the settle, hold and start-up counts and as short pulses, and reset is asserted at random phases in the middle of sequences, in manual and in auto. The bench compares the outputs on every falling edge, counts an unknown output as an error, and also fails if any of its cases occurs fewer than 10 times: changes in start-up, in settle and while ready, ready rising, resets, auto changes, det pulses shorter than the debounce, det changing during a settle count, gaps held in high mode, tx_on rising during a pending debounce, resets in auto, and auto_en rising and falling in each mode. `tests/logic/shred_ctrl_reset.sv` starts with every input unknown and counts every sample at which mode, ready or det_en is unknown, in reset without a clock, in reset with the clock running and after release. `python3 -m shred.logic` runs both in Icarus and prints errors and reset_unknowns.
 
-`python3 -m shred.flow` (`make flow`, and the bench flow in `signoff/shred.toml`) takes the controller through the stock OpenROAD-flow-scripts flow for sky130hd in `$FLOW_HOME`, with the settings in `flow/config.mk` and the constraints in `flow/shred_ctrl.sdc`, to a routed GDS. Everything it writes stays in `build/flow`, or in the run folder when signoff runs it. Yosys reads the SystemVerilog with its own frontend. The controller maps to 11 flip-flops on a 70 × 70 um die with a 50 × 50 um core, wide enough for VDD and VSS straps of the stock power grid on metal 4 and metal 5.
+`python3 -m shred.flow` (`make flow`, and the bench flow in `signoff/shred.toml`) takes the controller through the stock OpenROAD-flow-scripts flow for sky130hd in `$FLOW_HOME`, with the settings in `flow/config.mk` and the constraints in `flow/shred_ctrl.sdc`, to a routed GDS. Everything it writes stays in `build/flow`, or in the run folder when signoff runs it. Yosys reads the SystemVerilog with its own frontend. The controller maps to 28 flip-flops on a 70 × 70 um die with a 50 × 50 um core, wide enough for VDD and VSS straps of the stock power grid on metal 4 and metal 5.
 
-The flow repairs timing at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) libraries together. The port delays count from the mean clock arrival at the registers (the sign-off tool's `sdc.tcl`), so the flow skips its own repair after clock tree synthesis and repairs in `flow/post_cts.tcl` once the constraints are read again against the built tree. The script then times the final database with the flow's extracted SPEF in one OpenROAD session for each corner, with 5 % early and late derates, and prints the worst slack over both corners and the detailed router's final violation count. The reset is released by a synchroniser outside the block, so its release has a clocked budget and is timed by recovery and removal checks. mode_req has a 5 ns bound to the first synchroniser stage and no hold check.
+The flow repairs timing at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) libraries together. The port delays count from the mean clock arrival at the registers (the sign-off tool's `sdc.tcl`), so the flow skips its own repair after clock tree synthesis and repairs in `flow/post_cts.tcl` once the constraints are read again against the built tree. The script then times the final database with the flow's extracted SPEF in one OpenROAD session for each corner, with 5 % early and late derates, and prints the worst slack over both corners and the detailed router's final violation count. The reset is released by a synchroniser outside the block, so its release has a clocked budget and is timed by recovery and removal checks. mode_req, auto_en, tx_on and det each have a 5 ns bound to the first synchroniser stage and no hold check.
 
 | Figure | slow | fast | printed |
 |---|---|---|---|
-| Setup slack, recovery included (ns) | 3.84 | 4.60 | 3.84 |
-| Hold slack, removal included (ns) | 0.64 | 0.16 | 0.16 |
+| Setup slack, recovery included (ns) | 3.76 | 4.56 | 3.76 |
+| Hold slack, removal included (ns) | 0.47 | 0.17 | 0.17 |
 | Routing violations | | | 0 |
 
-These come from the flow bench of the sign-off run above. Both setup figures are the 5 ns bound on mode_req to the first synchroniser stage, and the clocked paths keep more than 24 ns. The flow's hold repair puts a delay cell on rst_n to meet removal at the fast corner. A flow run takes about a minute.
+These come from the flow bench of the sign-off run above. Both setup figures are the 5 ns bound on an asynchronous input to its first synchroniser stage, and the clocked paths keep more than 24 ns. The flow's hold repair puts a delay cell on rst_n to meet removal at the fast corner. A flow run takes about a minute.
 
 ## Testbenches
 
@@ -211,19 +264,22 @@ Each bench is a plain ngspice deck in `benches/`. The Python package `shred/` re
 | Bench | Analysis | Figures | CPU at tt, extracted |
 |---|---|---|---|
 | gain | transient, −25 dBm tone, high mode then low mode, two 49-cycle windows, FFT | gain_high_db, gain_low_db, step_db | 40 s |
-| sparam | AC 2 to 3 GHz in both modes | s11_db, s21_high_db, s21_step_db | 1.4 s |
+| sparam | AC 0.1 to 10 GHz in both modes, each port driven in turn, 397 points | s11_db, s21_high_db, s21_step_db, stability_mu (least Edwards–Sinsky factor, worse mode), s22_db, s12_db, S21 high and the step at 2.400 and 2.4835 GHz | 6 s |
 | idle | transient with no drive in each mode, operating point for headroom | p_dc_high_mw, iq_ratio_pct, headroom_m1_v; also casc_drop_v and headroom_m2_v | 6 s |
 | bias | AC, Tian probe between LOOPA and LOOPB, Zout with the loop closed, both modes | zout_ohm, loop_pm_deg | 3.6 s |
 | startup | transient, VDD and IREF ramp in 1 us, then the VDD ramp alone | settle_us, bias_no_iref_v | 9.8 s |
 | mode | transient, −25 dBm tone, MODE falls at 10 ns and rises at 210 ns, amplitude of every carrier period | settle_ns, settle_fall_ns, settle_rise_ns | 175 s |
 | system | transient from a supply ramp with shred_ctrl in d_cosim (Icarus), requests low, high, low, −10 dBm tone from 2 us, 49-cycle windows from each completion | step_db, gain_high_db, gain_low_db, gain_low_first_db, ready_*_us | 512 s |
-| model | command, six levels in each mode and one held-out level in each, fit and evaluation | p1db_dbm, eff_ratio, gain_error_high_db, gain_error_low_db, imd3_dbc and the fitted parameters | 190 to 300 s (14 runs) |
+| model | command, six levels in each mode and one held-out level in each, fit and evaluation | p1db_dbm, eff_ratio, gain_error_high_db, gain_error_low_db, imd3_dbc, the fitted parameters, compression_low_up_db (low mode at P_up + 2 dB), eff_ratio_auto_early and eff_ratio_auto_late (mode boundary at −14 and −8 dBm) | 190 to 300 s (14 runs) |
+| overdrive | transient, high mode, +5 dBm available, RFOUT into 50 ohm and into 3 : 1 VSWR at 0, 90, 180 and 270 degrees, 4 carrier cycles after 30 ns each | overdrive_margin_v (least over every load, device and terminal pair), the least for each load, vdd_peak_v | 60 s |
+| detect | command, one ngspice session on shred_detect and shred_bias with RFOUT driven from 25 ohm: no carrier in each mode and with EN low, an 8-step bisection of each threshold with 90 ns probes, steps from 1 dB under to 1 dB over each threshold, a burst start and the enable | up_dbm, down_dbm, hyst_db, det_idle, idd_on_ua, idd_off_ua, rise_ns, fall_ns, burst_ns, enable_ns, enable_idle_ns, tap_ff | 60 s |
+| auto | command, a calibration tone in each mode with the detector on, then the whole circuit with shred_ctrl in d_cosim in auto from reset: a burst 2 dB over P_up in low mode, a gap, a burst 2 dB under P_dn in high mode | changes, delay_up_us, delay_down_us, delay_us, the burst levels at RFOUT | about 12 min wall time in CI |
 | array | the gain bench in `signoff/shred_array.toml` | step_db | 40 s |
 | compress | command, 15 input levels in high mode (make target only) | p1db_dbm, p1db_input_dbm, gain_small_db, m1_margin_p1db_v, m2_margin_p1db_v | about 20 s a level |
 | logic | command, Icarus: self-checking bench around a cycle model, and a reset test | errors, reset_unknowns | under 5 s |
 | flow | command, the mode controller through the digital flow to a routed GDS | setup_slack_ns, hold_slack_ns, route_violations | about 60 s wall time |
 
-The CPU times are ngspice user time for one run of each deck as the sign-off tool writes it, on this project's machine, from `signoff sim` at tt (model: its four corners). The extracted array lists every finger as its own device, which makes a transient about 20 times slower than on the schematic.
+The CPU times are ngspice user time for one run of each deck as the sign-off tool writes it, on this project's machine, from `signoff sim` at tt (model: its four corners). The whole CI run, with both configurations at once, took 28 min 16 s on 8 cores in a clean clone of commit 522207e with an empty HOME. The extracted array lists every finger as its own device, which makes a transient about 20 times slower than on the schematic.
 
 The idle and compress benches read Vds − Vdsat from sense copies of each segment's M1 and M2 (`benches/sense.sp`), placed in the testbench and not in the IP. Voltage-controlled sources copy the real devices' gate, drain, source and body voltages onto the copies and draw no current from the DUT. The copies therefore have the same operating point, and they can still be read when the extracted array has renumbered its devices, because they probe only the nets labelled in the array's top cell (G1 to G5, D1 to D5, S1 to S5, CASC, OUT and VSS). On the schematic, their Vdsat equals that of the real devices to rounding, in the operating point at every corner and in transient at tt and ss_hot. Under mismatch, each copy takes its own draw and differs from its device by about 1 mV. A net missing from the DUT leaves a floating node, and the run fails.
 
@@ -233,16 +289,23 @@ The system bench clocks shred_ctrl at 32 MHz with 1 ns edges through 100 ohm, re
 
 The mode bench takes the amplitude of the output tone in every carrier period after each mode edge and reports the time after which it stays within 0.05 dB of its mean over the last 20 ns before the next edge.
 
+The detect bench takes each probe's power from the fundamental at RFOUT over its last 40 carrier cycles, and DET's state from its time average over the last 2 ns, the same average that the deck's bisection reads. A threshold is the midpoint between the highest probe with DET low and the lowest with DET high, and the bench fails if the probes are not monotone in power, if the bracket is wider than 0.05 dB or if the threshold lies outside the search. Each probe starts from the operating point with no carrier, so a threshold reads high wherever the comparison has not settled in 90 ns. The step tests settle within 36 ns at every corner.
+
+The auto bench counts every MODE edge after reset, so a false change or a limit cycle shows in the count. The first burst starts at 2.3 us with RFOUT 2 dB over P_up in low mode, ends at 3.15 us, and the second starts at 3.35 us with RFOUT 2 dB under P_dn in high mode and runs to 4.2 us. Each burst lasts until ready has risen after its change and more than four samples have been taken in the new mode. The drive of each burst comes from a 30 ns tone run in each mode at the same corner with the detector on. The delays count from the start of each burst, where its output crosses the threshold.
+
+The overdrive bench limits thin-oxide devices to 1.98 V across any two terminals and the g5v0d10v5 devices to 5.5 V from gate to any terminal and 10.5 V from drain to source or body. The devices are the five M1, M2 and M3 and the detector's sensing device. Devices that see only the supply are left out, because VDD itself is 1.98 V at ff_cold.
+
 ## Planted faults
 
 Each planted fault is a patch that the sign-off tool applies to a copy of the project, after which the named row must fail. Each patch begins by saying that it is a deliberate test bug.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `tests/faults/driver_even_stages.patch` | the mode driver loses its last inverter, so SW follows MODE | row iq_ratio (`signoff/shred.toml`) |
-| `tests/faults/casc_decoupling_small.patch` | the CASC decoupling drawn at the 1 pF size of the VREF capacitor instead of 20 pF, so the cascode gates follow the drain swing through Cgd | model row p1db: +2.66 dBm at ss_hot and +4.20 dBm at ss_cold in the sign-off run (+7.44 at tt, +10.46 at ff_cold) |
-| `tests/faults/ctrl_sync_bypass.patch` | the request synchroniser bypassed, so MODE takes mode_req directly | row logic_bench (686 errors) |
+| `tests/faults/driver_even_stages.patch` | the mode driver loses its last inverter, so SW follows MODE | row iq_ratio (`signoff/shred.toml`): 409, 405, 400 and 411 % at tt, ss_hot, ss_cold and ff_cold |
+| `tests/faults/casc_decoupling_small.patch` | the CASC decoupling drawn at the 1 pF size of the VREF capacitor instead of 20 pF, so the cascode gates follow the drain swing through Cgd | model row p1db: +1.77 dBm at ss_hot and +3.34 dBm at ss_cold in the sign-off run (+6.94 at tt, +9.96 at ff_cold) |
+| `tests/faults/ctrl_sync_bypass.patch` | the request synchroniser bypassed, so MODE takes mode_req directly | row logic_bench (1273 errors in manual mode) |
 | `tests/faults/array_source_strips_short.patch` | the metal over the M1 sources stops at the diffusion | LVS in `signoff/shred_array.toml` |
+| `tests/faults/detect_taps_swapped.patch` | the detector's tap selection wired to the opposite phase of MODE, so low mode takes the inner taps | row detect_hyst_db: −1.94, −1.94, −1.97 and −1.94 dB at tt, ss_hot, ss_cold and ff_cold in the sign-off run |
 
 Three other slips were tried as the fault on a model figure and left the model's P1dB above +5 dBm, so none was kept: a replica with four fingers instead of three (+6.3 dBm at ss_hot, transistor sweep), a replica cascode of one finger instead of two (+6.6 dBm) and a 1 pF series output capacitor instead of 2 pF (+6.4 dBm).
 
@@ -267,17 +330,24 @@ and this passes the tests:
 | `make mismatch` | the gain bench over 200 mismatch samples at tt, writing the least, greatest and standard deviation of the step to `build/mismatch.txt` |
 | `make ground` | the S-parameters against the VSS return inductance and the shared source resistance |
 | `make crossed` | the idle, sparam, bias, startup, mode and model benches at the ten crossings of `benches/crossed.toml` |
+| `make auto-corners` | the auto run at all four corners, where CI runs tt and ss_hot |
+| `make iref` | the gain and idle benches at tt with IREF at 45 and 55 uA |
 | `make logic`, `make flow` | the controller's bench and its flow on their own |
 | `make plots`, `make picture` | the plots in `doc/` from the last `make signoff`, and the picture of the drawn array |
 
 ## Open items
 
-Every row of the specification is built and met, and the four planted faults are caught. `signoff/pending` holds one row of the project's own, `crossed_m1_margin`, for the crossing below. What the runs do not cover is written here plainly.
+Every row of the specification is built and met, every row of the project's own for auto mode, stability and overdrive is met where it runs, and the five planted faults are caught. `signoff/pending` holds one row of the project's own, `crossed_m1_margin`, for the crossing below, and the four blocks whose locked limits files wait for their layouts (shred_input, shred_bias, shred_fvf and shred_driver), which have no configuration yet. What the runs do not cover is written here plainly.
 
-- Only shred_array is drawn. The bias blocks, the input network, the driver and the output match are schematic, and the controller is routed on its own, not placed beside the analog core.
+- Only shred_array is drawn. The bias blocks, the input network, the driver, the detector and the output match are schematic, and the controller is routed on its own, not placed beside the analog core.
 - The coil of the output match is an inductor with a parallel loss resistor for Q 10, because the kit has no simulated spiral of this value.
+- The detector bench drives RFOUT from 25 ohm with the detector and shred_bias alone. The whole circuit meets the detector only in the auto run, at tt and ss_hot in CI and at every corner in `make auto-corners`.
+- The benches feed an ideal IREF, so the thresholds carry the kit's res_high_po corner (about −1.1 dB at ss_hot and ff_cold). The datasheet also gives them for an IREF made as a voltage over a res_high_po.
+- With the thresholds at the limits of their rows the model's efficiency ratio is 1.63 when high mode serves everything from −14 dBm, under the 1.8 of the specification's row for a switch at −10 dBm. It is a printed figure.
+- Unconditional stability needs a VSS return of at most 0.075 nH. At 0.1 nH the least stability factor is 0.995 at tt and 0.990 at ss_cold (`make ground`), and with the detector on it is 1.002 at ff_cold at the benches' 0.05 nH (`make detector-on`).
+- With the detector on, as in auto mode, S21 in high mode is 0.35 to 0.40 dB higher than in manual mode, and the step 0.01 to 0.04 dB lower (`make detector-on`).
 - IMD3 comes from the AM-AM model alone, with no AM-PM and no two-tone transistor run, so it is a lower bound on the real product.
-- Input S11 is judged at tt only, as the specification asks. The crossings give −10.7 to −11.5 dB.
+- Input S11 is judged at tt only, as the specification asks.
 - No noise analysis was run. The specification sets no noise limit.
-- The DC power in high mode is 36.7 mW at ff_cold and up to 37.1 mW at the 1.98 V crossings, over 35 mW, which the specification bounds at tt only.
-- At the crossing fs_hot_low, M1's idle margin is 0.228 V, under the 0.26 V that the project row m1_margin holds at ss_hot and ss_cold. The model's P1dB there is +6.50 dBm, so the row that the margin guards is met. The case stays listed in `signoff/pending` as crossed_m1_margin.
+- The DC power in high mode is 36.9 mW at ff_cold, over 35 mW, which the specification bounds at tt only.
+- @@CROSSED_OPEN@@
