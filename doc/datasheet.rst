@@ -704,7 +704,7 @@ Where the chip makes IREF as a voltage over a res_high_po, IREF follows the resi
 
 The whole circuit runs auto mode in the auto bench, with shred_ctrl in d_cosim, from reset with auto_en already high. A first burst starts with RFOUT 2 dB over P_up in low mode and a second, after a gap, with RFOUT 2 dB under P_dn in high mode. Each burst lasts until ready has risen after its change and more than four samples have been taken in the new mode, so a second change would show.
 
-.. list-table:: Whole circuit in auto mode, extracted array, auto bench (tt and ss_hot in the sign-off run, ss_cold and ff_cold from make auto-corners)
+.. list-table:: Whole circuit in auto mode, extracted array, auto bench (tt and ss_hot in the sign-off run, ss_cold and ff_cold from the same bench at those corners, as make auto-corners runs it)
    :header-rows: 1
    :widths: 40 15 15 15 15
 

@@ -78,14 +78,19 @@ def test_compression_point_against_a_search():
     assert model.dbm(HIGH.compression_input()) == pytest.approx(searched, abs=1e-3)
 
 
-def test_ideal_class_a_eff_ratio():
-    # constant current with a 5 : 1 step, so the ratio is 1 / (0.7 / 5 + 0.3)
+def ideal_class_a(current=20e-3):
+    """Both modes at constant current with a 5 : 1 step."""
     level = np.array([-60.0, 20.0])
-    current = 20e-3
     modes = {
         "high": model.Mode(HIGH, model.SupplyCurrent(level, [current, current])),
         "low": model.Mode(LOW, model.SupplyCurrent(level, [current / 5, current / 5])),
     }
+    return modes, current
+
+
+def test_ideal_class_a_eff_ratio():
+    # constant current with a 5 : 1 step, so the ratio is 1 / (0.7 / 5 + 0.3)
+    modes, current = ideal_class_a()
     switched, high_only = model.average_efficiency(modes, 1.8)
     assert switched / high_only == pytest.approx(1 / (0.7 * 0.2 + 0.3), abs=0.01)
 
@@ -230,12 +235,7 @@ def test_missing_supply_voltage_fails(run_folder, monkeypatch):
 
 def test_ideal_class_a_eff_ratio_with_a_boundary():
     # high mode from -14 dBm serves 4 of the low range's 15 dB, and low mode to -8 dBm takes 2 of the high range's
-    level = np.array([-60.0, 20.0])
-    current = 20e-3
-    modes = {
-        "high": model.Mode(HIGH, model.SupplyCurrent(level, [current, current])),
-        "low": model.Mode(LOW, model.SupplyCurrent(level, [current / 5, current / 5])),
-    }
+    modes, _ = ideal_class_a()
     _, high_only = model.average_efficiency(modes, 1.8)
     early, _ = model.average_efficiency(modes, 1.8, boundary=-14.0)
     late, _ = model.average_efficiency(modes, 1.8, boundary=-8.0)
