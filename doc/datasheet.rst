@@ -393,7 +393,7 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - ≥ 0.26 at ss_hot, ss_cold (project row)
      - extracted, idle bench
 
-At tt the input S11 is −11.5 dB in high mode and −12.9 dB in low mode, and S21 is 12.93 dB in high mode, flat within 0.02 dB from 2.400 to 2.4835 GHz (extracted, sparam bench). The least stability factor lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.025, and above 5 GHz at least 1.066. The DC power limit of 35 mW applies at tt, and the power at 1.98 V reaches 36.9 mW at ff_cold. The detector's figures are under Auto mode.
+At tt the input S11 is −11.5 dB in high mode and −12.9 dB in low mode, and S21 is 12.93 dB in high mode, flat within 0.02 dB from 2.400 to 2.4835 GHz (extracted, sparam bench). The least stability factor lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.025, and above 5 GHz at least 1.066. The DC power limit of 35 mW applies at tt, and the power at 1.98 V reaches 36.9 mW at ff_cold. Over ten further crossings of process, supply, temperature and passives inside the operating conditions, every row above whose limit applies at every corner holds, and the stability factor stays at 1.010 or more (`make crossed` on commit 522207e, README). The detector's figures are under Auto mode.
 
 Model of gain and compression
 -----------------------------

@@ -153,22 +153,22 @@ Past 0.075 nH the least factor moves from 0.1 GHz to 1.5 to 1.9 GHz in high mode
 
 ### Crossed corners
 
-The locked corners pair slow process with low supply and fast process with high supply. `make crossed` runs the idle, sparam, bias, startup, mode and model benches, which are the shortest benches of each analog block plus the mode change and the model, at ten crossings inside the specification's ranges (`benches/crossed.toml`): slow and cold at high supply, fast and hot at low supply, the NMOS and PMOS split corners, and the kit's passives taken against the transistors. The figures below come from `make crossed` on the design as committed here, extracted array, other blocks schematic.
+The locked corners pair slow process with low supply and fast process with high supply. `make crossed` runs the idle, sparam, bias, startup, mode and model benches, which are the shortest benches of each analog block plus the stability factor, the mode change and the model, at ten crossings inside the specification's ranges (`benches/crossed.toml`): slow and cold at high supply, fast and hot at low supply, the NMOS and PMOS split corners, and the kit's passives taken against the transistors. The figures below come from `make crossed` on commit 522207e, extracted array, other blocks schematic, detector on in the idle bench.
 
-| Crossing | Process | VDD (V) | °C | res, cap | S21 high (dB) | S21 step (dB) | S11 (dB) | Iq low (%) | DC power (mW) | M1 margin (V) | Zout (ohm) | PM (deg) | Start-up (us) | BIAS, no IREF (V) | Mode settle (ns) | P1dB, model (dBm) | Efficiency ratio | Model error high (dB) | Model error low (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high | ss | 1.98 | −40 | high | 14.09 | 13.68 | −11.5 | 24.3 | 35.0 | 0.576 | 2.46 | 58.4 | 1.14 | 0.000 | 164 | +10.86 | 2.11 | 0.004 | 0.025 |
-| ss_cold_low_rc | ss | 1.62 | −40 | low | 12.33 | 13.70 | −10.7 | 24.9 | 26.7 | 0.275 | 2.43 | 57.6 | 1.06 | 0.000 | 110 | +8.57 | 2.09 | 0.020 | 0.010 |
-| ss_hot_high_rc | ss | 1.62 | 85 | high | 11.73 | 13.65 | −11.4 | 24.2 | 27.7 | 0.268 | 5.07 | 59.7 | 1.15 | 0.000 | 161 | +7.02 | 2.12 | 0.014 | 0.012 |
-| ff_hot_low | ff | 1.62 | 85 | low | 11.79 | 13.59 | −10.8 | 24.1 | 28.5 | 0.391 | 6.94 | 62.7 | 1.08 | 0.005 | 122 | +8.47 | 2.12 | 0.025 | 0.002 |
-| ff_hot_low_high_rc | ff | 1.62 | 85 | high | 12.92 | 13.56 | −11.2 | 23.8 | 28.5 | 0.391 | 7.27 | 65.5 | 1.16 | 0.005 | 171 | +8.49 | 2.13 | 0.018 | 0.004 |
-| ff_cold_high_rc | ff | 1.98 | −40 | high | 14.91 | 13.58 | −11.4 | 23.7 | 36.7 | 0.699 | 3.65 | 62.8 | 1.15 | 0.000 | 169 | +10.83 | 2.13 | 0.004 | 0.028 |
-| sf_cold_low | sf | 1.62 | −40 | high | 13.89 | 13.64 | −11.4 | 24.1 | 26.4 | 0.436 | 3.93 | 64.6 | 1.15 | 0.000 | 167 | +9.59 | 2.12 | 0.007 | 0.016 |
-| fs_hot_low | fs | 1.62 | 85 | low | 10.95 | 13.63 | −10.9 | 24.5 | 28.1 | 0.228 | 6.46 | 60.9 | 1.07 | 0.016 | 115 | +6.50 | 2.11 | 0.011 | 0.006 |
-| sf_hot_high | sf | 1.98 | 85 | low | 12.03 | 13.65 | −10.8 | 23.8 | 37.1 | 0.730 | 5.42 | 60.9 | 1.07 | 0.000 | 116 | +9.95 | 2.13 | 0.002 | 0.008 |
-| fs_cold_high | fs | 1.98 | −40 | high | 14.40 | 13.63 | −11.5 | 24.3 | 36.2 | 0.535 | 2.77 | 61.1 | 1.14 | 0.000 | 167 | +11.04 | 2.11 | 0.001 | 0.023 |
+| Crossing | Process | VDD (V) | °C | res, cap | S21 high (dB) | S21 step (dB) | S11 (dB) | Least μ | Iq low (%) | DC power (mW) | M1 margin (V) | Zout (ohm) | PM (deg) | Start-up (us) | BIAS, no IREF (mV) | Mode settle (ns) | P1dB, model (dBm) | Efficiency ratio | Model error high (dB) | Model error low (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | ss | 1.98 | −40 | high | 14.17 | 13.63 | −11.7 | 1.011 | 24.8 | 35.6 | 0.574 | 2.43 | 58.4 | 1.14 | 0.0 | 164 | +10.01 | 2.11 | 0.002 | 0.020 |
+| ss_cold_low_rc | ss | 1.62 | −40 | low | 12.52 | 13.61 | −10.7 | 1.013 | 25.3 | 27.8 | 0.270 | 2.35 | 57.7 | 1.06 | 0.0 | 109 | +8.09 | 2.10 | 0.045 | 0.008 |
+| ss_hot_high_rc | ss | 1.62 | 85 | high | 11.82 | 13.58 | −11.4 | 1.011 | 24.5 | 28.4 | 0.264 | 4.97 | 59.7 | 1.15 | 0.1 | 160 | +6.62 | 2.12 | 0.023 | 0.013 |
+| ff_hot_low | ff | 1.62 | 85 | low | 11.92 | 13.48 | −10.8 | 1.012 | 24.4 | 28.9 | 0.389 | 6.88 | 62.7 | 1.08 | 4.6 | 121 | +7.67 | 2.12 | 0.030 | 0.001 |
+| ff_hot_low_high_rc | ff | 1.62 | 85 | high | 12.98 | 13.46 | −11.3 | 1.010 | 24.2 | 28.9 | 0.389 | 7.20 | 65.5 | 1.16 | 4.6 | 170 | +7.49 | 2.13 | 0.021 | 0.004 |
+| ff_cold_high_rc | ff | 1.98 | −40 | high | 14.92 | 13.48 | −11.5 | 1.011 | 24.3 | 37.0 | 0.699 | 3.65 | 62.8 | 1.15 | 0.0 | 168 | +9.61 | 2.13 | 0.004 | 0.024 |
+| sf_cold_low | sf | 1.62 | −40 | high | 14.04 | 13.56 | −11.5 | 1.011 | 24.6 | 27.1 | 0.433 | 3.82 | 64.4 | 1.15 | 0.0 | 167 | +8.56 | 2.12 | 0.017 | 0.017 |
+| fs_hot_low | fs | 1.62 | 85 | low | 11.10 | 13.53 | −10.9 | 1.012 | 24.8 | 28.8 | 0.224 | 6.32 | 60.9 | 1.07 | 15.5 | 113 | +6.18 | 2.11 | 0.016 | 0.011 |
+| sf_hot_high | sf | 1.98 | 85 | low | 12.11 | 13.57 | −10.8 | 1.012 | 24.1 | 36.8 | 0.732 | 5.48 | 60.8 | 1.07 | 0.0 | 116 | +9.24 | 2.13 | 0.017 | 0.006 |
+| fs_cold_high | fs | 1.98 | −40 | high | 14.43 | 13.56 | −11.7 | 1.011 | 24.8 | 37.1 | 0.533 | 2.73 | 61.0 | 1.15 | 0.0 | 166 | +10.08 | 2.11 | 0.003 | 0.018 |
 
-Before the bias buffer was mended, its output impedance was 13.3, 13.6 and 16.2 ohm at ff_hot_low, ff_hot_low_high_rc and fs_hot_low, and BIAS rose to 0.84, 0.98 and 1.21 V there without IREF. The design failures document gives the cause and the fix. Every row of the specification now holds at every crossing. The rows bounded at tt only do not apply there: DC power exceeds 35 mW at the 1.98 V crossings. M1's idle margin at fs_hot_low, 0.228 V, is under the 0.26 V of the project row m1_margin, which holds at ss_hot and ss_cold, while the P1dB that the row guards is +6.50 dBm there.
+Before the bias buffer was mended, its output impedance was 13.3, 13.6 and 16.2 ohm at ff_hot_low, ff_hot_low_high_rc and fs_hot_low, and BIAS rose to 0.84, 0.98 and 1.21 V there without IREF. The design failures document gives the cause and the fix. Every row of the specification and the stability factor hold at every crossing. The rows bounded at tt only do not apply there: DC power exceeds 35 mW at the 1.98 V crossings, and `make crossed` reports p_dc_high as missed there. M1's idle margin at fs_hot_low, 0.224 V, is under the 0.26 V of the project row m1_margin, which holds at ss_hot and ss_cold, while the P1dB that the row guards is +6.18 dBm there.
 
 The controller was also timed at crossed libraries with the flow's timing script, the library swapped and the same 5 % derates, on the routed database of a flow run whose settle count was 8 instead of 10 (the same registers): worst setup slack 3.69 ns at ss, −40 °C, 1.60 V, and worst hold slack 0.23 ns at ff, 100 °C, 1.65 V. These runs were made on the earlier controller without auto mode, are not part of any make target and were not repeated.
 
@@ -350,4 +350,4 @@ Every row of the specification is built and met, every row of the project's own 
 - Input S11 is judged at tt only, as the specification asks.
 - No noise analysis was run. The specification sets no noise limit.
 - The DC power in high mode is 36.9 mW at ff_cold, over 35 mW, which the specification bounds at tt only.
-- @@CROSSED_OPEN@@
+- At the crossing fs_hot_low, M1's idle margin is 0.224 V, under the 0.26 V that the project row m1_margin holds at ss_hot and ss_cold. The model's P1dB there is +6.18 dBm, so the row that the margin guards is met. The case stays listed in `signoff/pending` as crossed_m1_margin.
