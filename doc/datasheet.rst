@@ -556,7 +556,7 @@ Auto mode
 
 In auto mode the output power detector shred_detect reads RFOUT, and shred_ctrl sets MODE from its output DET. The rule is one comparison with a threshold that MODE chooses. In low mode DET is 1 when RFOUT is above P_up (−10 dBm), and in high mode DET is 1 when RFOUT is above P_dn (−12 dBm). MODE therefore rises when the output passes P_up in low mode and falls when it drops under P_dn in high mode. After a rise the output is one step higher, far above P_dn, and after a fall one step lower, far under P_up, so the rule has no limit cycle. The radio's power-control loop should move its drive by the calibrated step when the mode changes, and it can read the mode from MODE.
 
-The detector compares average currents. A capacitive tap of 4 pF passes 0.85 of RFOUT to the gate of a thick-oxide sensing device (nfet_g5v0d10v5, 160/2 um), and a reference pair of half its width each has its gates ΔV above and below the sensing gate's bias. In a square-law device the sensing device and the pair carry the same average current when the gate amplitude is √2·ΔV, whatever the device's k and bias, so the threshold is set by ΔV and the tap ratio. ΔV is IDET, 25 uA mirrored from IREF in shred_bias, through a string of ten equal res_high_po units, and MODE selects five units (low mode) or four units (high mode) on each side, so P_dn lies 1.94 dB under P_up. An lvt PMOS mirror compares the two currents, 60 kohm between its two sides turns their difference into a voltage, and a differential pair and the output gate turn that into DET. The mirror's gate capacitance filters the carrier. With EN low, IDET is cut, the string and both sides are parked and DET is held at 0.
+The detector compares average currents. A capacitive tap of 4 pF passes 0.85 of RFOUT to the gate of a thick-oxide sensing device (nfet_g5v0d10v5, 160/2 um), and a reference pair of half its width each has its gates ΔV above and below the sensing gate's bias. In a square-law device the sensing device and the pair carry the same average current when the gate amplitude is √2·ΔV, whatever the device's k and bias, so the threshold is set by ΔV and the tap ratio. ΔV is IDET, 25 uA mirrored from IREF in shred_bias, through a string of ten equal res_high_po units, and MODE selects five units (low mode) or four units (high mode) on each side, so P_dn lies 1.94 dB under P_up. An lvt PMOS mirror compares the two currents, 60 kohm between its two sides turns their difference into a voltage, and a differential pair and the output gate turn that into DET. The mirror's gate capacitance filters the carrier. With EN low, IDET is cut, the string and both sides are parked and DET is held at 0. The detector has no feedback loop and no self-biased node: its bias is IDET into a diode, so it has one operating point, and its start-up is its enable, which the detect bench times with and without a carrier (enable_ns and enable_idle_ns below).
 
 .. list-table:: Auto-mode ports
    :header-rows: 1

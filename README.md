@@ -293,6 +293,8 @@ The detect bench takes each probe's power from the fundamental at RFOUT over its
 
 The auto bench counts every MODE edge after reset, so a false change or a limit cycle shows in the count. The first burst starts at 2.3 us with RFOUT 2 dB over P_up in low mode, ends at 3.15 us, and the second starts at 3.35 us with RFOUT 2 dB under P_dn in high mode and runs to 4.2 us. Each burst lasts until ready has risen after its change and more than four samples have been taken in the new mode. The drive of each burst comes from a 30 ns tone run in each mode at the same corner with the detector on. The delays count from the start of each burst, where its output crosses the threshold.
 
+The detector has no feedback loop and no self-biased node, because its bias is IDET into a diode. Its start-up is its enable, which the detect bench times with a carrier 2 dB over P_up (enable_ns) and without one, where DET must stay low throughout (enable_idle_ns is 0 at every corner and sample).
+
 The overdrive bench limits thin-oxide devices to 1.98 V across any two terminals and the g5v0d10v5 devices to 5.5 V from gate to any terminal and 10.5 V from drain to source or body. The devices are the five M1, M2 and M3 and the detector's sensing device. Devices that see only the supply are left out, because VDD itself is 1.98 V at ff_cold.
 
 ## Planted faults
