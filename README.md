@@ -225,7 +225,7 @@ The replica in shred_bias carries 15 times a segment's source resistance, and it
 The planted layout fault `tests/faults/array_source_strips_short.patch` stops the metal over the M1 sources at the diffusion, so no source reaches its pin. LVS in `signoff/shred_array.toml` catches it.
 ## Mode controller
 
-`rtl/shred_ctrl.sv` is synthesisable SystemVerilog. mode_req passes through a two-flop synchroniser. On the clock edge at which the synchronised request differs from MODE, MODE takes the request and ready falls, so a request is complete when MODE equals the request and ready is high. ready rises again 10 edges (312 ns) later, against at most 163 ns for the output to settle within 0.05 dB after a mode change on the extracted core (mode bench). After reset is released, ready stays low until the 66th clock edge, 2.03 to 2.06 us later depending on the phase of the release, which covers the 2 us start-up limit of the bias when reset is released no earlier than the start of the supply ramp. A change during the start-up count keeps the longer wait, and the edge that takes it does not count, so each such change delays ready by one edge. Reset is asynchronous and active low, and leaves MODE, ready and det_en low.
+`rtl/shred_ctrl.sv` is synthesisable SystemVerilog. mode_req passes through a two-flop synchroniser. On the clock edge at which the synchronised request differs from MODE, MODE takes the request and ready falls, so a request is complete when MODE equals the request and ready is high. ready rises again 10 edges (312 ns) later, against at most 162 ns for the output to settle within 0.05 dB after a mode change on the extracted core (mode bench). After reset is released, ready stays low until the 66th clock edge, 2.03 to 2.06 us later depending on the phase of the release, which covers the 2 us start-up limit of the bias when reset is released no earlier than the start of the supply ramp. A change during the start-up count keeps the longer wait, and the edge that takes it does not count, so each such change delays ready by one edge. Reset is asynchronous and active low, and leaves MODE, ready and det_en low.
 
 In auto mode (auto_en high) the request is the detector's DET instead of mode_req. auto_en, tx_on and det each pass their own two-flop synchroniser, and det_en, which enables the detector, is the synchronised auto_en.
 
