@@ -80,9 +80,9 @@ The array (shred_array) is drawn, and every transistor figure marked extracted c
 | Efficiency ratio, high mode from −14 dBm (P_dn at its row's lower limit) |  | model | model | 1.63 | 1.63 | 1.63 | 1.63 |
 | Efficiency ratio, low mode up to −8 dBm (P_up at its row's upper limit) |  | model | model | 2.26 | 2.26 | 2.25 | 2.27 |
 
-The auto run is simulated at tt and ss_hot in CI, and at all four corners by `make auto-corners` on the same commit, which gave exactly 2 changes at ss_cold and ff_cold too, 0.366 us after the first burst's start and 0.347 us after the second's at every corner, with the bursts 1.83 to 2.04 dB over P_up and 2.00 to 2.05 dB under P_dn at RFOUT (`signoff sim signoff/shred.toml auto --corner ss_cold,ff_cold`, the two corners of the target that CI does not run, on commit 522207e). The DC power at ss_hot, ss_cold and ff_cold is printed but not bounded, because the specification bounds it at tt only. In the whole-circuit run, ready first rises at 2.166 us, on the 66th clock edge after the release of reset, and then 312 ns after each mode change, at every corner. The buffer's phase margin is least in low mode, and its output impedance is highest in high mode.
+The auto run is simulated at tt and ss_hot in CI, and `make auto-corners` runs all four. Its two corners that CI does not run were run as `signoff sim signoff/shred.toml auto --corner ss_cold,ff_cold` on commit 522207e, and gave exactly 2 changes too. At every corner MODE rose 0.366 us after the first burst's start and fell 0.347 us after the second's, with the bursts 1.83 to 2.04 dB over P_up and 2.00 to 2.05 dB under P_dn at RFOUT. The DC power at ss_hot, ss_cold and ff_cold is printed but not bounded, because the specification bounds it at tt only. In the whole-circuit run, ready first rises at 2.166 us, on the 66th clock edge after the release of reset, and then 312 ns after each mode change, at every corner. The buffer's phase margin is least in low mode, and its output impedance is highest in high mode.
 
-The step sits 0.3 to 0.5 dB under 13.98 dB and spreads by 0.14 dB over the four corners, because in high mode the four extra gates load RFIN and the larger output swing reaches M1's drain through the cascode (design failures document). The model's P1dB at ss_hot, +6.75 dBm, and M1's idle margin at ss_hot, 0.264 V against 0.26 V, are the rows with the least margin. The detector's thresholds are lowest at ss_hot and ff_cold, where the kit's resistors are low, and the worst sample puts P_dn 0.51 dB inside its row. The least stability factor, 1.011 to 1.013, lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.025 (ff_cold, 1.4 GHz, high mode), and above 5 GHz, where the stage was unstable before the damping arm, at least 1.066.
+The step sits 0.4 to 0.5 dB under 13.98 dB and spreads by 0.14 dB over the four corners, because in high mode the four extra gates load RFIN and the larger output swing reaches M1's drain through the cascode (design failures document). The model's P1dB at ss_hot, +6.75 dBm, and M1's idle margin at ss_hot, 0.264 V against 0.26 V, are the rows with the least margin. The detector's thresholds are lowest at ss_hot and ff_cold, where the kit's resistors are low, and the worst sample puts P_dn 0.51 dB inside its row. The least stability factor, 1.011 to 1.013, lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.025 (ff_cold, 1.4 GHz, high mode), and above 5 GHz, where the stage was unstable before the damping arm, at least 1.066.
 
 With the thresholds at the limits of their rows, the model's average efficiency ratio is 1.63 when high mode serves every level from −14 dBm up, under the 1.8 that the specification's row holds for a switch at −10 dBm, and 2.26 when low mode serves every level up to −8 dBm. With hysteresis, the levels between P_dn and P_up are served in the mode that the output came from, so the ratio in auto mode lies between two such figures for the thresholds as built. Both are printed and bound nothing.
 
