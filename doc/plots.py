@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from shred import auto, model, sparam, waveform  # noqa: E402
+from shred import auto, envelope, model, sparam, waveform  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 RUNS = ROOT / "build" / "signoff" / "shred" / "spec"
@@ -160,29 +160,20 @@ def sparameters(runs):
     figure.savefig(ROOT / "doc" / "sparam.png")
 
 
-def envelope(time, output, frequency=2.45e9):
-    """Output power (dBm into 50 ohm) over each whole carrier period, from the fundamental of that period."""
-    period = 1.0 / frequency
-    starts = np.arange(time[0], time[-1] - period, period)
-    power = []
-    for start in starts:
-        inside = (time >= start) & (time < start + period)
-        if np.count_nonzero(inside) < 8:
-            power.append(np.nan)
-            continue
-        sample = np.interp(start + np.arange(32) * period / 32, time, output)
-        peak = abs(2 * np.dot(sample, np.exp(-2j * np.pi * np.arange(32) / 32)) / 32)
-        power.append(10 * np.log10(max(peak, 1e-9) ** 2 / 100 / 1e-3))
-    return starts, np.array(power)
-
-
 def auto_run(runs):
     record = waveform.read(runs / "auto" / "tt" / "auto" / "auto.dat")
     time = record.scale
     start = auto.Sequence().first_start - 0.1e-6
     keep = time >= start
     time, output = time[keep], record["v(rfout)"][keep]
-    starts, power = envelope(time, output)
+    # the carrier's envelope within each burst, with a break between them
+    sequence = auto.Sequence()
+    starts, power = [], []
+    for begin, end in ((sequence.first_start, sequence.first_stop), (sequence.second_start, sequence.stop_time)):
+        burst, peaks = envelope.envelope(time, output, auto.FREQUENCY, begin, end)
+        starts += [*burst, end]
+        power += [*(10 * np.log10(peaks**2 / 100 / 1e-3)), np.nan]
+    starts, power = np.array(starts), np.array(power)
     figure, axis = plt.subplots(figsize=(8, 3.4), dpi=100)
     axis.plot(starts * 1e6, power, color="C0", linewidth=0.8, label="RFOUT, each carrier period")
     axis.axhline(auto.THRESHOLD_UP_DBM, color="C3", linestyle="--", linewidth=0.8, label="P_up")
