@@ -13,7 +13,7 @@ xnm MODEB MODE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.1
 xpi IDET ENB TOP VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ IDET sets its own Vsg, so the switch needs no strong drive
 xni TOP ENB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the string at VSS
 xra1 TOP AH VSS sky130_fd_pr__res_high_po w=2.85 l=3.3 $ one unit of five, so dV_high is 0.8 of dV_low
-xrb1 AH N1 VSS sky130_fd_pr__res_high_po w=2.85 l=3.3 $ units of about 0.5 kohm put P_up at -10 dBm at tt with the 23 uA that IDET gives
+xrb1 AH N1 VSS sky130_fd_pr__res_high_po w=2.85 l=3.3 $ units of about 0.5 kohm put P_up near -10 dBm at tt with the 25 uA of IDET
 xrb2 N1 N2 VSS sky130_fd_pr__res_high_po w=2.85 l=3.3
 xrb3 N2 N3 VSS sky130_fd_pr__res_high_po w=2.85 l=3.3
 xrb4 N3 VB VSS sky130_fd_pr__res_high_po w=2.85 l=3.3
