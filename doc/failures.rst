@@ -130,7 +130,7 @@ The auto bench sets its burst levels from one tone run in each mode at the same 
 Sign-off run over the CI budget
 -------------------------------
 
-The first sign-off run with auto mode took 37 minutes in CI on 8 cores. The sign-off tool starts the benches in the order of the rows, so the two auto runs, about 15 minutes each and last among the rows, ran alone at the end. The auto rows now come first among the project's own rows, the bursts start past their thresholds instead of stepping across them (1.7 us of carrier in place of 2.15 us), and the detector's enable test runs at half the time points.
+The first sign-off run with auto mode took 37 minutes in CI on 8 cores. The sign-off tool starts the benches in the order of the rows, so the two auto runs, about 15 minutes each and last among the rows, ran alone at the end. The auto rows now come first among the project's own rows, the bursts start past their thresholds instead of stepping across them (1.7 us of carrier in place of 2.15 us), and the detector's enable test runs at half the time points. CI then took 26.7 and 28.3 minutes, but 37.1 minutes on a later commit that changed only documents, because the auto runs started 16 minutes in, behind the system and model runs of the locked rows, which the tool starts first. The 30-minute aim is therefore not met in every run.
 
 Detector probe read two ways
 ----------------------------

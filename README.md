@@ -279,7 +279,7 @@ Each bench is a plain ngspice deck in `benches/`. The Python package `shred/` re
 | logic | command, Icarus: self-checking bench around a cycle model, and a reset test | errors, reset_unknowns | under 5 s |
 | flow | command, the mode controller through the digital flow to a routed GDS | setup_slack_ns, hold_slack_ns, route_violations | about 60 s wall time |
 
-The CPU times are ngspice user time for one run of each deck as the sign-off tool writes it, on this project's machine, from `signoff sim` at tt (model: its four corners). The whole CI run, with both configurations at once, took 28 min 16 s on 8 cores in a clean clone of commit 522207e with an empty HOME. The extracted array lists every finger as its own device, which makes a transient about 20 times slower than on the schematic.
+The CPU times are ngspice user time for one run of each deck as the sign-off tool writes it, on this project's machine, from `signoff sim` at tt (model: its four corners). The whole CI run, with both configurations at once, took 28 min 16 s on 8 cores in a clean clone of commit 522207e with an empty HOME, and 37 min 4 s on commit 3f8ed97, which changed only documents and comments and gave the same figures. The sign-off tool starts the runs in the order of the rows, and the two auto runs, about 12 minutes each, started 11 minutes into the first of those runs and 16 minutes into the second, behind the system and model runs of the locked rows. The extracted array lists every finger as its own device, which makes a transient about 20 times slower than on the schematic.
 
 The idle and compress benches read Vds − Vdsat from sense copies of each segment's M1 and M2 (`benches/sense.sp`), placed in the testbench and not in the IP. Voltage-controlled sources copy the real devices' gate, drain, source and body voltages onto the copies and draw no current from the DUT. The copies therefore have the same operating point, and they can still be read when the extracted array has renumbered its devices, because they probe only the nets labelled in the array's top cell (G1 to G5, D1 to D5, S1 to S5, CASC, OUT and VSS). On the schematic, their Vdsat equals that of the real devices to rounding, in the operating point at every corner and in transient at tt and ss_hot. Under mismatch, each copy takes its own draw and differs from its device by about 1 mV. A net missing from the DUT leaves a floating node, and the run fails.
 
@@ -350,6 +350,7 @@ Every row of the specification is built and met, every row of the project's own 
 - With the detector on, as in auto mode, S21 in high mode is 0.35 to 0.40 dB higher than in manual mode, and the step 0.01 to 0.04 dB lower (`make detector-on`).
 - IMD3 comes from the AM-AM model alone, with no AM-PM and no two-tone transistor run, so it is a lower bound on the real product.
 - Input S11 is judged at tt only, as the specification asks.
+- CI takes 28 to 37 minutes on 8 cores, so its aim of 30 minutes is not met in every run. The spread comes from the order in which the sign-off tool starts the long runs. The system bench (trtol=1, about 10 minutes a corner) is the largest cost that could still be cut.
 - No noise analysis was run. The specification sets no noise limit.
 - The DC power in high mode is 36.9 mW at ff_cold, over 35 mW, which the specification bounds at tt only.
 - At the crossing fs_hot_low, M1's idle margin is 0.224 V, under the 0.26 V that the project row m1_margin holds at ss_hot and ss_cold. The model's P1dB there is +6.18 dBm, so the row that the margin guards is met. The case stays listed in `signoff/pending` as crossed_m1_margin.
