@@ -92,7 +92,7 @@ crossed: gds ctrl
 
 # drawn array, never committed
 gds:
-	python3 layout/shred_array.py
+	for script in layout/shred_*.py; do python3 $$script || exit 1; done
 
 # the mode controller compiled for d_cosim in the system bench
 ctrl:

@@ -1,6 +1,4 @@
-from pathlib import Path
-
-import klayout.db as db
+from draw import STRIP, Canvas, span
 
 # device sizes, um
 M1_FINGERS = 45
@@ -16,103 +14,13 @@ DUMMY_FINGERS = 2
 # segment numbers along the row, segment 1 at the centroid
 ORDER = [2, 4, 1, 5, 3]
 
-STRIP = 0.29
 GAP = 3.0
 RING = 0.6
 MARGIN = 1.4
 
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "hvntm": (125, 20),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-}
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
-
-# cut size and spacing
-CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
-ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
-METALS = ["li", "met1", "met2", "met3", "met4"]
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("shred_array")
-
-
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
-def box(layer, x0, y0, x1, y1):
-    shape = db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(shape)
-
-
-def cuts(layer, x0, y0, x1, y1):
-    # centred array of cuts inside the area
-    size, space = CUTS[layer]
-    pitch = size + space
-    columns = max(1, int((x1 - x0 + space) / pitch + 1e-6))
-    rows = max(1, int((y1 - y0 + space) / pitch + 1e-6))
-    left = nm((x0 + x1 - columns * pitch + space) / 2) / 1000
-    bottom = nm((y0 + y1 - rows * pitch + space) / 2) / 1000
-    for column in range(columns):
-        for row in range(rows):
-            x = left + column * pitch
-            y = bottom + row * pitch
-            box(layer, x, y, x + size, y + size)
-    return columns * rows
-
-
-def stack(x0, y0, x1, y1, lowest, highest):
-    # plates and cuts from one conductor up to a metal
-    levels = METALS[METALS.index(lowest):METALS.index(highest) + 1]
-    for level in levels:
-        box(level, x0, y0, x1, y1)
-    for level in levels[:-1]:
-        cuts(ABOVE[level], x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
-
-
-labels = {}
-
-
-def text(layer, name, x, y):
-    labels[name] = (layer, x, y)
-
-
-def span(fingers, length):
-    return fingers * (length + STRIP) + STRIP
-
-
-def fingers(x, y, count, width, length, tie=False):
-    # gates joined by a poly and li bar below the diffusion
-    pitch = length + STRIP
-    right = x + span(count, length)
-    bar_top = y - 0.15
-    bar_bottom = bar_top - 0.35
-    bar = (bar_bottom + 0.09, bar_bottom + 0.26)
-    box("diff", x, y, right, y + width)
-    box("poly", x, bar_bottom, right, bar_top)
-    box("npc", x, bar_bottom - 0.02, right, bar_top + 0.02)
-    box("li", x, bar[0], right, bar[1])
-    for index in range(count):
-        gate = x + STRIP + index * pitch
-        box("poly", gate, bar_top, gate + length, y + width + 0.13)
-        cuts("licon", gate + length / 2 - 0.085, bar[0], gate + length / 2 + 0.085, bar[1])
-    centres = [x + STRIP / 2 + index * pitch for index in range(count + 1)]
-    for centre in centres:
-        cuts("licon", centre - 0.085, y + 0.06, centre + 0.085, y + width - 0.06)
-        if not tie:
-            cuts("mcon", centre - 0.085, y + 0.1, centre + 0.085, y + width - 0.1)
-        box("li", centre - 0.085, bar[0] if tie else y - 0.02, centre + 0.085, y + width + 0.02)
-    return centres, bar
-
-
-def strip(centre, y0, y1, via_from, via_to):
-    # one met1 strip over a source or drain, with vias into the strap it reaches
-    box("met1", centre - 0.13, y0, centre + 0.13, y1)
-    cuts("via", centre - 0.075, via_from, centre + 0.075, via_to)
+canvas = Canvas("shred_array")
+box, cuts, stack, text = canvas.box, canvas.cuts, canvas.stack, canvas.text
+fingers, strip = canvas.fingers, canvas.strip
 
 
 # rows, bottom to top
@@ -274,14 +182,7 @@ box("psdm", RING, middle - 0.38, WIDTH - RING, middle + 0.38)
 box("li", RING, middle - 0.25, WIDTH - RING, middle + 0.25)
 cuts("licon", RING + 0.12, middle - 0.13, WIDTH - RING - 0.12, middle + 0.13)
 
-# ports in the schematic's order, then the cascode source nodes as plain text for probes
+# ports in the schematic's order, then the cascode drain nodes as plain text for probes
 ports = "G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 SW CASC OUT VSS S1 S2 S3 S4 S5".split()
-for name in ports + [f"D{number}" for number in range(1, 6)]:
-    layer, x, y = labels[name]
-    purpose = PIN if name in ports else TEXT
-    top.shapes(layout.layer(*purpose[layer])).insert(db.Text(name, nm(x), nm(y)))
-
-target = Path("build/gds/shred_array.gds")
-target.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(target))
+target = canvas.write(ports, [f"D{number}" for number in range(1, 6)])
 print(f"{target}: {WIDTH:.2f} x {HEIGHT:.2f} um")
