@@ -99,9 +99,9 @@ ctrl:
 	mkdir -p build/ctrl
 	iverilog -g2012 -o build/ctrl/shred_ctrl rtl/shred_ctrl.sv
 
-# picture of the drawn array in doc/
+# picture of the drawn blocks in doc/
 picture: gds
-	python3 doc/array_picture.py
+	python3 doc/layout_picture.py
 
 # mode controller through the stock digital flow to a routed GDS in build/flow, timed at the slow and fast corners
 flow:

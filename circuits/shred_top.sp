@@ -23,7 +23,7 @@ rs5 S5 SRC {r_segment + r_run}
 rs2 S2 SRC {r_segment + 2 * r_run}
 rs3 S3 SRC {r_segment + 2 * r_run}
 rshared SRC VSS {r_shared}
-xwires G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 OUT SW CASC VSS shred_wires
+xwires G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 OUT SW CASC BIAS VREF IDET VSS shred_wires
 xmatch OUT RFOUT VDD VSS shred_match
 xbias IREF VREF CASC IDET SR VDD SRC shred_bias $ the replica's ground meets the segments' at their common source
 rsr SR SRC {15 * r_segment} $ a 1/15 copy of a segment's fingers and straps, so the replica loses the same Vgs
