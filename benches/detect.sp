@@ -36,7 +36,7 @@ lgnd ret 0 0.05n
 
 * the replica's source resistance as in shred_top
 xbias iref vref casc idet_bias sr vdd vss shred_bias
-rsr sr vss 24
+rsr sr vss 17.47
 videt idet_bias idet 0
 vsupply vdd vdd_detect 0
 

@@ -13,6 +13,11 @@
 * then 30 um more of the same met4 from segment 1's pin to the VSS pad
 * 10 um of bus cost 0.10 dB of step at tt in make ground, against a budget of 0.1 dB, so the bus is 20 um wide
 .param r_shared=0.07
+* the replica in shred_bias, fingers to its SR pin, the same way: 2 strips of 6 licons 15.42, 5 mcons a strip 0.93,
+* 7 vias a strip 0.32, met1 strips 0.61, 24 via2 0.14, met2 and met3 strap 0.03, met3 pin tab 0.03, total 17.47 ohm
+* its three fingers share two source strips, where a 1/15 copy of a segment would have 24 ohm, so the replica's
+* drop is 1.5 mV under a segment's
+.param r_replica=17.47
 
 .subckt shred_open RFIN RFOUT MODE IREF EN DET LOOPA LOOPB VDD VSS
 xinput RFIN BIAS G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 VSS shred_input
@@ -26,7 +31,7 @@ rshared SRC VSS {r_shared}
 xwires G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 OUT SW CASC BIAS VREF IDET VSS shred_wires
 xmatch OUT RFOUT VDD VSS shred_match
 xbias IREF VREF CASC IDET SR VDD SRC shred_bias $ the replica's ground meets the segments' at their common source
-rsr SR SRC {15 * r_segment} $ a 1/15 copy of a segment's fingers and straps, so the replica loses the same Vgs
+rsr SR SRC {r_replica}
 xfvf VREF BIAS LOOPA LOOPB VDD VSS shred_fvf
 xdriver MODE SW VDD VSS shred_driver
 xdetect RFOUT MODE EN IDET DET VDD VSS shred_detect
