@@ -4,8 +4,8 @@
 
 * bias rails
 xmb PB VREF VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 12 uA, so every current below follows the segment density
-xmpd PB PB VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmpn NB PB VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmpd PB PB VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ 2.5/1 fingers, the unit of every pull-up
+xmpn NB PB VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 xmnd NB NB VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ unit finger 2.5/0.5, Vdsat under 0.1 V
 
 * level shift
