@@ -1,12 +1,12 @@
-* shunt termination behind a DC block, and one coupling and bias branch per segment
+* shunt termination with its DC block on the ground side, and one coupling and bias branch per segment
 
 .subckt shred_input RFIN BIAS G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 VSS
 
 * termination, three 150 ohm in parallel
-xcblock RFIN T sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF, 6.6 ohm at 2.45 GHz, so RFIN takes no DC
-xrt1 T VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ wide body, head resistance kept small
-xrt2 T VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.36
-xrt3 T VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt1 RFIN T VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ wide body, head resistance kept small
+xrt2 RFIN T VSS sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt3 RFIN T VSS sky130_fd_pr__res_high_po w=5.73 l=1.36
+xcblock T VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF, 6.6 ohm at 2.45 GHz, so RFIN takes no DC; bottom plate on VSS, where its substrate capacitance is shorted
 
 * segment branches
 xcc1 RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF, about 4x the gate load with its Miller part

@@ -99,29 +99,37 @@ box("met4", FIRST + PITCH / 2, RFIN_BUS[0], FIRST + (COLUMNS - 0.5) * PITCH, RFI
 box("met2", 0, BIAS_BUS[0], WIDTH, BIAS_BUS[1])
 text("met2", "BIAS", RING / 2, (BIAS_BUS[0] + BIAS_BUS[1]) / 2)
 
-# DC block, top plate on RFIN
+# DC block on the ground side of the termination, so its bottom plate sits on VSS and
+# its 83 fF to the substrate no longer shunts the 50 ohm
 block_left = FIRST + 2.0
 mim(canvas, block_left, Y_BLOCK, BLOCK, BLOCK)
 block_centre = block_left + BLOCK / 2
-box("met4", block_centre - 5.0, Y_BLOCK + BLOCK - 1.0, block_centre + 5.0, RFIN_BUS[1])
-box("met4", block_centre - 3.0, 0, block_centre + 3.0, Y_BLOCK + 1.0)
-text("met4", "RFIN", block_centre, RING / 2)
+box("met3", 0, Y_BLOCK + 10.0, block_left, Y_BLOCK + BLOCK - 10.0)
+stack(0, Y_BLOCK + 10.0, RING, Y_BLOCK + BLOCK - 10.0, "met1", "met3")
 
-# termination, three resistors between two dummies
+# termination, three resistors between two dummies, RFIN at the upper heads and T at the lower
 y_termination = RING + 4.0
 pitch = TERMINATION_WIDTH + 2.5
 first = block_left + BLOCK + 6.0
 right = first + 4 * pitch + TERMINATION_WIDTH
 top_head = (y_termination + TERMINATION_LENGTH, y_termination + TERMINATION_LENGTH + 2.0)
-box("met3", block_left + BLOCK, top_head[0], right - pitch, top_head[1])
+t_bus = (RING + 0.4, RING + 1.4)
+box("met3", first + pitch, top_head[0], right - pitch, top_head[1])
+box("met3", first + pitch, top_head[0], first + pitch + 2.0, RFIN_BUS[1])
+cuts("via3", first + pitch + 0.1, RFIN_BUS[0] + 0.1, first + pitch + 1.9, RFIN_BUS[1] - 0.1)
+box("met4", block_centre - 3.0, t_bus[0], block_centre + 3.0, Y_BLOCK + 1.0)
+box("met4", block_centre - 3.0, t_bus[0], right - pitch, t_bus[1])
 for index in range(5):
     x = first + index * pitch
     lower, upper = resistor(canvas, x, y_termination, TERMINATION_WIDTH, TERMINATION_LENGTH)
-    box("met1", x, RING / 2, x + TERMINATION_WIDTH, lower[3])
     if index in (0, 4):
-        box("met1", x, lower[1], x + TERMINATION_WIDTH, upper[3])
+        box("met1", x, RING / 2, x + TERMINATION_WIDTH, upper[3])
     else:
         stack(x, upper[1], x + TERMINATION_WIDTH, upper[3], "met1", "met3")
+        stack(x, lower[1], x + TERMINATION_WIDTH, lower[3], "met1", "met4")
+        box("met4", x, t_bus[0], x + TERMINATION_WIDTH, lower[3])
+text("met4", "RFIN", FIRST + PITCH / 2 + 1.0, (RFIN_BUS[0] + RFIN_BUS[1]) / 2)
+text("met4", "T", block_centre, (t_bus[0] + t_bus[1]) / 2)
 
 # substrate tap ring
 for x0, y0, x1, y1 in ((0, 0, WIDTH, RING), (0, HEIGHT - RING, WIDTH, HEIGHT),
@@ -135,5 +143,5 @@ for x0, y0, x1, y1 in ((0, 0, WIDTH, RING), (0, HEIGHT - RING, WIDTH, HEIGHT),
 text("met1", "VSS", RING / 2, HEIGHT / 2)
 
 ports = "RFIN BIAS G1 G2 G3 G4 G5 B1 B2 B3 B4 B5 VSS".split()
-target = canvas.write(ports)
+target = canvas.write(ports, ["T"])
 print(f"{target}: {WIDTH:.2f} x {HEIGHT:.2f} um")
