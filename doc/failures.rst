@@ -141,3 +141,23 @@ Stability against the VSS return
 --------------------------------
 
 After the damping arm, `make ground` swept the VSS return inductance at tt and ss_cold. The least stability factor is 1.01 up to 0.075 nH, but 1.003 (tt) and 0.999 (ss_cold) at 0.09 nH, 0.995 and 0.990 at 0.1 nH and 0.90 and 0.89 at 0.2 nH, each time near 1.5 to 1.9 GHz in high mode, where the shared return closes a loop with the supply network's resonance. The earlier application note allowed 0.2 nH, which was set by the step alone. The return is now specified at 0.075 nH at most. A larger return would need damping of the supply decoupling as well, which was not tried.
+
+Input return loss of the drawn input network
+--------------------------------------------
+
+With the input network drawn and extracted, S11 at tt in high mode rose from −11.49 to −9.99 dB, just past the stretch limit of −10 dB, and high-mode gain fell by 0.14 dB. Each extracted capacitance was added in turn to the schematic in the S-parameter bench at tt: the DC block's bottom plate, 83 fF to the substrate across the termination, cost 0.85 dB of S11; 33 fF on RFIN (bus, straps and resistor heads) 0.35 dB; 11 fF on each gate node 0.4 dB and 0.15 dB of gain; the 30 fF of fringe across each Cc nothing. Two other changes were tried first. A termination of 1.20, 1.28 and 1.46 um body length gave −9.98, −9.99 and −9.97 dB, because the loss is reactive, and moved gain by −0.25 to +0.15 dB. A DC block of 50 and 60 um (5.0 and 7.2 pF) gave −9.00 and −9.64 dB. The DC block now sits on the ground side of the termination, which is the same series branch at the carrier, with its bottom plate on VSS, where its substrate capacitance is shorted. S11 is −10.68 dB at tt on the extraction.
+
+Tap cut arrays out of step in the bias block
+--------------------------------------------
+
+The first DRC run of the drawn bias block failed on contact and via spacing where the tap strips overlapped the ring's tap, because each shape drew its own centred array of cuts and the two arrays landed off each other's pitch. The strips now end where the ring starts.
+
+PMOS sources joined only through the well
+-----------------------------------------
+
+The first LVS run of the drawn bias block failed with a PMOS row that reached VDD only through the n-well, since each row's n-tap strip met the other row's only in the well. N-tap columns on li and metal 1 at both ends of the well now join them.
+
+Compensation capacitor of the drawn buffer
+------------------------------------------
+
+The first DRC run of the drawn buffer failed capm.2b and capm.11, because the metal 3 pad that carries LOOPA up to metal 4 lay 1.0 um from the capacitor's bottom plate against 1.2 um (KLayout) and 1.34 um (Magic). It also failed m4.5, where the LOOPA bus ran 0.16 um over the top plate's edge instead of into it. The pad now sits 2.5 um from the capacitor, which is centred on the LOOPA bus.
