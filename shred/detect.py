@@ -169,6 +169,20 @@ def measure(folder, steps, half):
     }
 
 
+def with_includes(text, files, root=sweep.ROOT):
+    """The deck text with an .include of each circuit file after its netlist's."""
+    if not files:
+        return text
+    title, header, netlist, body = text.split("\n", 3)
+    lines = []
+    for name in files:
+        path = Path(name) if Path(name).is_absolute() else Path(root) / name
+        if not path.is_file():
+            raise DataError(f"{name}: no such circuit file")
+        lines.append(f'.include "{path}"')
+    return "\n".join([title, header, netlist, *lines, body])
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(
         prog="python3 -m shred.detect",
@@ -177,6 +191,8 @@ def parse(argv):
     parser.add_argument("--steps", type=int, default=STEPS, help="bisection steps a threshold (%(default)s)")
     parser.add_argument("--probe-ns", type=float, default=PROBE_NS, help="length of a probe in ns (%(default)g)")
     parser.add_argument("--deck", type=Path, default=DECK, help="deck template (%(default)s)")
+    parser.add_argument("--include", action="append", default=[], metavar="FILE",
+                        help="circuit file that the netlist lacks, from the project's root (repeatable)")
     return parser.parse_args(argv)
 
 
@@ -195,6 +211,7 @@ def main(argv=None):
         sweep.read_template(args.deck), header, netlist, REFERENCE_PEAK,
         search_steps=str(args.steps), probe_time=f"{args.probe_ns:g}n", **current,
     )
+    text = with_includes(text, args.include)
     run_folder = folder / "detect"
     if run_folder.is_dir():
         for stale in run_folder.glob("*.dat"):

@@ -193,3 +193,16 @@ def test_decision_is_the_time_average_of_det(rising):
     inside = time >= end - 2e-9
     assert (det[inside].mean() > HALF) != rising
     assert detect.final_level(record, HALF) == rising
+
+
+def test_circuit_files_follow_the_netlist():
+    text = detect.sweep.deck_text(detect.DECK.read_text(), "/h.sp", "/n.sp", detect.REFERENCE_PEAK)
+    text = detect.with_includes(text, ["circuits/shred_bias.sp"])
+    line = f'.include "{detect.sweep.ROOT / "circuits" / "shred_bias.sp"}"'
+    assert text.index('.include "/n.sp"') < text.index(line) < text.index("xbias ")
+    assert text.startswith("shred detector bench")
+
+
+def test_missing_circuit_file_fails():
+    with pytest.raises(DataError, match="no such circuit file"):
+        detect.with_includes("title\n.include a\n.include b\nbody\n", ["circuits/none.sp"])
