@@ -5,18 +5,18 @@ CORNERS := tt ss_hot ss_cold ff_cold
 SAMPLES := 200
 JOBS ?= 2
 
-.PHONY: all test signoff typical compress schematic mismatch plots ground iref auto-corners detector-on detector-iref gds picture logic flow ctrl crossed $(BENCHES) clean
+.PHONY: all test signoff typical joined compress schematic mismatch plots ground iref auto-corners detector-on detector-iref gds picture logic flow ctrl crossed $(BENCHES) clean
 
 all: test signoff
 
 test:
 	python3 -m pytest -q tests
 
-signoff: gds ctrl
+signoff: gds ctrl joined
 	signoff run $(CONFIG)
 
 # every bench once at one corner, the main job at typical
-typical: gds ctrl $(BENCHES)
+typical: gds ctrl joined $(BENCHES)
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -62,23 +62,23 @@ ground:
 	-signoff sim $(CONFIG) sparam --corner tt --at r_shared=0,0.05,0.1,0.25,0.5,1
 
 # the auto run at all four corners, where CI runs tt and ss_hot
-auto-corners: gds ctrl
+auto-corners: gds ctrl joined
 	signoff sim $(CONFIG) auto --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/auto
 
 # S-parameters and stability with the detector on, as in auto mode, not part of CI
-detector-on: gds ctrl
+detector-on: gds ctrl joined
 	signoff sim $(CONFIG) sparam --corner tt,ss_hot,ss_cold,ff_cold --at detector_level=1.62 -j $(JOBS) --out build/detector_on
 
 # detector thresholds with IREF made as 1 V over a res_high_po (w 0.35, l 19.1), which gives 50 uA at tt
 # and 58.66, 46.68 and 58.25 uA at ss_hot, ss_cold and ff_cold with the kit's resistor corners, not part of CI
-detector-iref: gds ctrl
+detector-iref: gds ctrl joined
 	signoff sim $(CONFIG) detect --corner tt --samples 0 --out build/detector_iref/tt
 	signoff sim $(CONFIG) detect --corner ss_hot --samples 0 --at iref_current=58.66u --out build/detector_iref/ss_hot
 	signoff sim $(CONFIG) detect --corner ss_cold --samples 0 --at iref_current=46.68u --out build/detector_iref/ss_cold
 	signoff sim $(CONFIG) detect --corner ff_cold --samples 0 --at iref_current=58.25u --out build/detector_iref/ff_cold
 
 # gain and idle at tt at the ends of the datasheet's IREF range, not part of CI
-iref: gds ctrl
+iref: gds ctrl joined
 	signoff sim $(CONFIG) gain idle --corner tt --at iref_current=45u,55u --samples 0 -j $(JOBS) --out build/iref
 
 # mode controller bench and reset test in Icarus
@@ -87,12 +87,21 @@ logic:
 
 # the shortest benches, the mode change and the model at the crossings of benches/crossed.toml, not part of CI
 CROSSINGS := ss_cold_high,ss_cold_low_rc,ss_hot_high_rc,ff_hot_low,ff_hot_low_high_rc,ff_cold_high_rc,sf_cold_low,fs_hot_low,sf_hot_high,fs_cold_high
-crossed: gds ctrl
+crossed: gds ctrl joined
 	signoff sim benches/crossed.toml idle sparam bias startup mode model --corner $(CROSSINGS) -j $(JOBS) --out build/crossed
 
-# drawn array, never committed
+# drawn blocks, never committed
 gds:
 	for script in layout/shred_*.py; do python3 $$script || exit 1; done
+
+# Magic's extraction of the bias blocks and the detector with each device's fingers joined as in its
+# schematic, which the whole-circuit configuration simulates
+JOINED := shred_bias shred_fvf shred_detect
+joined: gds
+	for cell in $(JOINED); do \
+	  signoff extract signoff/$$cell.toml $$cell > /dev/null || exit 1; \
+	  python3 -m shred.fingers build/extracted/$$cell.spice circuits/$$cell.sp -o build/joined/$$cell.spice || exit 1; \
+	done
 
 # the mode controller compiled for d_cosim in the system bench
 ctrl:

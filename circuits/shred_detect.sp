@@ -57,7 +57,12 @@ xmrm RD RM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=2 w=80 nf=12 ad=11.6 as=13.533
 * the mirror's gate capacitance at SD is the carrier filter
 xmpd SD SD VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ lvt for headroom at ss_cold; 320 um2 at a Vov three times the sensing device's, so its mismatch reaches the input divided by three
 xmpo RD SD VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xrc RD RC VSS sky130_fd_pr__res_high_po w=0.35 l=64.5 $ about 60 kohm, so RD - SD reads the current difference linearly and settles in about 30 ns
+xrc1 RD RC1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.95 $ about 65 kohm in six drawn pieces, so RD - SD reads the current difference linearly and settles in about 30 ns
+xrc2 RC1 RC2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.95
+xrc3 RC2 RC3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.95
+xrc4 RC3 RC4 VSS sky130_fd_pr__res_high_po w=0.35 l=9.95
+xrc5 RC4 RC5 VSS sky130_fd_pr__res_high_po w=0.35 l=9.95
+xrc6 RC5 RC VSS sky130_fd_pr__res_high_po w=0.35 l=9.95
 xnc RC EN SD VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens xrc while off, which would draw 30 uA
 xpc RC ENB SD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

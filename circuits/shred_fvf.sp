@@ -37,7 +37,10 @@ xrc LC VDD VSS sky130_fd_pr__res_high_po w=0.35 l=1.2 $ about 2.2 kohm, a zero n
 
 * shunt
 xms BIAS LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ lvt, so its gate stays about 0.45 V above X at ss_cold in low mode; 0.5 um keeps xmu saturated at 85 C
-xrd BIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=96 $ about 100 kohm, holds BIAS low without a reference
+xrd1 BIAS RD1 VSS sky130_fd_pr__res_high_po w=0.35 l=24 $ about 100 kohm in four drawn pieces, holds BIAS low without a reference
+xrd2 RD1 RD2 VSS sky130_fd_pr__res_high_po w=0.35 l=24
+xrd3 RD2 RD3 VSS sky130_fd_pr__res_high_po w=0.35 l=24
+xrd4 RD3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24
 
 * reference detect
 * the lvt shunt still leaks up to 4 uA with its gate at VDD at 85 C, which would hold BIAS near 0.3 V on xrd alone, so xmk grounds BIAS whenever VREF is absent

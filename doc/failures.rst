@@ -161,3 +161,13 @@ Compensation capacitor of the drawn buffer
 ------------------------------------------
 
 The first DRC run of the drawn buffer failed capm.2b and capm.11, because the metal 3 pad that carries LOOPA up to metal 4 lay 1.0 um from the capacitor's bottom plate against 1.2 um (KLayout) and 1.34 um (Magic). It also failed m4.5, where the LOOPA bus ran 0.16 um over the top plate's edge instead of into it. The pad now sits 2.5 um from the capacitor, which is centred on the LOOPA bus.
+
+Folded resistors longer than their schematic
+--------------------------------------------
+
+The detector's 65 kohm comparison resistor and the buffer's 100 kohm pull-down were drawn as straight pieces in series, six of 10.75 um and four of 24 um, with the schematic's total body length. Each piece brings its own pair of heads, so the kit's model gives 70.0 kohm for the six pieces against 65.1 kohm for one 64.5 um body, and 99.5 against 96.6 kohm for the pull-down. LVS does not compare resistor bodies, so neither check saw it. The schematics now list the pieces as drawn, and the detector's pieces are 9.95 um, which gives the 65 kohm of the single body.
+
+Detector thresholds on the drawn detector
+-----------------------------------------
+
+The first full layout of the detector raised both thresholds by 0.65 to 0.8 dB over the schematic, put ss_cold at −8.35 and −10.26 dBm, and at ss_hot DET did not fall within the bench's 120 ns after the step down through P_dn. A transient with a carrier 2 dB over P_up showed DET rising 27.6 ns after the carrier on the schematic, 28.9 ns on the extraction with its wiring capacitors removed, and 56.7 ns with them. The comparison and decision nodes carried 132 fF (RD), 16 fF (OA) and 18 fF (CMP) of wiring, mostly from long logic tracks beside them. The resistors and the logic moved next to the straps that join the rows, each track now ends at its last via, RD and SD run apart with free slots beside RD, and CMP and DET take the outer tracks. RD now carries 81 fF, OA 7 fF and CMP 7 fF, DET rises 45.5 ns after the carrier, and the thresholds sit 0.28 to 0.69 dB above the schematic's, inside their rows. Part of the move is the tap, whose extracted wiring adds 182 fF across it and 120 fF from SG to other nets, so the sensing gate takes 0.831 of RFOUT against 0.847.

@@ -27,10 +27,10 @@ STRING_WIDTH = 2.85
 STRING_LENGTH = 3.3
 STRING_PITCH = 4.15
 GATE_RESISTOR = (0.35, 5.1)
-# xrc in six straight pieces of 10.75 um, 64.5 um of body in all
+# xrc in six straight pieces, each 9.95 um so that six heads and 59.7 um of body give the 65 kohm of one 64.5 um piece
 LOAD_PIECES = 6
 LOAD_WIDTH = 0.35
-LOAD_LENGTH = 10.75
+LOAD_LENGTH = 9.95
 LOAD_PITCH = 2.2
 
 # tap and decoupling capacitors, nine units in one row, the string's last

@@ -195,34 +195,53 @@ Every RF testbench feeds VDD through 0.05 ohm and 0.5 nH and returns VSS through
 
 ## Blocks
 
-| Block | File | Contents |
+Every block but the output match and the wire estimates is drawn by its own klayout.db script in `layout/`, which share the drawing primitives of `layout/draw.py` (boxes, cut arrays, via stacks, labels, transistor fingers, the MIM capacitor and the res_high_po resistor).
+
+| Block | Schematic, layout | Contents |
 |---|---|---|
-| shred_array | `circuits/shred_array.sp`, drawn by `layout/shred_array.py` | five segments: M1 nfet_01v8 90/0.15 um (45 fingers), cascode M2 nfet_g5v0d10v5 300/0.5 um (30 fingers), gate switch M3 nfet_01v8 1/0.15 um; segment 1's switch is a dummy held off; each segment's M1 sources on their own pin S1 to S5 |
-| shred_input | `circuits/shred_input.sp` | 50 ohm res_high_po termination behind 9.8 pF, 0.7 pF coupling, Rb1 20 kohm and Rb2 10 kohm per segment |
-| shred_bias | `circuits/shred_bias.sp` | IREF mirrors (4 um NMOS and 2 um PMOS devices, because IDET sets the detector's thresholds), a 1/15 replica of one segment (single-finger devices) that sets VREF at 3.35 mA a segment, the 25 uA IDET output for the detector, CASC held at VDD through 2 kohm with 20 pF; the replica's sources leave on SR |
-| shred_fvf | `circuits/shred_fvf.sp` | bias line buffer, a folded flipped voltage follower: pfet_01v8_lvt follower and level-shift copies with their wells on VDD, 0.5 um pfet_01v8_lvt shunt, folding cascode, 0.2 pF compensation with a 2.2 kohm zero resistor, and a detector that grounds BIAS while VREF is absent; loop opened at the shunt gate (LOOPA, LOOPB) |
-| shred_driver | `circuits/shred_driver.sp` | three inverters, SW = not MODE |
-| shred_match | `circuits/shred_match.sp` | 2.35 nH coil of Q 10 (inductor, 362 ohm parallel loss, 0.3 ohm winding), 2.5 pF series MIM, a damping arm of 0.5 pF and 25 ohm (six res_high_po units) from RFOUT to VSS, 50 pF supply decoupling |
-| shred_detect | `circuits/shred_detect.sp` | output power detector: 4 pF tap from RFOUT to a thick-oxide sensing device 160/2 um, reference pair 80/2 um each at ±ΔV from a ten-unit res_high_po string fed by IDET, taps chosen by MODE through lvt transmission gates, lvt PMOS mirror with 60 kohm between its sides, lvt differential pair and the output gate to DET; EN low parks it |
-| shred_wires | `circuits/shred_wires.sp` | estimated capacitance of the undrawn connections between the array and its neighbours |
+| shred_array | `circuits/shred_array.sp`, `layout/shred_array.py` | five segments: M1 nfet_01v8 90/0.15 um (45 fingers), cascode M2 nfet_g5v0d10v5 300/0.5 um (30 fingers), gate switch M3 nfet_01v8 1/0.15 um; segment 1's switch is a dummy held off; each segment's M1 sources on their own pin S1 to S5 |
+| shred_input | `circuits/shred_input.sp`, `layout/shred_input.py` | 50 ohm res_high_po termination in series with a 9.8 pF DC block to VSS, 0.7 pF coupling, Rb1 20 kohm and Rb2 10 kohm per segment |
+| shred_bias | `circuits/shred_bias.sp`, `layout/shred_bias.py` | IREF mirrors (4 um NMOS and 2 um PMOS devices, because IDET sets the detector's thresholds), a 1/15 replica of one segment (single-finger devices) that sets VREF at 3.35 mA a segment, the 25 uA IDET output for the detector, CASC held at VDD through 2 kohm with 20 pF; the replica's sources leave on SR |
+| shred_fvf | `circuits/shred_fvf.sp`, `layout/shred_fvf.py` | bias line buffer, a folded flipped voltage follower: pfet_01v8_lvt follower and level-shift copies with their wells on VDD, 0.5 um pfet_01v8_lvt shunt, folding cascode, 0.2 pF compensation with a 2.2 kohm zero resistor, and a detector that grounds BIAS while VREF is absent; loop opened at the shunt gate (LOOPA, LOOPB) |
+| shred_driver | `circuits/shred_driver.sp`, `layout/shred_driver.py` | three inverters, SW = not MODE |
+| shred_detect | `circuits/shred_detect.sp`, `layout/shred_detect.py` | output power detector: 4 pF tap from RFOUT to a thick-oxide sensing device 160/2 um, reference pair 80/2 um each at ±ΔV from a ten-unit res_high_po string fed by IDET, taps chosen by MODE through lvt transmission gates, lvt PMOS mirror with 65 kohm between its sides, lvt differential pair and the output gate to DET; EN low parks it |
+| shred_match | `circuits/shred_match.sp` | 2.35 nH coil of Q 10 (inductor, 362 ohm parallel loss, 0.3 ohm winding), 2.5 pF series MIM, a damping arm of 0.5 pF and 25 ohm (six res_high_po units) from RFOUT to VSS, 50 pF supply decoupling; not drawn, because the kit has no spiral of this value |
+| shred_wires | `circuits/shred_wires.sp` | estimated capacitance of the undrawn connections between the drawn blocks |
 | shred_top | `circuits/shred_top.sp` | the blocks wired together, with the array's and the replica's source resistance as lumped resistors; `shred_open` has the bias loop open for the stability bench |
 | shred_ctrl | `rtl/shred_ctrl.sv` | mode controller: two-flop synchronisers on mode_req, auto_en, tx_on and det, mode register, a 7-bit count that holds ready low for 66 cycles after reset and 10 cycles after each mode change, the det debounce and the hold counts of auto mode |
 
 ## Layout
 
-`layout/shred_array.py` draws the array with klayout.db into `build/gds/shred_array.gds` (`make gds`, never committed). The array is 145.7 × 30.0 um inside its tap ring. The segments lie in one row in the order 2, 4, 1, 5, 3, so segment 1 sits at the centroid, each in the same orientation with the same routing, and both transistor rows end in two dummy fingers on VSS. A p+ tap ring surrounds the array, and a tap row between the M1 and M2 rows keeps every diffusion within the kit's latch-up distance of a tap. OUT is a 4 um metal 4 bus over equal drain straps (the kit rates metal 4 at 6.8 mA/um DC). Every port is labelled on metal in the top cell, and so are the M1 drains D1 to D5, which the benches probe after extraction.
+`make gds` runs every `layout/shred_*.py` and writes `build/gds/CELL.gds` (never committed). Each block has a substrate tap ring on VSS, and every PMOS well has its n-tap on VDD. Every port is a pin on metal in the block's top cell, and the inner nets that a bench reads are labelled on metal too: the M1 drains D1 to D5 of the array, and SG and SD of the detector, which the overdrive bench probes.
 
-Extraction is capacitance only, so the source resistance is computed from the drawn geometry and the kit's extraction values and held in shred_top.
+| Block | Size (um) | Matching drawn |
+|---|---|---|
+| shred_array | 145.7 × 30.0 | segments in one row in the order 2, 4, 1, 5, 3, so segment 1 sits at the centroid, each in the same orientation with the same routing; two dummy fingers on VSS at each end of both rows; a tap row between the M1 and M2 rows |
+| shred_input | 192.9 × 128.1 | the five Cc in one row at the array's segment pitch and order, with a dummy Cc at each end, each with the same strap to its G pin and the same tab to the RFIN bus; Rb1 and Rb2 alike, vertical, with level heads; the three termination resistors side by side between two dummies |
+| shred_bias | 119.2 × 157.5 | the replica drawn as the array's fingers (2/0.15 and 10/0.5 um, same orientation and strips, two dummy fingers at each end); the NMOS mirror in one row of 4/4 um fingers, drains in the order A B A A B A; the PMOS mirror in two rows of 5/2 um fingers in one well, with the 40 um devices at the centres and ends of a symmetric pattern |
+| shred_fvf | 79.7 × 83.3 | the follower and its two level-shift copies from one 5/0.35 um finger, the copies common-centroid inside the follower's two rows; the sinks in 2.5/0.5 um fingers and the pull-ups in 2.5/1 um fingers, each group in two mirrored rows with dummies at the ends; LOOPA and LOOPB on separate pins |
+| shred_driver | 7.4 × 8.2 | none |
+| shred_detect | 177.4 × 107.9 | the sensing device and the reference pair in one row of 2 um thick-oxide units, A S B S A S B S ... and its mirror image, so all three share one centroid; the ten string units in one row with a dummy at each end; the eight tap capacitors and the string's decoupling as nine equal 16 um units in one row; the PMOS mirror interdigitated by unit |
+
+`make picture` draws `doc/layout.png` from the GDS files (generator `doc/layout_picture.py`).
+
+![Drawn blocks](doc/layout.png)
+
+Extraction is capacitance only, so source resistance is computed from the drawn geometry and the kit's extraction values (licon on n diffusion 185 ohm, mcon 9.3 ohm, via 4.5 ohm, via2 3.41 ohm, metal 1 and 2 0.125 ohm/sq, metal 3 and 4 0.047 ohm/sq) and held in shred_top as lumped resistors.
 
 | Path | Resistance (ohm) | Source |
 |---|---|---|
 | One segment, source fingers to its pin Sk | 1.60 | drawn: 138 diffusion contacts at 185 ohm give 1.34 |
 | Joining bus, per segment pitch, added to the outer segments | 0.063 | undrawn, taken as 20 um of metal 4 |
 | Shared, from segment 1's pin to the VSS pad (r_shared) | 0.07 | undrawn, 30 um more of the same bus |
+| Replica, source fingers to SR (r_replica) | 17.47 | drawn: two strips of six contacts give 15.42 |
 
-The replica in shred_bias carries 15 times a segment's source resistance, and its ground meets the segments' at their common source, so the segments' DC source drop does not shift their current.
+The replica's three fingers share two source strips, so it carries 17.47 ohm where a 1/15 copy of a segment would carry 24 ohm, and its Vgs is 1.5 mV above a segment's at the same current. Its ground meets the segments' at their common source.
+
+Magic lists every transistor finger as its own device. The sign-off configurations of the drawn blocks simulate that netlist. The whole-circuit configuration simulates it for the array and the input network and driver, but for shred_bias, shred_fvf and shred_detect it takes Magic's netlist with each device's fingers joined into the schematic's multi-finger device (`make joined`, `python3 -m shred.fingers`), which keeps every extracted capacitor and each device's drawn width and junctions. With one device a finger, the three blocks add 640 devices and made a gain run 3 times slower, 246 s against 120 s at tt. The replica keeps its single fingers, as the array does. The two forms do not simulate alike, and the Results section gives both at tt.
 
 The planted layout fault `tests/faults/array_source_strips_short.patch` stops the metal over the M1 sources at the diffusion, so no source reaches its pin. LVS in `signoff/shred_array.toml` catches it.
+
 ## Mode controller
 
 `rtl/shred_ctrl.sv` is synthesisable SystemVerilog. mode_req passes through a two-flop synchroniser. On the clock edge at which the synchronised request differs from MODE, MODE takes the request and ready falls, so a request is complete when MODE equals the request and ready is high. ready rises again 10 edges (312 ns) later, against at most 162 ns for the output to settle within 0.05 dB after a mode change on the extracted core (mode bench). After reset is released, ready stays low until the 66th clock edge, 2.03 to 2.06 us later depending on the phase of the release, which covers the 2 us start-up limit of the bias when reset is released no earlier than the start of the supply ramp. A change during the start-up count keeps the longer wait, and the edge that takes it does not count, so each such change delays ready by one edge. Reset is asynchronous and active low, and leaves MODE, ready and det_en low.
