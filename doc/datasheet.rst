@@ -864,7 +864,7 @@ The coil is not part of the core. The figures assume 2.35 nH with a Q of 10 at 2
 Not covered
 -----------
 
-Only the array is drawn and extracted. The bias blocks, the input network, the mode driver, the detector and the output match are simulated as schematics, and the controller is routed on its own. The auto run is simulated at tt and ss_hot in every sign-off run and at the other two corners by `make auto-corners`. The output coil is an inductor with a parallel loss resistor, because the kit has no simulated spiral of this value. IMD3 is a model figure without AM-PM. No noise analysis was run, and the specification sets no noise limit. Input S11 is judged at tt only.
+Every block but the output match is drawn and extracted, block by block. The blocks are not yet placed and joined in one macro, so the connections between them are estimates, and the controller is routed on its own. The auto run is simulated at tt and ss_hot in every sign-off run and at the other two corners by `make auto-corners`. The output coil is an inductor with a parallel loss resistor, because the kit has no simulated spiral of this value. IMD3 is a model figure without AM-PM. No noise analysis was run, and the specification sets no noise limit. Input S11 is judged at tt only.
 
 Plots
 -----
@@ -879,6 +879,6 @@ Plots
 
 .. image:: auto.png
 
-.. image:: shred_array.png
+.. image:: layout.png
 
-The plots come from the run folders of the sign-off run (`make plots`, generator `doc/plots.py`). The drawn array is 145.7 × 30.0 um inside its tap ring, with the segments in the order 2, 4, 1, 5, 3 so that segment 1 sits at the centroid (`make picture`, generator `doc/array_picture.py`).
+The plots come from the run folders of the sign-off run (`make plots`, generator `doc/plots.py`). The picture of the drawn blocks comes from their GDS files (`make picture`, generator `doc/layout_picture.py`). In the array the segments lie in the order 2, 4, 1, 5, 3, so that segment 1 sits at the centroid.

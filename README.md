@@ -91,9 +91,8 @@ With the thresholds at the limits of their rows, the model's average efficiency 
 ![Bias buffer](doc/bias.png)
 ![S-parameters and stability at tt](doc/sparam.png)
 ![Auto run at tt](doc/auto.png)
-![Drawn array](doc/shred_array.png)
 
-The plots are made by `make plots` (generator `doc/plots.py`) from the run folders of the sign-off run above, and the array picture by `make picture` (generator `doc/array_picture.py`).
+The plots are made by `make plots` (generator `doc/plots.py`) from the run folders of the sign-off run above. The picture of the drawn blocks is under Layout.
 
 ### IREF range
 
@@ -334,7 +333,7 @@ Three other slips were tried as the fault on a model figure and left the model's
 
 The project needs ngspice 45 (with the ivlng library for d_cosim), Icarus Verilog 13 (iverilog and vvp), Magic, netgen and KLayout, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
-On a fresh machine, this draws the array, builds the controller for d_cosim and runs every bench once at typical:
+On a fresh machine, this draws the blocks, joins the fingers of the extracted bias blocks and detector, builds the controller for d_cosim and runs every bench once at typical:
 
     python3 -m pip install -r requirements.txt && make typical
 
@@ -342,7 +341,7 @@ and this passes the tests:
 
     python3 -m pip install -r requirements.txt && python3 -m pytest -q tests
 
-`.ci/run` installs the packages, runs the tests, draws the array, compiles the controller and runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The make targets below run longer sweeps that CI does not run, and their results are recorded in this file.
+`.ci/run` installs the packages, runs the tests, draws the blocks (`make gds`), writes the joined extractions (`make joined`), compiles the controller and runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The whole circuit runs in `signoff/shred.toml`, each drawn block on its own in `signoff/CELL.toml`. The make targets below run longer sweeps that CI does not run, and their results are recorded in this file.
 
 | Target | Runs |
 |---|---|
@@ -354,7 +353,7 @@ and this passes the tests:
 | `make auto-corners` | the auto run at all four corners, where CI runs tt and ss_hot |
 | `make iref` | the gain and idle benches at tt with IREF at 45 and 55 uA |
 | `make logic`, `make flow` | the controller's bench and its flow on their own |
-| `make plots`, `make picture` | the plots in `doc/` from the last `make signoff`, and the picture of the drawn array |
+| `make plots`, `make picture` | the plots in `doc/` from the last `make signoff`, and the picture of the drawn blocks |
 
 ## Open items
 
