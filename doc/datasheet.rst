@@ -130,7 +130,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V, 27 °C; ss_hot: slow, 1.62 V, 85 °C, low resistors and capacitors; ss_cold: slow, 1.62 V, −40 °C, high resistors and capacitors; ff_cold: fast, 1.98 V, −40 °C, low resistors and capacitors), and typical is tt. Every figure comes from `signoff run signoff/shred.toml` in the CI run of commit 522207e, from the bench named in the last column. "Extracted" means the array as Magic extracts it from the drawn layout (capacitance only, with the computed source resistance), with the other blocks as schematic. "Model" means the Rapp model fitted in the same run to transistor sweeps on the extracted array.
+Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V, 27 °C; ss_hot: slow, 1.62 V, 85 °C, low resistors and capacitors; ss_cold: slow, 1.62 V, −40 °C, high resistors and capacitors; ff_cold: fast, 1.98 V, −40 °C, low resistors and capacitors), and typical is tt. Every figure in this table comes from `signoff run signoff/shred.toml` in the CI run named in the README, from the bench named in the last column. "Extracted" means the whole circuit with the array, the input network, the bias block, the buffer, the driver and the detector as Magic extracts them from their drawn layouts (capacitance only, with the computed source resistance), the fingers of the bias block, buffer and detector joined as in their schematics, and the output match as schematic. "Model" means the Rapp model fitted in the same run to transistor sweeps on that circuit.
 
 .. list-table::
    :header-rows: 1
@@ -146,95 +146,95 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - Source
    * - Power gain, high mode
      - −25 dBm available input
-     - 10.79
-     - 12.92
-     - 13.81
+     - 10.78
+     - 12.86
+     - 13.77
      - dB
      - ≥ 9
      - extracted, gain bench
    * - Power gain, low mode
      - −25 dBm available input
      - −2.81
-     - −0.65
-     - 0.34
+     - −0.69
+     - 0.32
      - dB
      - 
      - extracted, gain bench
    * - Gain step
      - −25 dBm available input
-     - 13.47
-     - 13.57
-     - 13.61
+     - 13.45
+     - 13.55
+     - 13.60
      - dB
      - 12.5 to 15.5
      - extracted, gain bench
    * - Gain step with mismatch
      - 12 samples a corner
-     - 13.43
+     - 13.40
      - 
-     - 13.68
+     - 13.69
      - dB
      - 12.5 to 15.5
      - extracted, gain bench
    * - Gain step, whole circuit with shred_ctrl
      - −10 dBm, from power-up
-     - 13.55
+     - 13.49
+     - 13.56
      - 13.60
-     - 13.62
      - dB
      - 12.5 to 15.5
      - extracted, system bench
    * - Output 1 dB compression, high mode
      - 
-     - +6.75
-     - +9.05
-     - +10.21
+     - +6.65
+     - +8.72
+     - +9.61
      - dBm
      - ≥ +5
      - model, model bench
    * - Input 1 dB compression, high mode
      - available power
-     - −4.61
-     - −2.84
-     - −2.58
+     - −4.66
+     - −3.11
+     - −3.10
      - dBm
      - 
      - model, model bench
    * - Saturated output, high mode
      - Rapp Asat
-     - +9.9
-     - +11.8
-     - +13.1
+     - +9.8
+     - +11.6
+     - +12.9
      - dBm
      - 
      - model, model bench
    * - IMD3, high mode
      - two tones, 6 dB below input P1dB
-     - −38.4
-     - −38.4
-     - −37.9
+     - −38.2
+     - −38.2
+     - −37.8
      - dBc
      - ≤ −30 (stretch)
      - model, model bench
    * - Average efficiency with mode switching
      - use profile
-     - 1.64
-     - 1.87
-     - 2.17
+     - 1.67
+     - 1.90
+     - 2.20
      - %
      - 
      - model, model bench
    * - Average efficiency, high mode alone
      - use profile
-     - 0.77
-     - 0.88
-     - 1.03
+     - 0.79
+     - 0.90
+     - 1.05
      - %
      - 
      - model, model bench
    * - Efficiency ratio
      - switching over high mode alone
-     - 2.11
+     - 2.10
      - 2.12
      - 2.12
      - 
@@ -242,9 +242,9 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - model, model bench
    * - Model gain error, high mode
      - at the model's input P1dB
-     - 0.012
-     - 0.012
-     - 0.035
+     - 0.005
+     - 0.005
+     - 0.033
      - dB
      - ≤ 0.5
      - model against extracted
@@ -258,17 +258,17 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - model against extracted
    * - Supply current, high mode
      - no drive, detector on
-     - 17.18
-     - 17.95
-     - 18.63
+     - 16.89
+     - 17.67
+     - 18.30
      - mA
      - 
      - extracted, idle bench
    * - Supply current, low mode
      - no drive, detector on
-     - 4.30
-     - 4.40
-     - 4.54
+     - 4.24
+     - 4.34
+     - 4.47
      - mA
      - 
      - extracted, idle bench
@@ -276,95 +276,95 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - share of high mode
      - 24.4
      - 24.5
-     - 25.0
+     - 25.1
      - %
      - ≤ 30
      - extracted, idle bench
    * - DC power, high mode
      - no drive, detector on
-     - 27.8
-     - 32.3
-     - 36.9
+     - 27.4
+     - 31.8
+     - 36.2
      - mW
      - ≤ 35 at tt
      - extracted, idle bench
    * - Input S11, worse mode
      - 2.45 GHz
-     - −11.7
-     - −11.5
-     - −10.6
+     - −10.8
+     - −10.7
+     - −10.0
      - dB
      - ≤ −10 at tt (stretch)
      - extracted, sparam bench
    * - Output S22, worse mode
      - 2.45 GHz
+     - −8.4
+     - −8.0
      - −7.7
-     - −7.4
-     - −7.1
      - dB
      - 
      - extracted, sparam bench
    * - Reverse S12, worse mode
      - 2.45 GHz
-     - −35.9
+     - −36.1
      - −34.9
-     - −33.9
+     - −34.0
      - dB
      - 
      - extracted, sparam bench
    * - Stability factor μ, least
      - 0.1 to 10 GHz, worse mode
      - 1.011
+     - 1.011
      - 1.012
-     - 1.013
      - 
      - ≥ 1 (project row)
      - extracted, sparam bench
    * - Voltage margin in overdrive, least
      - +5 dBm available, 50 ohm and 3 : 1 VSWR at four phases
-     - 0.524
-     - 0.625
-     - 0.689
+     - 0.537
+     - 0.638
+     - 0.705
      - V
      - ≥ 0 (project row)
      - extracted, overdrive bench
    * - On-chip VDD peak in overdrive
      - same
-     - 1.682
-     - 1.878
-     - 2.085
+     - 1.681
+     - 1.876
+     - 2.081
      - V
      - 
      - extracted, overdrive bench
    * - Bias buffer output impedance
      - DC to 5 MHz, worse mode
-     - 2.50
-     - 4.24
-     - 4.68
+     - 2.89
+     - 4.86
+     - 5.45
      - ohm
      - ≤ 10
-     - schematic buffer, bias bench
+     - extracted, bias bench
    * - Bias buffer loop phase margin
      - worse mode
-     - 57.2
-     - 61.3
-     - 62.5
+     - 60.2
+     - 64.0
+     - 64.0
      - deg
      - ≥ 45
-     - schematic buffer, bias bench
+     - extracted, bias bench
    * - Bias buffer loop crossover
      - worse mode
-     - 407
+     - 299
+     - 347
      - 489
-     - 679
      - MHz
      - 
-     - schematic buffer, bias bench
+     - extracted, bias bench
    * - Bias settling after a 1 us supply ramp
      - from the start of the ramp
      - 1.07
      - 1.11
-     - 1.14
+     - 1.15
      - us
      - ≤ 2
      - extracted, startup bench
@@ -378,22 +378,22 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - extracted, startup bench
    * - Output settling after a mode change
      - within 0.05 dB, worse edge
-     - 109
-     - 144
-     - 162
+     - 115
+     - 149
+     - 166
      - ns
      - ≤ 250 (project row)
      - extracted, mode bench
    * - Least idle Vds − Vdsat of M1
      - high mode
-     - 0.26
+     - 0.27
      - 0.48
      - 0.70
      - V
      - ≥ 0.26 at ss_hot, ss_cold (project row)
      - extracted, idle bench
 
-At tt the input S11 is −11.5 dB in high mode and −12.9 dB in low mode, and S21 is 12.93 dB in high mode, flat within 0.02 dB from 2.400 to 2.4835 GHz (extracted, sparam bench). The least stability factor lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.025, and above 5 GHz at least 1.066. The DC power limit of 35 mW applies at tt, and the power at 1.98 V reaches 36.9 mW at ff_cold. Over ten further crossings of process, supply, temperature and passives inside the operating conditions, every row above whose limit applies at every corner holds, and the stability factor stays at 1.010 or more (`make crossed` on commit 522207e, README). The detector's figures are under Auto mode.
+At tt the input S11 is −10.7 dB in high mode and −11.9 dB in low mode, and S21 is 12.87 dB in high mode, within 0.06 dB from 2.400 to 2.4835 GHz (extracted, sparam bench). The least stability factor lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.024, and above 5 GHz at least 1.040. The DC power limit of 35 mW applies at tt, and the power at 1.98 V reaches 36.2 mW at ff_cold. Over ten further crossings of process, supply, temperature and passives inside the operating conditions, every row above whose limit applies at every corner held, and the stability factor stayed at 1.010 or more, on the earlier design with only the array drawn (`make crossed`, README); that sweep was not repeated on the drawn blocks. The detector's figures are under Auto mode.
 
 Model of gain and compression
 -----------------------------
@@ -580,9 +580,9 @@ The detector compares average currents. A capacitive tap of 4 pF passes 0.85 of 
 
 shred_ctrl passes auto_en, tx_on and det through two-flop synchronisers. In auto it samples det only while tx_on is high, ready is high and no hold count runs, and it takes a new value of det only after 4 equal samples in a row (125 ns). It holds off for 4 cycles (125 ns) after tx_on rises and for 16 cycles (500 ns) after auto_en rises. Each of those events, and each mode change, clears the debounce. Between bursts the mode holds, so a burst starts in the mode of the last one, and a change of auto_en never changes the mode by itself. A change taken in auto lowers ready for the settle count like a manual one.
 
-The thresholds are set by ΔV, so they follow IDET·R of the kit's res_high_po. At tt P_up is −9.57 dBm and P_dn −11.51 dBm. With the ideal 50 uA IREF of the benches, both sit 1.1 to 1.2 dB lower at ss_hot and ff_cold, where the resistors are low, and 0.45 dB higher at ss_cold. Mismatch moves P_up and P_dn together, because its largest part is the scale of IDET, so the hysteresis stays within 1.81 to 2.16 dB in every sample. With no carrier DET is 0 in both modes at every corner and in every sample, and it never rises when the detector is enabled without a carrier (enable_idle_ns is 0 throughout).
+The thresholds are set by ΔV, so they follow IDET·R of the kit's res_high_po. On the drawn detector at tt P_up is −9.22 dBm and P_dn −11.12 dBm. With the ideal 50 uA IREF of the benches, both sit 0.9 to 1.3 dB lower at ss_hot and ff_cold, where the resistors are low, and 0.5 dB higher at ss_cold. Mismatch moves P_up and P_dn together, because its largest part is the scale of IDET, so the hysteresis stays within 1.62 to 2.00 dB in every sample. The drawn detector reads both thresholds 0.3 to 0.6 dB higher than its schematic, from the tap's wiring and the slower settling of its comparison nodes. With no carrier DET is 0 in both modes at every corner and in every sample, and it never rises when the detector is enabled without a carrier (enable_idle_ns is 0 throughout).
 
-.. list-table:: Detector, schematic with shred_bias, detect bench of the sign-off run
+.. list-table:: Detector, extracted with shred_bias, detect bench of the sign-off run
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -592,60 +592,60 @@ The thresholds are set by ΔV, so they follow IDET·R of the kit's res_high_po. 
      - ss_cold
      - ff_cold
    * - P_up, DET rises in low mode (dBm)
-     - −9.57
-     - −10.68
-     - −9.12
-     - −10.79
+     - −9.22
+     - −10.16
+     - −8.64
+     - −10.53
    * - P_dn, DET falls in high mode (dBm)
-     - −11.51
-     - −12.62
-     - −11.09
-     - −12.73
+     - −11.12
+     - −11.98
+     - −10.61
+     - −12.43
    * - Hysteresis P_up − P_dn (dB)
-     - 1.94
-     - 1.94
+     - 1.91
+     - 1.81
      - 1.97
-     - 1.94
+     - 1.91
    * - DET with no carrier, worse mode
      - 0
      - 0
      - 0
      - 0
    * - Current, EN high (uA)
-     - 87.6
+     - 87.5
      - 68.4
-     - 110.1
+     - 110.0
      - 94.6
    * - Current, EN low (nA)
      - 1.58
-     - 4.20
+     - 4.21
      - 0.03
      - 0.39
    * - DET after a step from 1 dB under to 1 dB over P_up (ns)
-     - 25
-     - 31
-     - 22
-     - 23
-   * - DET after a step from 1 dB over to 1 dB under P_dn (ns)
-     - 26
-     - 36
-     - 27
-     - 21
-   * - DET after a burst starts 2 dB over P_up (ns)
-     - 26
-     - 30
+     - 35
+     - 41
      - 28
-     - 23
+     - 34
+   * - DET after a step from 1 dB over to 1 dB under P_dn (ns)
+     - 48
+     - 82
+     - 61
+     - 37
+   * - DET after a burst starts 2 dB over P_up (ns)
+     - 36
+     - 42
+     - 36
+     - 33
    * - DET after EN rises, carrier 2 dB over P_up (ns)
-     - 373
-     - 342
-     - 438
-     - 340
+     - 405
+     - 374
+     - 470
+     - 375
    * - Tap capacitance at RFOUT (fF)
-     - 647
-     - 622
-     - 667
-     - 645
+     - 748
+     - 720
+     - 769
+     - 742
 
 .. list-table:: Detector with mismatch, 12 samples, least to greatest, detect bench of the sign-off run
    :header-rows: 1
@@ -655,24 +655,24 @@ The thresholds are set by ΔV, so they follow IDET·R of the kit's res_high_po. 
      - tt
      - ss_hot
    * - P_up (dBm)
-     - −10.13 to −9.23
-     - −11.34 to −10.24
+     - −9.37 to −8.75
+     - −10.38 to −9.57
    * - P_dn (dBm)
-     - −12.23 to −11.07
-     - −13.49 to −12.06
+     - −11.28 to −10.47
+     - −12.26 to −11.20
    * - Hysteresis (dB)
-     - 1.84 to 2.09
-     - 1.81 to 2.16
+     - 1.72 to 2.00
+     - 1.62 to 1.94
    * - DET with no carrier
      - 0 to 0
      - 0 to 0
    * - DET after EN rises (ns)
-     - 366 to 385
-     - 335 to 355
+     - 393 to 412
+     - 362 to 379
 
 Where the chip makes IREF as a voltage over a res_high_po, IREF follows the resistor's corner and the resistor term cancels. The table gives the thresholds for an IREF of 1 V over a res_high_po of 0.35 × 19.1 um, which is 50 uA at tt and 58.66, 46.68 and 58.25 uA at ss_hot, ss_cold and ff_cold (detect bench, `make detector-iref` on commit 522207e). The corner spread falls from 1.7 dB to 0.4 dB.
 
-.. list-table:: Thresholds with IREF made as a voltage over a res_high_po, detect bench
+.. list-table:: Thresholds with IREF made as a voltage over a res_high_po, schematic detector, detect bench
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -704,7 +704,7 @@ Where the chip makes IREF as a voltage over a res_high_po, IREF follows the resi
 
 The whole circuit runs auto mode in the auto bench, with shred_ctrl in d_cosim, from reset with auto_en already high. A first burst starts with RFOUT 2 dB over P_up in low mode and a second, after a gap, with RFOUT 2 dB under P_dn in high mode. Each burst lasts until ready has risen after its change and more than four samples have been taken in the new mode, so a second change would show.
 
-.. list-table:: Whole circuit in auto mode, extracted array, auto bench (tt and ss_hot in the sign-off run, ss_cold and ff_cold from the same bench at those corners, as make auto-corners runs it)
+.. list-table:: Whole circuit in auto mode, every drawn block extracted, auto bench of the sign-off run (make auto-corners runs ss_cold and ff_cold, not run on the drawn blocks)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -716,44 +716,44 @@ The whole circuit runs auto mode in the auto bench, with shred_ctrl in d_cosim, 
    * - MODE changes over the run
      - 2
      - 2
-     - 2
-     - 2
+     - not run
+     - not run
    * - MODE rises after the first burst starts (us)
      - 0.366
      - 0.366
-     - 0.366
-     - 0.366
+     - not run
+     - not run
    * - MODE falls after the second burst starts (us)
      - 0.347
      - 0.347
-     - 0.347
-     - 0.347
+     - not run
+     - not run
    * - RFOUT before the rise, low mode (dBm)
-     - −8.03
-     - −8.17
-     - −8.02
-     - −7.96
+     - −8.04
+     - −8.18
+     - not run
+     - not run
    * - RFOUT at the end of the first burst, high mode (dBm)
-     - +5.46
-     - +5.20
-     - +5.50
-     - +5.52
+     - +5.39
+     - +5.16
+     - not run
+     - not run
    * - RFOUT before the fall, high mode (dBm)
-     - −14.03
-     - −14.00
-     - −14.05
-     - −14.00
+     - −14.04
+     - −14.01
+     - not run
+     - not run
    * - RFOUT at the end of the second burst, low mode (dBm)
+     - −27.62
      - −27.61
-     - −27.60
-     - −27.73
-     - −27.45
+     - not run
+     - not run
 
-The delays are set by the controller: the two-flop synchroniser on tx_on, the 4-cycle hold, the two-flop synchroniser on det and 4 equal samples, and they are the same at every corner because DET settles within 31 ns. They are well inside the 1 us of the project's row auto_delay.
+The delays are set by the controller: the two-flop synchroniser on tx_on, the 4-cycle hold, the two-flop synchroniser on det and 4 equal samples, and they are the same at every corner because DET settles within 43 ns. They are well inside the 1 us of the project's row auto_delay.
 
-With the detector enabled, its biased sensing gate loads RFOUT more than a parked one, and the gain rises a little in both modes. With EN high, S21 in high mode at 2.45 GHz is 13.29, 11.16, 13.95 and 14.20 dB at tt, ss_hot, ss_cold and ff_cold, 0.35 to 0.40 dB more than with the detector off, and the step is 13.54, 13.58, 13.60 and 13.44 dB, within 0.04 dB of its value with the detector off. The least stability factor is then 1.011, 1.011, 1.007 and 1.002 (extracted, sparam bench with the detector on, `make detector-on` on commit 522207e). A power-control loop that was calibrated in manual mode should allow for the 0.4 dB in auto mode.
+With the detector enabled, its biased sensing gate loads RFOUT more than a parked one, and the gain rises a little in both modes. With EN high, S21 in high mode at 2.45 GHz is 13.29, 11.16, 13.95 and 14.20 dB at tt, ss_hot, ss_cold and ff_cold, 0.35 to 0.40 dB more than with the detector off, and the step is 13.54, 13.58, 13.60 and 13.44 dB, within 0.04 dB of its value with the detector off. The least stability factor is then 1.011, 1.011, 1.007 and 1.002 (sparam bench with the detector on, `make detector-on` on commit 522207e, with only the array drawn; not repeated on the drawn blocks). A power-control loop that was calibrated in manual mode should allow for the 0.4 dB in auto mode.
 
-The model gives the low-mode compression at P_up + 2 dB, the highest level that low mode serves before auto switches (0.23 to 0.43 dB over the corners, 0.35 to 0.76 dB with P_up at the upper limit of its row, −8 dBm). With the thresholds at the limits of their rows, the average efficiency ratio is 1.63 when high mode serves every level from −14 dBm and 2.26 when low mode serves every level up to −8 dBm. With hysteresis the levels between P_dn and P_up are served in the mode the output came from, so in auto the ratio lies between two such figures for the thresholds as built.
+The model gives the low-mode compression at P_up + 2 dB, the highest level that low mode serves before auto switches (0.23 to 0.41 dB over the corners, 0.35 to 0.73 dB with P_up at the upper limit of its row, −8 dBm). With the thresholds at the limits of their rows, the average efficiency ratio is 1.63 when high mode serves every level from −14 dBm and 2.26 when low mode serves every level up to −8 dBm. With hysteresis the levels between P_dn and P_up are served in the mode the output came from, so in auto the ratio lies between two such figures for the thresholds as built.
 
 
 Mode change and start-up

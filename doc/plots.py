@@ -1,7 +1,7 @@
 """Generator of the datasheet plots in doc/, run by `make plots` after `make signoff`.
 
 Every plot reads the run folders of the last `signoff run signoff/shred.toml`
-(build/signoff/shred/spec), where the array is extracted.
+(build/signoff/shred/spec), where every drawn block is extracted.
 """
 
 import csv
@@ -99,7 +99,7 @@ def step(runs):
     axis.set_xticks(place, CORNERS)
     axis.set_ylabel("gain step (dB)")
     axis.set_ylim(13.3, 14.1)
-    axis.set_title("Gain step, extracted array, limits 12.5 to 15.5 dB", fontsize=9)
+    axis.set_title("Gain step, extracted blocks, limits 12.5 to 15.5 dB", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
@@ -155,7 +155,7 @@ def sparameters(runs):
     stability.legend(fontsize=7)
     for axis in (magnitude, stability):
         axis.grid(True, alpha=0.3)
-    figure.suptitle("Extracted array, other blocks schematic, sparam bench", fontsize=9)
+    figure.suptitle("Drawn blocks extracted, output match schematic, sparam bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "sparam.png")
 
@@ -186,7 +186,7 @@ def auto_run(runs):
     logic.plot(time * 1e6, record["v(tx_on)"][keep], color="0.5", linewidth=1, linestyle=":", label="tx_on")
     logic.set_ylabel("logic level (V)")
     logic.set_ylim(-0.2, 6)
-    axis.set_title("Auto mode at tt, whole circuit with shred_ctrl, extracted array, auto bench", fontsize=9)
+    axis.set_title("Auto mode at tt, whole circuit with shred_ctrl, extracted blocks, auto bench", fontsize=9)
     axis.grid(True, alpha=0.3)
     handles = axis.get_legend_handles_labels()[0] + logic.get_legend_handles_labels()[0]
     labels = axis.get_legend_handles_labels()[1] + logic.get_legend_handles_labels()[1]

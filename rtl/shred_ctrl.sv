@@ -5,9 +5,9 @@ module shred_ctrl #(
     parameter int START_CYCLES = 66,
     // 10 cycles (312 ns) against 163 ns for the output tone to settle within 0.05 dB at ss_cold
     parameter int SETTLE_CYCLES = 10,
-    // 4 cycles (125 ns) after tx_on rises, against 31 ns for DET to settle on a burst at ss_hot
+    // 4 cycles (125 ns) after tx_on rises, against 42 ns for the drawn DET to settle on a burst at ss_hot
     parameter int TX_HOLD_CYCLES = 4,
-    // 16 cycles (500 ns) after auto_en rises, against 438 ns for the detector to enable at ss_cold
+    // 16 cycles (500 ns) after auto_en rises, against 470 ns for the drawn detector to enable at ss_cold
     parameter int AUTO_HOLD_CYCLES = 16
 ) (
     input  logic clk,

@@ -26,63 +26,63 @@ The mode controller shred_ctrl synchronises an asynchronous mode request to a 32
 
 ## Results
 
-The array (shred_array) is drawn, and every transistor figure marked extracted comes from its netlist as Magic extracts it (capacitance only) in the same run, with the other blocks as schematic. The bias buffer's figures are those of its schematic loaded by the extracted array, and the detector's those of its schematic and of shred_bias alone, driven at RFOUT from 25 ohm (the match and the load in parallel). The model's figures come from the Python model fitted in the same run to transistor sweeps on the extracted array. The run is `signoff run signoff/shred.toml` in `.ci/run` on a clean clone of commit 522207e, and it ends in SIGNOFF PASS, with every row met and the four planted faults of that configuration caught. The sign-off tool labels these rows "met on the schematic" because the other blocks are still schematic netlists. The limits are the specification's, or the project's own where a row says so. Only a last line of SIGNOFF PASS is a sign-off. `signoff run signoff/shred_array.toml` in the same CI run also ends in SIGNOFF PASS: DRC in KLayout and Magic, LVS, extraction, row array_step at 13.57, 13.60, 13.61 and 13.47 dB at tt, ss_hot, ss_cold and ff_cold, and the planted layout fault.
+Every block but the output match is drawn, and every transistor figure marked extracted comes from the whole circuit with all six drawn blocks as Magic extracts them (capacitance only) in the same run: the array, the input network and the mode driver as extracted, and the bias block, the buffer and the detector from the same extraction with each device's fingers joined as in the schematic (Layout). The detector's rows come from the detector and shred_bias alone, driven at RFOUT from 25 ohm (the match and the load in parallel), and the whole circuit meets the detector in the auto run. The model's figures come from the Python model fitted in the same run to transistor sweeps on the extracted circuit. The run is `signoff run signoff/shred.toml` in `.ci/run` on a clean clone, and it ends in SIGNOFF PASS, with every row met and the four planted faults of that configuration caught. The sign-off tool labels these rows "met on the schematic" because the output match and the wire estimates stay schematic netlists. The limits are the specification's, or the project's own where a row says so. Only a last line of SIGNOFF PASS is a sign-off. Each drawn block's own configuration in the same CI run also ends in SIGNOFF PASS, with DRC in KLayout and Magic, LVS, extraction and its row on that block alone (Drawn blocks below).
 
 | Figure | Limit | Source | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Power gain, high mode (dB) | at least 9 | extracted | gain | 12.92 | 10.79 | 13.58 | 13.81 |
-| Power gain, low mode (dB) |  | extracted | gain | −0.65 | −2.81 | −0.03 | 0.34 |
-| Gain step (dB) | 12.5 to 15.5 | extracted | gain | 13.57 | 13.60 | 13.61 | 13.47 |
-| Gain step with mismatch, 12 samples, least to greatest (dB) | 12.5 to 15.5 | extracted | gain | 13.54 to 13.63 | 13.58 to 13.67 | 13.58 to 13.68 | 13.43 to 13.54 |
-| Whole circuit with shred_ctrl, gain step (dB) | 12.5 to 15.5 | extracted | system | 13.60 | 13.60 | 13.62 | 13.55 |
-| Whole circuit, gain step from the first low window (dB) |  | extracted | system | 13.60 | 13.59 | 13.62 | 13.55 |
-| Low-mode quiescent current, detector on (% of high mode) | at most 30 | extracted | idle | 24.5 | 24.7 | 25.0 | 24.4 |
-| DC power, high mode, no drive, detector on (mW) | at most 35 at tt | extracted | idle | 32.3 | 28.4 | 27.8 | 36.9 |
-| Least idle Vds − Vdsat of M1, high mode (V) | at least 0.26 at ss_hot and ss_cold (project row m1_margin) | extracted | idle | 0.480 | 0.264 | 0.270 | 0.699 |
-| Bias settled after a 1 us ramp (us) | at most 2 | extracted | startup | 1.11 | 1.07 | 1.14 | 1.07 |
+| Power gain, high mode (dB) | at least 9 | extracted | gain | 12.86 | 10.78 | 13.49 | 13.77 |
+| Power gain, low mode (dB) |  | extracted | gain | −0.69 | −2.81 | −0.11 | 0.32 |
+| Gain step (dB) | 12.5 to 15.5 | extracted | gain | 13.55 | 13.59 | 13.60 | 13.45 |
+| Gain step with mismatch, 12 samples, least to greatest (dB) | 12.5 to 15.5 | extracted | gain | 13.51 to 13.64 | 13.56 to 13.66 | 13.56 to 13.69 | 13.40 to 13.55 |
+| Whole circuit with shred_ctrl, gain step (dB) | 12.5 to 15.5 | extracted | system | 13.56 | 13.57 | 13.60 | 13.49 |
+| Whole circuit, gain step from the first low window (dB) |  | extracted | system | 13.55 | 13.56 | 13.59 | 13.49 |
+| Low-mode quiescent current, detector on (% of high mode) | at most 30 | extracted | idle | 24.5 | 24.8 | 25.1 | 24.4 |
+| DC power, high mode, no drive, detector on (mW) | at most 35 at tt | extracted | idle | 31.8 | 28.0 | 27.4 | 36.2 |
+| Least idle Vds − Vdsat of M1, high mode (V) | at least 0.26 at ss_hot and ss_cold (project row m1_margin) | extracted | idle | 0.483 | 0.267 | 0.272 | 0.702 |
+| Bias settled after a 1 us ramp (us) | at most 2 | extracted | startup | 1.11 | 1.07 | 1.15 | 1.07 |
 | BIAS with IREF held at zero (mV) |  | extracted | startup | 0.02 | 0.10 | 0.00 | 0.00 |
-| Bias buffer output impedance, DC to 5 MHz, worse mode (ohm) | at most 10 | schematic buffer | bias | 4.24 | 4.68 | 2.50 | 3.44 |
-| Bias buffer loop phase margin, worse mode (deg) | at least 45 | schematic buffer | bias | 61.3 | 57.2 | 57.7 | 62.5 |
-| Output settling after a mode change, worse edge (ns) | at most 250 (project row mode_settle) | extracted | mode | 144 | 109 | 162 | 118 |
-| Output P1dB, high mode (dBm) | at least +5 | model | model | +9.05 | +6.75 | +7.94 | +10.21 |
-| Average efficiency ratio, switching over high mode alone | at least 1.8 | model | model | 2.12 | 2.11 | 2.11 | 2.12 |
-| Model against transistors, gain, high mode (dB) | at most 0.5 | model | model | 0.012 | 0.025 | 0.035 | 0.029 |
-| Model against transistors, gain, low mode (dB) | at most 0.5 | model | model | 0.008 | 0.010 | 0.010 | 0.012 |
-| IMD3 at 6 dB below compression (dBc, stretch) | at most −30 | model | model | −38.4 | −37.9 | −38.2 | −38.2 |
-| Input S11, worse mode (dB, stretch) | at most −10 at tt | extracted | sparam | −11.5 |  |  |  |
-| Input S11 at the other corners (dB, printed) |  | extracted | sparam |  | −10.9 | −11.7 | −10.6 |
-| Least Edwards–Sinsky μ, 0.1 to 10 GHz, worse mode | at least 1 (project row stability_mu) | extracted | sparam | 1.012 | 1.013 | 1.011 | 1.013 |
-| Output S22, worse mode (dB) |  | extracted | sparam | −7.4 | −7.1 | −7.7 | −7.1 |
-| Reverse S12, worse mode (dB) |  | extracted | sparam | −34.9 | −34.4 | −35.9 | −33.9 |
-| S21 high at 2.400 GHz (dB) |  | extracted | sparam | 12.92 | 10.72 | 13.65 | 13.72 |
-| S21 high at 2.4835 GHz (dB) |  | extracted | sparam | 12.90 | 10.80 | 13.54 | 13.82 |
-| S21 step at 2.400 GHz (dB) |  | extracted | sparam | 13.58 | 13.62 | 13.61 | 13.50 |
-| S21 step at 2.4835 GHz (dB) |  | extracted | sparam | 13.56 | 13.60 | 13.61 | 13.47 |
-| Least margin to the kit's voltage limits, +5 dBm into 50 ohm and 3 : 1 VSWR (V) | at least 0 (project row overdrive_margin_v) | extracted | overdrive | 0.625 | 0.624 | 0.524 | 0.689 |
-| On-chip VDD peak in overdrive (V) |  | extracted | overdrive | 1.878 | 1.686 | 1.682 | 2.085 |
-| Detector P_up, DET rises in low mode (dBm) | −12 to −8 (project row detect_up_dbm) | schematic | detect | −9.57 | −10.68 | −9.12 | −10.79 |
-| P_up with mismatch, 12 samples (dBm) | −12 to −8 | schematic | detect | −10.13 to −9.23 | −11.34 to −10.24 |  |  |
-| Detector P_dn, DET falls in high mode (dBm) | −14 to −10 (project row detect_down_dbm) | schematic | detect | −11.51 | −12.62 | −11.09 | −12.73 |
-| P_dn with mismatch, 12 samples (dBm) | −14 to −10 | schematic | detect | −12.23 to −11.07 | −13.49 to −12.06 |  |  |
-| Hysteresis P_up − P_dn (dB) | 1 to 3 (project row detect_hyst_db) | schematic | detect | 1.94 | 1.94 | 1.97 | 1.94 |
-| Hysteresis with mismatch, 12 samples (dB) | 1 to 3 | schematic | detect | 1.84 to 2.09 | 1.81 to 2.16 |  |  |
-| DET with no carrier, worse mode, every sample too | 0 (project row det_idle) | schematic | detect | 0 | 0 | 0 | 0 |
-| Detector current, EN high (uA) |  | schematic | detect | 87.6 | 68.4 | 110.1 | 94.6 |
-| Detector current, EN low (nA) |  | schematic | detect | 1.58 | 4.20 | 0.03 | 0.39 |
-| DET after a step from 1 dB under to 1 dB over P_up (ns) |  | schematic | detect | 25 | 31 | 22 | 23 |
-| DET after a step from 1 dB over to 1 dB under P_dn (ns) |  | schematic | detect | 26 | 36 | 27 | 21 |
-| DET after a burst starts 2 dB over P_up (ns) |  | schematic | detect | 26 | 30 | 28 | 23 |
-| DET after EN rises, carrier 2 dB over P_up (ns) |  | schematic | detect | 373 | 342 | 438 | 340 |
-| Tap capacitance at RFOUT (fF) |  | schematic | detect | 647 | 622 | 667 | 645 |
+| Bias buffer output impedance, DC to 5 MHz, worse mode (ohm) | at most 10 | extracted | bias | 4.86 | 5.45 | 2.89 | 3.85 |
+| Bias buffer loop phase margin, worse mode (deg) | at least 45 | extracted | bias | 64.0 | 60.2 | 61.5 | 63.7 |
+| Output settling after a mode change, worse edge (ns) | at most 250 (project row mode_settle) | extracted | mode | 149 | 115 | 166 | 124 |
+| Output P1dB, high mode (dBm) | at least +5 | model | model | +8.72 | +6.65 | +7.79 | +9.61 |
+| Average efficiency ratio, switching over high mode alone | at least 1.8 | model | model | 2.12 | 2.11 | 2.10 | 2.12 |
+| Model against transistors, gain, high mode (dB) | at most 0.5 | model | model | 0.005 | 0.026 | 0.033 | 0.020 |
+| Model against transistors, gain, low mode (dB) | at most 0.5 | model | model | 0.008 | 0.012 | 0.010 | 0.012 |
+| IMD3 at 6 dB below compression (dBc, stretch) | at most −30 | model | model | −38.2 | −38.0 | −38.2 | −37.8 |
+| Input S11, worse mode (dB, stretch) | at most −10 at tt | extracted | sparam | −10.7 |  |  |  |
+| Input S11 at the other corners (dB, printed) |  | extracted | sparam |  | −10.3 | −10.8 | −10.0 |
+| Least Edwards–Sinsky μ, 0.1 to 10 GHz, worse mode | at least 1 (project row stability_mu) | extracted | sparam | 1.011 | 1.012 | 1.011 | 1.012 |
+| Output S22, worse mode (dB) |  | extracted | sparam | −8.0 | −7.7 | −8.4 | −7.8 |
+| Reverse S12, worse mode (dB) |  | extracted | sparam | −34.9 | −34.5 | −36.1 | −34.0 |
+| S21 high at 2.400 GHz (dB) |  | extracted | sparam | 12.89 | 10.73 | 13.59 | 13.71 |
+| S21 high at 2.4835 GHz (dB) |  | extracted | sparam | 12.83 | 10.78 | 13.43 | 13.77 |
+| S21 step at 2.400 GHz (dB) |  | extracted | sparam | 13.56 | 13.60 | 13.59 | 13.48 |
+| S21 step at 2.4835 GHz (dB) |  | extracted | sparam | 13.54 | 13.58 | 13.59 | 13.45 |
+| Least margin to the kit's voltage limits, +5 dBm into 50 ohm and 3 : 1 VSWR (V) | at least 0 (project row overdrive_margin_v) | extracted | overdrive | 0.638 | 0.635 | 0.537 | 0.705 |
+| On-chip VDD peak in overdrive (V) |  | extracted | overdrive | 1.876 | 1.686 | 1.681 | 2.081 |
+| Detector P_up, DET rises in low mode (dBm) | −12 to −8 (project row detect_up_dbm) | extracted | detect | −9.22 | −10.16 | −8.64 | −10.53 |
+| P_up with mismatch, 12 samples (dBm) | −12 to −8 | extracted | detect | −9.37 to −8.75 | −10.38 to −9.57 |  |  |
+| Detector P_dn, DET falls in high mode (dBm) | −14 to −10 (project row detect_down_dbm) | extracted | detect | −11.12 | −11.98 | −10.61 | −12.43 |
+| P_dn with mismatch, 12 samples (dBm) | −14 to −10 | extracted | detect | −11.28 to −10.47 | −12.26 to −11.20 |  |  |
+| Hysteresis P_up − P_dn (dB) | 1 to 3 (project row detect_hyst_db) | extracted | detect | 1.91 | 1.81 | 1.97 | 1.91 |
+| Hysteresis with mismatch, 12 samples (dB) | 1 to 3 | extracted | detect | 1.72 to 2.00 | 1.62 to 1.94 |  |  |
+| DET with no carrier, worse mode, every sample too | 0 (project row det_idle) | extracted | detect | 0 | 0 | 0 | 0 |
+| Detector current, EN high (uA) |  | extracted | detect | 87.5 | 68.4 | 110.0 | 94.6 |
+| Detector current, EN low (nA) |  | extracted | detect | 1.58 | 4.21 | 0.03 | 0.39 |
+| DET after a step from 1 dB under to 1 dB over P_up (ns) |  | extracted | detect | 35 | 41 | 28 | 34 |
+| DET after a step from 1 dB over to 1 dB under P_dn (ns) |  | extracted | detect | 48 | 82 | 61 | 37 |
+| DET after a burst starts 2 dB over P_up (ns) |  | extracted | detect | 36 | 42 | 36 | 33 |
+| DET after EN rises, carrier 2 dB over P_up (ns) |  | extracted | detect | 405 | 374 | 470 | 375 |
+| Tap capacitance at RFOUT (fF) |  | extracted | detect | 748 | 720 | 769 | 742 |
 | Auto run, MODE changes | exactly 2 (project row auto_function) | extracted | auto | 2 | 2 |  |  |
 | Auto run, MODE after the later crossing (us) | at most 1 (project row auto_delay) | extracted | auto | 0.366 | 0.366 |  |  |
-| Low-mode compression at P_up + 2 dB (dB) |  | model | model | 0.28 | 0.43 | 0.35 | 0.23 |
+| Low-mode compression at P_up + 2 dB (dB) |  | model | model | 0.28 | 0.41 | 0.35 | 0.23 |
 | Efficiency ratio, high mode from −14 dBm (P_dn at its row's lower limit) |  | model | model | 1.63 | 1.63 | 1.63 | 1.63 |
-| Efficiency ratio, low mode up to −8 dBm (P_up at its row's upper limit) |  | model | model | 2.26 | 2.26 | 2.25 | 2.27 |
+| Efficiency ratio, low mode up to −8 dBm (P_up at its row's upper limit) |  | model | model | 2.26 | 2.25 | 2.24 | 2.27 |
 
-The auto run is simulated at tt and ss_hot in CI, and `make auto-corners` runs all four. Its two corners that CI does not run were run as `signoff sim signoff/shred.toml auto --corner ss_cold,ff_cold` on commit 522207e, and gave exactly 2 changes too. At every corner MODE rose 0.366 us after the first burst's start and fell 0.347 us after the second's, with the bursts 1.83 to 2.04 dB over P_up and 2.00 to 2.05 dB under P_dn at RFOUT. The DC power at ss_hot, ss_cold and ff_cold is printed but not bounded, because the specification bounds it at tt only. In the whole-circuit run, ready first rises at 2.166 us, on the 66th clock edge after the release of reset, and then 312 ns after each mode change, at every corner. The buffer's phase margin is least in low mode, and its output impedance is highest in high mode.
+The auto run is simulated at tt and ss_hot in CI, and `make auto-corners` runs all four; its two other corners were not run on the drawn blocks. At tt and ss_hot MODE rose 0.366 us after the first burst's start and fell 0.347 us after the second's. The DC power at ss_hot, ss_cold and ff_cold is printed but not bounded, because the specification bounds it at tt only. In the whole-circuit run, ready first rises at 2.166 us, on the 66th clock edge after the release of reset, and then 312 ns after each mode change, at every corner. The buffer's phase margin is least in low mode, and its output impedance is highest in high mode.
 
-The step sits 0.4 to 0.5 dB under 13.98 dB and spreads by 0.14 dB over the four corners, because in high mode the four extra gates load RFIN and the larger output swing reaches M1's drain through the cascode (design failures document). The model's P1dB at ss_hot, +6.75 dBm, and M1's idle margin at ss_hot, 0.264 V against 0.26 V, are the rows with the least margin. The detector's thresholds are lowest at ss_hot and ff_cold, where the kit's resistors are low, and the worst sample puts P_dn 0.51 dB inside its row. The least stability factor, 1.011 to 1.013, lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.025 (ff_cold, 1.4 GHz, high mode), and above 5 GHz, where the stage was unstable before the damping arm, at least 1.066.
+The step sits 0.4 to 0.5 dB under 13.98 dB and spreads by 0.15 dB over the four corners, because in high mode the four extra gates load RFIN and the larger output swing reaches M1's drain through the cascode (design failures document). The model's P1dB at ss_hot, +6.65 dBm, M1's idle margin at ss_hot, 0.267 V against 0.26 V, and the detector's thresholds at ss_cold, P_up 0.64 dB and P_dn 0.61 dB under the upper ends of their rows, are the rows with the least margin. The drawn detector reads both thresholds 0.3 to 0.6 dB higher than its schematic (design failures document), and its worst mismatch sample at tt puts P_dn 0.47 dB inside its row. The least stability factor, 1.011 to 1.012, lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.024 (ff_cold, 1.38 GHz, high mode), and above 5 GHz at least 1.040 (ff_cold, 10 GHz, high mode), from the S-parameter files of the same run.
 
 With the thresholds at the limits of their rows, the model's average efficiency ratio is 1.63 when high mode serves every level from −14 dBm up, under the 1.8 that the specification's row holds for a switch at −10 dBm, and 2.26 when low mode serves every level up to −8 dBm. With hysteresis, the levels between P_dn and P_up are served in the mode that the output came from, so the ratio in auto mode lies between two such figures for the thresholds as built. Both are printed and bound nothing.
 
@@ -108,20 +108,76 @@ The step moves by 0.05 dB over the range. At 55 uA the DC power with the detecto
 
 ### Cost of layout
 
-The figures in this part and the next come from runs on commit 251b418, before the bias buffer's wells were moved to VDD and before auto mode. They describe the array and its earlier output match (2.7 nH, 2 pF, no detector tap and no damping arm), and they were not repeated on the present design. The present match raises high-mode gain at tt from 12.78 to 12.92 dB and lowers the model's P1dB at tt from +9.86 to +9.05 dBm (Results above), so the compression figures below are those of the earlier match.
+Every row of `signoff/shred.toml` at every corner, on the schematic of every block and on the six drawn blocks extracted. The schematic figures come from `signoff sim signoff/shred.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --schematic` on commit 4d2fd1e, and for the buffer and the detector on commit e3976ca, whose folded resistors are listed as drawn (the buffer's pull-down 99.5 instead of 96.6 kohm, the detector's unchanged). Mismatch was not run on the schematic. The extracted figures come from the sign-off run above, where a row bounded at fewer corners gives the bench's printed figure at the others (in parentheses).
 
-The schematic figures come from `make schematic` and `make compress VIEW=schematic`, which simulate circuits/shred_array.sp in place of the extraction, with the same lumped source resistors and the same estimates for the undrawn connections. The extracted gain and step come from the sign-off run of that commit, and the extracted P1dB from `make compress`, the transistor sweep, whose 2 dB steps put the 1 dB point 0.1 to 0.3 dB below the model's.
-
-| Figure | View | tt | ss_hot | ss_cold | ff_cold |
+| Row | View | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Power gain, high mode (dB) | schematic | 12.67 | 10.59 | 13.49 | 13.49 |
-| | extracted | 12.78 | 10.61 | 13.45 | 13.74 |
-| Gain step (dB) | schematic | 13.73 | 13.73 | 13.73 | 13.72 |
-| | extracted | 13.64 | 13.69 | 13.64 | 13.57 |
-| Output P1dB, high mode (dBm) | schematic | +9.3 | +6.8 | +8.0 | +10.1 |
-| | extracted | +9.5 | +7.0 | +8.2 | +10.5 |
+| Power gain, high mode (dB) | schematic | 12.75 | 10.63 | 13.65 | 13.40 |
+| | extracted | 12.86 | 10.78 | 13.49 | 13.77 |
+| Gain step (dB) | schematic | 13.60 | 13.67 | 13.55 | 13.67 |
+| | extracted | 13.55 | 13.59 | 13.60 | 13.45 |
+| Low-mode quiescent current (%) | schematic | 24.5 | 24.6 | 24.8 | 24.7 |
+| | extracted | 24.5 | 24.8 | 25.1 | 24.4 |
+| DC power, high mode (mW) | schematic | 31.8 | 29.1 | 28.8 | 34.3 |
+| | extracted | 31.8 | (28.0) | (27.4) | (36.2) |
+| Whole circuit, gain step (dB) | schematic | 13.62 | 13.63 | 13.54 | 13.74 |
+| | extracted | 13.56 | 13.57 | 13.60 | 13.49 |
+| Bias settled (us) | schematic | 1.104 | 1.067 | 1.141 | 1.069 |
+| | extracted | 1.112 | 1.073 | 1.151 | 1.075 |
+| Buffer output impedance (ohm) | schematic | 3.92 | 4.39 | 2.30 | 3.08 |
+| | extracted | 4.86 | 5.45 | 2.89 | 3.85 |
+| Buffer phase margin (deg) | schematic | 59.9 | 55.9 | 56.5 | 60.8 |
+| | extracted | 64.0 | 60.2 | 61.5 | 63.7 |
+| Output P1dB (dBm, model) | schematic | +9.13 | +6.61 | +7.93 | +10.33 |
+| | extracted | +8.72 | +6.65 | +7.79 | +9.61 |
+| Efficiency ratio (model) | schematic | 2.117 | 2.117 | 2.112 | 2.110 |
+| | extracted | 2.119 | 2.112 | 2.104 | 2.123 |
+| Model error, high mode (dB) | schematic | 0.024 | 0.023 | 0.038 | 0.017 |
+| | extracted | 0.005 | 0.026 | 0.033 | 0.020 |
+| Model error, low mode (dB) | schematic | 0.009 | 0.010 | 0.012 | 0.016 |
+| | extracted | 0.008 | 0.012 | 0.010 | 0.012 |
+| IMD3 (dBc, model, stretch) | schematic | −38.5 | −37.8 | −38.2 | −38.3 |
+| | extracted | −38.2 | −38.0 | −38.2 | −37.8 |
+| Input S11 (dB, stretch at tt) | schematic | −11.9 | −11.3 | −12.2 | −10.8 |
+| | extracted | −10.7 | (−10.3) | (−10.8) | (−10.0) |
+| Auto run, MODE changes | schematic | 2 | 2 | | |
+| | extracted | 2 | 2 | | |
+| Auto run, delay (us) | schematic | 0.366 | 0.366 | | |
+| | extracted | 0.366 | 0.366 | | |
+| M1 idle margin (V) | schematic | 0.483 | 0.262 | 0.268 | 0.707 |
+| | extracted | (0.483) | 0.267 | 0.272 | (0.702) |
+| Mode settling (ns) | schematic | 143 | 107 | 160 | 118 |
+| | extracted | 149 | 115 | 166 | 124 |
+| P_up (dBm) | schematic | −9.57 | −10.68 | −9.12 | −10.79 |
+| | extracted | −9.22 | −10.16 | −8.64 | −10.53 |
+| P_dn (dBm) | schematic | −11.51 | −12.62 | −11.09 | −12.73 |
+| | extracted | −11.12 | −11.98 | −10.61 | −12.43 |
+| Hysteresis (dB) | schematic | 1.94 | 1.94 | 1.97 | 1.94 |
+| | extracted | 1.91 | 1.81 | 1.97 | 1.91 |
+| DET with no carrier | schematic | 0 | 0 | 0 | 0 |
+| | extracted | 0 | 0 | 0 | 0 |
+| Least μ, 0.1 to 10 GHz | schematic | 1.012 | 1.013 | 1.011 | 1.013 |
+| | extracted | 1.011 | 1.012 | 1.011 | 1.012 |
+| Overdrive margin (V) | schematic | 0.616 | 0.615 | 0.514 | 0.681 |
+| | extracted | 0.638 | 0.635 | 0.537 | 0.705 |
 
-The drawn wiring costs 0.04 to 0.15 dB of step. The extraction (`signoff extract signoff/shred.toml shred_array`) holds 248 fF of wiring capacitance on OUT, 68 fF on each cascode source node D1 to D5 and 173 fF on CASC, which the schematic does not carry, and the undrawn estimate on OUT fell from 150 to 50 fF when the array was drawn. The extracted gain at ff_cold reads higher than the schematic's, because the kit's process corners shift a device by its whole width and the extraction lists every 2 um finger as its own device.
+The drawn input network costs 0.8 to 1.5 dB of S11, mostly its wiring on RFIN and on the gate nodes. The drawn buffer has 1 to 1.5 ohm more output impedance and 4 to 5 degrees more phase margin than its schematic, because its wiring lowers the loop's crossover from 474 to 347 MHz at tt. The drawn detector's thresholds sit 0.3 to 0.6 dB higher (design failures document). High-mode gain reads 0.11 to 0.37 dB higher at tt, ss_hot and ff_cold and 0.16 dB lower at ss_cold, and the step moves by −0.22 to +0.05 dB.
+
+With the bias block, the buffer and the detector as Magic lists them, one device a finger, the same benches at tt (`signoff sim signoff/shred.toml BENCH --corner tt --samples 0` on the circuits of commit 049e7d7 before `make joined` existed) gave high-mode gain 13.01 dB, step 13.54 dB, S11 −10.72 dB, μ 1.008 (at 10 GHz in high mode), buffer phase margin 64.0 degrees and output impedance 4.86 ohm, M1 margin 0.483 V, overdrive margin 0.638 V, P_up −9.20 dBm and P_dn −11.08 dBm. Gain is 0.15 dB higher and μ 0.003 lower than with the fingers joined, and the other figures agree within 0.05 dB, 0.1 degree, 0.01 ohm or 1 mV. Each drawn block's own configuration judges its row on the netlist as Magic lists it.
+
+### Drawn blocks
+
+Each drawn block's configuration, `signoff/CELL.toml`, runs DRC in KLayout and Magic, LVS and extraction on the block alone and its one row on its extraction, with the other blocks as schematic. The locked rows come from the specification's limits files; the detector's rows are the project's own. All six ended in SIGNOFF PASS in the CI run above.
+
+| Configuration | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| shred_array | array_step (dB) | 12.5 to 15.5 | 13.57 | 13.61 | 13.61 | 13.47 |
+| shred_input | input_step (dB) | 12.5 to 15.5 | 13.58 | 13.65 | 13.52 | 13.65 |
+| shred_bias | bias_gain (dB) | at least 9 | 12.76 | 10.64 | 13.66 | 13.42 |
+| shred_fvf | fvf_pm (deg) | at least 45 | 65.0 | 61.0 | 62.3 | 64.9 |
+| shred_driver | driver_step (dB) | 12.5 to 15.5 | 13.60 | 13.67 | 13.55 | 13.67 |
+| shred_detect | detect_up_dbm (dBm) | −12 to −8 | −9.20 | −10.12 | −8.63 | −10.51 |
+| shred_detect | detect_down_dbm (dBm) | −14 to −10 | −11.08 | −11.93 | −10.57 | −12.42 |
 
 ### Compression
 
@@ -252,8 +308,8 @@ In auto mode (auto_en high) the request is the detector's DET instead of mode_re
 | Request | synchronised mode_req with auto_en low; the debounced det with auto_en high, when mode_req is ignored |
 | Debounce | det counts only after 4 equal samples in a row (125 ns) |
 | Sampling | only while tx_on is high, ready is high and no hold count runs |
-| Hold after tx_on rises | 4 cycles (125 ns), against 31 ns for DET to settle on a burst (detect bench, burst_ns, ss_hot) |
-| Hold after auto_en rises | 16 cycles (500 ns), against 438 ns for the detector to enable (detect bench, enable_ns, ss_cold) |
+| Hold after tx_on rises | 4 cycles (125 ns), against 42 ns for DET to settle on a burst (detect bench, burst_ns, ss_hot, drawn detector) |
+| Hold after auto_en rises | 16 cycles (500 ns), against 470 ns for the detector to enable (detect bench, enable_ns, ss_cold, drawn detector) |
 | Debounce cleared by | a mode change, tx_on rising, auto_en rising |
 | Between bursts | the mode holds, because det is not sampled while tx_on is low |
 | auto_en rising | asks for no change: in manual mode the debounced value follows the request |
@@ -292,12 +348,14 @@ Each bench is a plain ngspice deck in `benches/`. The Python package `shred/` re
 | overdrive | transient, high mode, +5 dBm available, RFOUT into 50 ohm and into 3 : 1 VSWR at 0, 90, 180 and 270 degrees, 4 carrier cycles after 30 ns each | overdrive_margin_v (least over every load, device and terminal pair), the least for each load, vdd_peak_v | 60 s |
 | detect | command, one ngspice session on shred_detect and shred_bias with RFOUT driven from 25 ohm: no carrier in each mode and with EN low, an 8-step bisection of each threshold with 90 ns probes, steps from 1 dB under to 1 dB over each threshold, a burst start and the enable | up_dbm, down_dbm, hyst_db, det_idle, idd_on_ua, idd_off_ua, rise_ns, fall_ns, burst_ns, enable_ns, enable_idle_ns, tap_ff | 60 s |
 | auto | command, a calibration tone in each mode with the detector on, then the whole circuit with shred_ctrl in d_cosim in auto from reset: a burst 2 dB over P_up in low mode, a gap, a burst 2 dB under P_dn in high mode | changes, delay_up_us, delay_down_us, delay_us, the burst levels at RFOUT | about 12 min wall time in CI |
-| array | the gain bench in `signoff/shred_array.toml` | step_db | 40 s |
+| gain in each drawn block's configuration | the gain bench (`benches/gain.inc`) around the drawn block, every other block schematic: `benches/array.sp`, `input_gain.sp`, `bias_gain.sp`, `driver_gain.sp` | step_db, gain_high_db | about 1 to 2 min |
+| bias in `signoff/shred_fvf.toml` | the bias bench (`benches/bias.inc`) around the drawn buffer, `benches/fvf_bias.sp` | loop_pm_deg, zout_ohm | under 10 s |
+| detect in `signoff/shred_detect.toml` | the detect bench on the drawn detector, one device a finger, with shred_bias schematic (`--include`) | up_dbm, down_dbm | several minutes |
 | compress | command, 15 input levels in high mode (make target only) | p1db_dbm, p1db_input_dbm, gain_small_db, m1_margin_p1db_v, m2_margin_p1db_v | about 20 s a level |
 | logic | command, Icarus: self-checking bench around a cycle model, and a reset test | errors, reset_unknowns | under 5 s |
 | flow | command, the mode controller through the digital flow to a routed GDS | setup_slack_ns, hold_slack_ns, route_violations | about 60 s wall time |
 
-The CPU times are ngspice user time for one run of each deck as the sign-off tool writes it, on this project's machine, from `signoff sim` at tt (model: its four corners). The whole CI run, with both configurations at once, took 28 min 16 s on 8 cores in a clean clone of commit 522207e with an empty HOME, and 37 min 4 s on commit 3f8ed97, which changed only documents and comments and gave the same figures. The sign-off tool starts the runs in the order of the rows, and the two auto runs, about 12 minutes each, started 11 minutes into the first of those runs and 16 minutes into the second, behind the system and model runs of the locked rows. The extracted array lists every finger as its own device, which makes a transient about 20 times slower than on the schematic.
+The CPU times are ngspice user time for one run of each deck as the sign-off tool writes it, on this project's machine, from `signoff sim` at tt (model: its four corners) on commit 522207e, when only the array was drawn. With every block drawn a gain run at tt takes 120 s of CPU, against 81 s with only the array drawn (commit d34fadd) and 246 s with the bias block, buffer and detector one device a finger (`signoff sim signoff/shred.toml gain --corner tt --samples 0`, one run alone). The CI run above, with all seven configurations at once, took 58 min on 8 cores in a clean clone with an empty HOME, and the whole-circuit configuration's rows 56 min of it. The sign-off tool starts the runs in the order of the rows, so the two auto runs start behind the system and model runs of the locked rows. The extracted array lists every finger as its own device, which makes a transient about 20 times slower than on the schematic.
 
 The idle and compress benches read Vds − Vdsat from sense copies of each segment's M1 and M2 (`benches/sense.sp`), placed in the testbench and not in the IP. Voltage-controlled sources copy the real devices' gate, drain, source and body voltages onto the copies and draw no current from the DUT. The copies therefore have the same operating point, and they can still be read when the extracted array has renumbered its devices, because they probe only the nets labelled in the array's top cell (G1 to G5, D1 to D5, S1 to S5, CASC, OUT and VSS). On the schematic, their Vdsat equals that of the real devices to rounding, in the operating point at every corner and in transient at tt and ss_hot. Under mismatch, each copy takes its own draw and differs from its device by about 1 mV. A net missing from the DUT leaves a floating node, and the run fails.
 
@@ -357,18 +415,18 @@ and this passes the tests:
 
 ## Open items
 
-Every row of the specification is built and met, every row of the project's own for auto mode, stability and overdrive is met where it runs, and the five planted faults are caught. `signoff/pending` holds one row of the project's own, `crossed_m1_margin`, for the crossing below, and the four blocks whose locked limits files wait for their layouts (shred_input, shred_bias, shred_fvf and shred_driver), which have no configuration yet. What the runs do not cover is written here plainly.
+Every row of the specification is built and met, every row of the project's own for auto mode, stability and overdrive is met where it runs, every drawn block's configuration ends in SIGNOFF PASS, and the five planted faults are caught. `signoff/pending` holds one row of the project's own, `crossed_m1_margin`, for the crossing below. What the runs do not cover is written here plainly.
 
-- Only shred_array is drawn. The bias blocks, the input network, the driver, the detector and the output match are schematic, and the controller is routed on its own, not placed beside the analog core.
+- The drawn blocks are not yet placed and joined into one macro, so the connections between them are the estimates of shred_wires, the shared source bus is a computed resistance, and the controller is routed on its own.
+- The whole-circuit configuration simulates the bias block, the buffer and the detector with each device's fingers joined, and the array, input network and driver finger by finger (Layout). The two forms differ by 0.15 dB of high-mode gain at tt.
 - The coil of the output match is an inductor with a parallel loss resistor for Q 10, because the kit has no simulated spiral of this value.
-- The detector bench drives RFOUT from 25 ohm with the detector and shred_bias alone. The whole circuit meets the detector only in the auto run, at tt and ss_hot in CI and at every corner in `make auto-corners`.
-- The benches feed an ideal IREF, so the thresholds carry the kit's res_high_po corner (about −1.1 dB at ss_hot and ff_cold). The datasheet also gives them for an IREF made as a voltage over a res_high_po.
+- The detector bench drives RFOUT from 25 ohm with the detector and shred_bias alone. The whole circuit meets the detector only in the auto run, at tt and ss_hot in CI and at every corner in `make auto-corners`, which was not run on the drawn blocks.
+- The benches feed an ideal IREF, so the thresholds carry the kit's res_high_po corner. The datasheet also gives them for an IREF made as a voltage over a res_high_po, from an earlier run on the schematic detector.
 - With the thresholds at the limits of their rows the model's efficiency ratio is 1.63 when high mode serves everything from −14 dBm, under the 1.8 of the specification's row for a switch at −10 dBm. It is a printed figure.
-- Unconditional stability needs a VSS return of at most 0.075 nH. At 0.1 nH the least stability factor is 0.995 at tt and 0.990 at ss_cold (`make ground`), and with the detector on it is 1.002 at ff_cold at the benches' 0.05 nH (`make detector-on`).
-- With the detector on, as in auto mode, S21 in high mode is 0.35 to 0.40 dB higher than in manual mode, and the step 0.01 to 0.04 dB lower (`make detector-on`).
+- Unconditional stability needs a VSS return of at most 0.075 nH (`make ground` on commit 522207e, before the other blocks were drawn).
 - IMD3 comes from the AM-AM model alone, with no AM-PM and no two-tone transistor run, so it is a lower bound on the real product.
-- Input S11 is judged at tt only, as the specification asks.
-- CI takes 28 to 37 minutes on 8 cores, so its aim of 30 minutes is not met in every run. The spread comes from the order in which the sign-off tool starts the long runs. The system bench (trtol=1, about 10 minutes a corner) is the largest cost that could still be cut.
+- Input S11 is judged at tt only, as the specification asks. It is −10.7 dB there on the drawn input network, and −10.0 dB at ff_cold.
+- CI took 58 min on 8 cores in the clean-clone run above, against its aim of 30 minutes. The whole-circuit configuration's rows took 56 min of it.
 - No noise analysis was run. The specification sets no noise limit.
-- The DC power in high mode is 36.9 mW at ff_cold, over 35 mW, which the specification bounds at tt only.
-- At the crossing fs_hot_low, M1's idle margin is 0.224 V, under the 0.26 V that the project row m1_margin holds at ss_hot and ss_cold. The model's P1dB there is +6.18 dBm, so the row that the margin guards is met. The case stays listed in `signoff/pending` as crossed_m1_margin.
+- The DC power in high mode is 36.2 mW at ff_cold, over 35 mW, which the specification bounds at tt only.
+- At the crossing fs_hot_low, M1's idle margin is 0.224 V, under the 0.26 V that the project row m1_margin holds at ss_hot and ss_cold. The model's P1dB there is +6.18 dBm, so the row that the margin guards is met. The case stays listed in `signoff/pending` as crossed_m1_margin. It comes from `make crossed` (Crossed corners above) and was not repeated on the drawn blocks.
