@@ -171,3 +171,13 @@ Detector thresholds on the drawn detector
 -----------------------------------------
 
 The first full layout of the detector raised both thresholds by 0.65 to 0.8 dB over the schematic, put ss_cold at −8.35 and −10.26 dBm, and at ss_hot DET did not fall within the bench's 120 ns after the step down through P_dn. A transient with a carrier 2 dB over P_up showed DET rising 27.6 ns after the carrier on the schematic, 28.9 ns on the extraction with its wiring capacitors removed, and 56.7 ns with them. The comparison and decision nodes carried 132 fF (RD), 16 fF (OA) and 18 fF (CMP) of wiring, mostly from long logic tracks beside them. The resistors and the logic moved next to the straps that join the rows, each track now ends at its last via, RD and SD run apart with free slots beside RD, and CMP and DET take the outer tracks. RD now carries 81 fF, OA 7 fF and CMP 7 fF, DET rises 45.5 ns after the carrier, and the thresholds sit 0.28 to 0.69 dB above the schematic's, inside their rows. Part of the move is the tap, whose extracted wiring adds 182 fF across it and 120 fF from SG to other nets, so the sensing gate takes 0.831 of RFOUT against 0.847.
+
+Planted faults lost in the drawn blocks
+---------------------------------------
+
+The first sign-off run with every block drawn caught only one of the four faults of the whole-circuit configuration. The three circuit faults patched only the schematics of the mode driver, the bias block and the detector, while the benches now simulate those blocks' extractions. The driver's extraction still held its third inverter, so the low-mode current did not move. The joined extractions of the bias block and the detector no longer matched their patched schematics, and the sign-off tool refused them, which is no catch. Each patch now makes the same slip in the block's layout script as in its schematic (the driver drawn with two stages, the cascode decoupling drawn at 22 um, the tap selection gates wired to the other phase of MODE), and the sign-off tool rebuilds the layouts and the joined netlists for each fault. Run alone on their patched copies, they gave a low-mode current of 408 % at tt, an output P1dB of +1.91 dBm at ss_hot and a hysteresis of −1.91 dB at tt.
+
+Whole-circuit run time with every block drawn
+---------------------------------------------
+
+With the bias block, the buffer and the detector drawn, Magic's extraction lists 643 transistors for them, one for each finger, against 72 devices in their schematics. A gain run at tt then took 246 s of CPU against 81 s with only the array drawn, and the mode bench and the detector's threshold search slowed by the same factor, which would have put the whole-circuit configuration past CI's limit. Those three blocks now enter the whole circuit with each device's fingers joined into the schematic's multi-finger device, every extracted capacitor kept, and the gain run takes 120 s. The array keeps one device a finger, as its replica does. Joined, high-mode gain at tt reads 0.15 dB lower and the least stability factor 0.003 higher than finger by finger. CI took 58 min on 8 cores in the first run on the drawn blocks.
