@@ -23,7 +23,7 @@ shred detector bench, threshold searches, step response and enable
 .csparam probe = {probe_time}
 .csparam settle = 160n
 .csparam response = 120n
-.csparam enable = 500n
+.csparam enable = 700n
 .csparam decide = 2n
 
 * supply, reference and package returns

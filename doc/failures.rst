@@ -181,3 +181,8 @@ Whole-circuit run time with every block drawn
 ---------------------------------------------
 
 With the bias block, the buffer and the detector drawn, Magic's extraction lists 643 transistors for them, one for each finger, against 72 devices in their schematics. A gain run at tt then took 246 s of CPU against 81 s with only the array drawn, and the mode bench and the detector's threshold search slowed by the same factor, which would have put the whole-circuit configuration past CI's limit. Those three blocks now enter the whole circuit with each device's fingers joined into the schematic's multi-finger device, every extracted capacitor kept, and the gain run takes 120 s. The array keeps one device a finger, as its replica does. Joined, high-mode gain at tt reads 0.15 dB lower and the least stability factor 0.003 higher than finger by finger. CI took 58 min on 8 cores in the first run on the drawn blocks.
+
+Detector fault past the enable window
+-------------------------------------
+
+In the second sign-off run on the drawn blocks the tap-selection fault turned the hysteresis negative at tt, ss_hot and ff_cold, but at ss_cold the faulted detector enabled in 499 ns, past the 480 ns that the bench's enable record allowed, so the bench failed there and the fault did not count as caught. The drawn detector itself enables in 470 ns at ss_cold, against 438 ns for its schematic, which left the window 10 ns of margin. The enable record is now 700 ns long. At ss_cold the faulted detector then gives a hysteresis of −1.97 dB, and the unfaulted one the same thresholds and enable time as before.

@@ -291,9 +291,9 @@ Extraction is capacitance only, so source resistance is computed from the drawn 
 | Shared, from segment 1's pin to the VSS pad (r_shared) | 0.07 | undrawn, 30 um more of the same bus |
 | Replica, source fingers to SR (r_replica) | 17.47 | drawn: two strips of six contacts give 15.42 |
 
-The replica's three fingers share two source strips, so it carries 17.47 ohm where a 1/15 copy of a segment would carry 24 ohm, and its Vgs is 1.5 mV above a segment's at the same current. Its ground meets the segments' at their common source.
+The replica's three fingers share two source strips, so it carries 17.47 ohm where a 1/15 copy of a segment would carry 24 ohm. Its source drop is then 1.5 mV under a segment's, which leaves each segment about 1 % under its intended current. Its ground meets the segments' at their common source.
 
-Magic lists every transistor finger as its own device. The sign-off configurations of the drawn blocks simulate that netlist. The whole-circuit configuration simulates it for the array and the input network and driver, but for shred_bias, shred_fvf and shred_detect it takes Magic's netlist with each device's fingers joined into the schematic's multi-finger device (`make joined`, `python3 -m shred.fingers`), which keeps every extracted capacitor and each device's drawn width and junctions. With one device a finger, the three blocks add 640 devices and made a gain run 3 times slower, 246 s against 120 s at tt. The replica keeps its single fingers, as the array does. The two forms do not simulate alike, and the Results section gives both at tt.
+Magic lists every transistor finger as its own device. The sign-off configurations of the drawn blocks simulate that netlist. The whole-circuit configuration simulates it for the array and the input network and driver, but for shred_bias, shred_fvf and shred_detect it takes Magic's netlist with each device's fingers joined into the schematic's multi-finger device (`make joined`, `python3 -m shred.fingers`), which keeps every extracted capacitor and each device's drawn width and junctions. With one device a finger the three blocks hold 643 transistors, against 72 joined, and a gain run at tt took 246 s against 120 s. The replica keeps its single fingers, as the array does. The two forms do not simulate alike, and the Results section gives both at tt.
 
 The planted layout fault `tests/faults/array_source_strips_short.patch` stops the metal over the M1 sources at the diffusion, so no source reaches its pin. LVS in `signoff/shred_array.toml` catches it.
 
@@ -375,12 +375,12 @@ The overdrive bench limits thin-oxide devices to 1.98 V across any two terminals
 
 ## Planted faults
 
-Each planted fault is a patch that the sign-off tool applies to a copy of the project, after which the named row must fail. Each patch begins by saying that it is a deliberate test bug.
+Each planted fault is a patch that the sign-off tool applies to a copy of the project, after which the named row must fail. Each patch begins by saying that it is a deliberate test bug. A fault in a drawn block changes its layout script and its schematic alike, and the sign-off tool runs `make gds joined` in the copy before it simulates the row.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `tests/faults/driver_even_stages.patch` | the mode driver loses its last inverter, so SW follows MODE | row iq_ratio (`signoff/shred.toml`): 409, 405, 400 and 411 % at tt, ss_hot, ss_cold and ff_cold |
-| `tests/faults/casc_decoupling_small.patch` | the CASC decoupling drawn at the 1 pF size of the VREF capacitor instead of 20 pF, so the cascode gates follow the drain swing through Cgd | model row p1db: +1.77 dBm at ss_hot and +3.34 dBm at ss_cold in the sign-off run (+6.94 at tt, +9.96 at ff_cold) |
+| `tests/faults/driver_even_stages.patch` | the mode driver loses its last inverter, so SW follows MODE | row iq_ratio (`signoff/shred.toml`): 408, 404, 399 and 410 % at tt, ss_hot, ss_cold and ff_cold |
+| `tests/faults/casc_decoupling_small.patch` | the CASC decoupling drawn at the 1 pF size of the VREF capacitor instead of 20 pF, so the cascode gates follow the drain swing through Cgd | model row p1db: +1.91 dBm at ss_hot and +3.46 dBm at ss_cold in the sign-off run (+6.96 at tt, +9.74 at ff_cold) |
 | `tests/faults/ctrl_sync_bypass.patch` | the request synchroniser bypassed, so MODE takes mode_req directly | row logic_bench (1273 errors in manual mode) |
 | `tests/faults/array_source_strips_short.patch` | the metal over the M1 sources stops at the diffusion | LVS in `signoff/shred_array.toml` |
 | `tests/faults/detect_taps_swapped.patch` | the detector's tap selection wired to the opposite phase of MODE, so low mode takes the inner taps | row detect_hyst_db: −1.94, −1.94, −1.97 and −1.94 dB at tt, ss_hot, ss_cold and ff_cold in the sign-off run |
