@@ -26,7 +26,7 @@ The mode controller shred_ctrl synchronises an asynchronous mode request to a 32
 
 ## Results
 
-Every block but the output match is drawn, and every transistor figure marked extracted comes from the whole circuit with all six drawn blocks as Magic extracts them (capacitance only) in the same run: the array, the input network and the mode driver as extracted, and the bias block, the buffer and the detector from the same extraction with each device's fingers joined as in the schematic (Layout). The detector's rows come from the detector and shred_bias alone, driven at RFOUT from 25 ohm (the match and the load in parallel), and the whole circuit meets the detector in the auto run. The model's figures come from the Python model fitted in the same run to transistor sweeps on the extracted circuit. The run is `signoff run signoff/shred.toml` in `.ci/run` on clean clones of commits 049e7d7 and 8f0ad17 with an empty HOME, which gave the same figure for every row, corner and sample. On 8f0ad17 every row was met and three of the four planted faults of that configuration were caught. The detector's tap fault failed its bench at ss_cold there (design failures document); with the longer enable record of commit 65214aa, `signoff run signoff/shred.toml --only faults` on a clean clone of that commit is the check of the faults (Planted faults). The sign-off tool labels these rows "met on the schematic" because the output match and the wire estimates stay schematic netlists. The limits are the specification's, or the project's own where a row says so. Only a last line of SIGNOFF PASS is a sign-off. Each drawn block's own configuration in the same CI run also ends in SIGNOFF PASS, with DRC in KLayout and Magic, LVS, extraction and its row on that block alone (Drawn blocks below).
+Every block but the output match is drawn, and every transistor figure marked extracted comes from the whole circuit with all six drawn blocks as Magic extracts them (capacitance only) in the same run: the array, the input network and the mode driver as extracted, and the bias block, the buffer and the detector from the same extraction with each device's fingers joined as in the schematic (Layout). The detector's rows come from the detector and shred_bias alone, driven at RFOUT from 25 ohm (the match and the load in parallel), and the whole circuit meets the detector in the auto run. The model's figures come from the Python model fitted in the same run to transistor sweeps on the extracted circuit. The run is `signoff run signoff/shred.toml` in `.ci/run` on clean clones of commits 049e7d7 and 8f0ad17 with an empty HOME, which gave the same figure for every row, corner and sample. On 8f0ad17 every row was met and three of the four planted faults of that configuration were caught. The detector's tap fault failed its bench at ss_cold there (design failures document); with the longer enable record of commit 65214aa, `signoff run signoff/shred.toml --only faults` on a clean clone of that commit made every one of the four faults fail its row at every corner it ran, but its rerun of the unpatched rows had not finished when these documents were written, so that run has no verdict yet (Planted faults). The sign-off tool labels these rows "met on the schematic" because the output match and the wire estimates stay schematic netlists. The limits are the specification's, or the project's own where a row says so. Only a last line of SIGNOFF PASS is a sign-off. Each drawn block's own configuration in the same CI run also ends in SIGNOFF PASS, with DRC in KLayout and Magic, LVS, extraction and its row on that block alone (Drawn blocks below).
 
 | Figure | Limit | Source | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
