@@ -147,6 +147,20 @@ def bus(net, y):
     # from the first via on it to the net's spine
     tracks.setdefault(net, []).append((min(reach[y]) - 0.3, y))
 
+def drain_row(x, y, count, width, length, rail, buses, diode, drain_net):
+    # sources down to the rail, each drain to its bus; the diode's drains also join the gate bar on li
+    centres, bar = fingers(x, y, count, width, length)
+    for index, centre in enumerate(centres):
+        if index % 2 == 0:
+            box("met1", centre - 0.13, rail, centre + 0.13, y + width)
+        else:
+            net = drain_net(index)
+            drop(centre, y, buses[net])
+            if net == diode:
+                box("li", centre - 0.085, bar[0], centre + 0.085, y)
+    for net, level in buses.items():
+        bus(net, level)
+
 
 heads = [resistor(canvas, x, STRING_BODY, STRING_WIDTH, STRING_LENGTH) for x in string_x]
 for dummy in (heads[0], heads[-1]):
@@ -207,17 +221,8 @@ diode_rail = diode_y - 1.6
 diode_x = LEFT + span(2, DIODE_LENGTH) + 1.0
 diode_right = diode_x + span(DIODE_FINGERS, DIODE_LENGTH)
 diode_bus = {"BOT": diode_y + DIODE_WIDTH + 0.75, "TAIL": diode_y + DIODE_WIDTH + 1.45}
-centres, bar = fingers(diode_x, diode_y, DIODE_FINGERS, DIODE_WIDTH, DIODE_LENGTH)
-for index, x in enumerate(centres):
-    if index % 2 == 0:
-        box("met1", x - 0.13, diode_rail, x + 0.13, diode_y + DIODE_WIDTH)
-    else:
-        net = "TAIL" if index == TAIL_STRIP else "BOT"
-        drop(x, diode_y, diode_bus[net])
-        if net == "BOT":
-            box("li", x - 0.085, bar[0], x + 0.085, diode_y)
-for net, y in diode_bus.items():
-    bus(net, y)
+drain_row(diode_x, diode_y, DIODE_FINGERS, DIODE_WIDTH, DIODE_LENGTH, diode_rail, diode_bus, "BOT",
+          lambda index: "TAIL" if index == TAIL_STRIP else "BOT")
 tie_down(LEFT, diode_y, 2, DIODE_WIDTH, DIODE_LENGTH, diode_rail)
 tie_down(diode_right + 1.0, diode_y, 2, DIODE_WIDTH, DIODE_LENGTH, diode_rail)
 diode_end = diode_right + 1.0 + span(2, DIODE_LENGTH)
@@ -308,17 +313,8 @@ mirror_y = supply_rail + 1.6
 mirror_x = LEFT + span(1, MIRROR_LENGTH) + 1.0
 mirror_right = mirror_x + span(2 * len(MIRROR_PATTERN), MIRROR_LENGTH)
 mirror_bus = {"SD": mirror_y + MIRROR_WIDTH + 0.75, "RD": mirror_y + MIRROR_WIDTH + 2.15}
-centres, bar = fingers(mirror_x, mirror_y, 2 * len(MIRROR_PATTERN), MIRROR_WIDTH, MIRROR_LENGTH)
-for index, x in enumerate(centres):
-    if index % 2 == 0:
-        box("met1", x - 0.13, supply_rail, x + 0.13, mirror_y + MIRROR_WIDTH)
-    else:
-        net = "SD" if MIRROR_PATTERN[index // 2] == "D" else "RD"
-        drop(x, mirror_y, mirror_bus[net])
-        if net == "SD":
-            box("li", x - 0.085, bar[0], x + 0.085, mirror_y)
-for net, y in mirror_bus.items():
-    bus(net, y)
+drain_row(mirror_x, mirror_y, 2 * len(MIRROR_PATTERN), MIRROR_WIDTH, MIRROR_LENGTH, supply_rail, mirror_bus, "SD",
+          lambda index: "SD" if MIRROR_PATTERN[index // 2] == "D" else "RD")
 tie_down(LEFT, mirror_y, 1, MIRROR_WIDTH, MIRROR_LENGTH, supply_rail)
 tie_down(mirror_right + 1.0, mirror_y, 1, MIRROR_WIDTH, MIRROR_LENGTH, supply_rail)
 mirror_end = mirror_right + 1.0 + span(1, MIRROR_LENGTH)
