@@ -1,13 +1,14 @@
-shred auto mode bench, two bursts through shred_ctrl in auto, the detector choosing the mode
+shred auto mode bench, one burst through shred_ctrl in auto, the detector choosing the mode
 .include $ROOT/circuits/shred_top.sp
 
-* burst levels as source peaks, and the times of the sequence
-.param above_peak = 0.2
+* one run a crossing: the up run starts in auto in low mode with a burst over P_up,
+* the down run starts in manual high mode, enters auto at auto_start and gets a burst under P_dn
 .param source_peak = 0.02
-.param first_start = 2.3u
-.param first_stop = 3.15u
-.param second_start = 3.35u
-.param stop_time = 4.2u
+.param request_level = 0
+.param auto_initial = 1.8
+.param auto_start = 1.5u
+.param burst_start = 2.3u
+.param stop_time = 3.15u
 
 * supply and reference, on from the start
 vdd vdd_board 0 {vdd}
@@ -22,18 +23,19 @@ vclk clock_source 0 pulse(0 1.8 7.3n 1n 1n 14.625n 31.25n)
 rclk clock_source clk 100
 cclk clk 0 20f
 
-* reset released at 113 ns with auto_en already high, mode_req held low
+* reset released at 113 ns; mode_req held; auto_en high from auto_start, between clock edges
 vreset reset_source 0 pwl(0 0 113n 0 114n 1.8)
 rreset reset_source rst_n 1k
 creset rst_n 0 20f
-rrequest mode_req 0 1k
-vauto auto_source 0 1.8
+vrequest request_source 0 {request_level}
+rrequest request_source mode_req 1k
+crequest mode_req 0 20f
+vauto auto_source 0 pwl(0 {auto_initial} {auto_start} {auto_initial} {auto_start + 1n} 1.8)
 rauto auto_source auto_en 1k
 cauto auto_en 0 20f
 
-* tx_on high through each burst
-vburst burst_source 0 pwl(0 0 {first_start} 0 {first_start + 1n} 1.8 {first_stop} 1.8 {first_stop + 1n} 0
-+ {second_start} 0 {second_start + 1n} 1.8)
+* tx_on high through the burst; ready has risen by 2.17 us and the auto hold has run out by 2.07 us
+vburst burst_source 0 pwl(0 0 {burst_start} 0 {burst_start + 1n} 1.8)
 rburst burst_source tx_on 1k
 cburst tx_on 0 20f
 
@@ -48,9 +50,8 @@ rmode mode_logic mode 1k
 ren det_en en 1k
 rready ready 0 100k
 
-* carrier: the first burst lies above P_up, the second below P_dn
-venvelope envelope 0 pwl(0 0 {first_start} 0 {first_start + 1n} {above_peak} {first_stop} {above_peak}
-+ {first_stop + 1n} 0 {second_start} 0 {second_start + 1n} {source_peak})
+* carrier from the burst's start to the end of the run
+venvelope envelope 0 pwl(0 0 {burst_start} 0 {burst_start + 1n} {source_peak})
 bsource source 0 v = v(envelope) * sin(2 * pi * 2.45e9 * time)
 rs source rfin 50
 rl rfout 0 50

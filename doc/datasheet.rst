@@ -702,7 +702,7 @@ Where the chip makes IREF as a voltage over a res_high_po, IREF follows the resi
      - 1.94
      - 1.97
 
-The whole circuit runs auto mode in the auto bench, with shred_ctrl in d_cosim, from reset with auto_en already high. A first burst starts with RFOUT 2 dB over P_up in low mode and a second, after a gap, with RFOUT 2 dB under P_dn in high mode. Each burst lasts until ready has risen after its change and more than four samples have been taken in the new mode, so a second change would show.
+The whole circuit runs auto mode in the auto bench, with shred_ctrl in d_cosim, in two runs. In the first, auto_en is high from reset, and a burst starts in low mode with RFOUT 2 dB over P_up. In the second, mode_req is high, auto_en rises at 1.5 us, high mode holds with no carrier for 0.8 us, and a burst starts with RFOUT 2 dB under P_dn. Each burst lasts until ready has risen after its change and more than four samples have been taken in the new mode, so a second change would show.
 
 .. list-table:: Whole circuit in auto mode, every drawn block extracted, auto bench of the sign-off run (make auto-corners runs ss_cold and ff_cold, not run on the drawn blocks)
    :header-rows: 1
@@ -713,19 +713,19 @@ The whole circuit runs auto mode in the auto bench, with shred_ctrl in d_cosim, 
      - ss_hot
      - ss_cold
      - ff_cold
-   * - MODE changes over the run
+   * - MODE changes in auto, both runs
      - 2
      - 2
      - not run
      - not run
-   * - MODE rises after the first burst starts (us)
+   * - MODE rises after the burst over P_up starts (us)
      - 0.366
      - 0.366
      - not run
      - not run
-   * - MODE falls after the second burst starts (us)
-     - 0.347
-     - 0.347
+   * - MODE falls after the burst under P_dn starts (us)
+     - 0.366
+     - 0.347 (one run, until 56d4d1a)
      - not run
      - not run
    * - RFOUT before the rise, low mode (dBm)
@@ -733,7 +733,7 @@ The whole circuit runs auto mode in the auto bench, with shred_ctrl in d_cosim, 
      - −8.18
      - not run
      - not run
-   * - RFOUT at the end of the first burst, high mode (dBm)
+   * - RFOUT at the end of the burst over P_up, high mode (dBm)
      - +5.39
      - +5.16
      - not run
@@ -743,7 +743,7 @@ The whole circuit runs auto mode in the auto bench, with shred_ctrl in d_cosim, 
      - −14.01
      - not run
      - not run
-   * - RFOUT at the end of the second burst, low mode (dBm)
+   * - RFOUT at the end of the burst under P_dn, low mode (dBm)
      - −27.62
      - −27.61
      - not run

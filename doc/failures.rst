@@ -186,3 +186,8 @@ Detector fault past the enable window
 -------------------------------------
 
 In the second sign-off run on the drawn blocks the tap-selection fault turned the hysteresis negative at tt, ss_hot and ff_cold, but at ss_cold the faulted detector enabled in 499 ns, past the 480 ns that the bench's enable record allowed, so the bench failed there and the fault did not count as caught. The drawn detector itself enables in 470 ns at ss_cold, against 438 ns for its schematic, which left the window 10 ns of margin. The enable record is now 700 ns long. At ss_cold the faulted detector then gives a hysteresis of −1.97 dB, and the unfaulted one the same thresholds and enable time as before.
+
+Auto run past the sign-off tool's time-out
+------------------------------------------
+
+In CI on commit 56d4d1a both auto rows failed: at tt and at ss_hot the auto run had not finished after the sign-off tool's 30 minutes (its time-out times the configuration's patience of 3), where the same run had taken 25.8 min in a clean clone on this machine. The run was one whole-circuit transient from reset with two bursts, 1.7 us of carrier at 17 to 22 steps a carrier period and about 18 ms a step. Lowering the step count was no help, because the carrier already ran at fewer than 25 points a period under the default truncation control. The bench now makes one run for each threshold crossing, at once: the up run from reset in auto, and the down run in manual high mode that enters auto at 1.5 us and holds high mode there without carrier until its burst. At tt the two take 15 and 11 min of CPU and the bench 17 min of wall time, with the same count of changes, the same rise delay and burst levels within 0.01 dB; the fall's delay reads 0.366 us against 0.347 us, because its burst now starts at another phase of the clock.

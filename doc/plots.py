@@ -161,36 +161,33 @@ def sparameters(runs):
 
 
 def auto_run(runs):
-    record = waveform.read(runs / "auto" / "tt" / "auto" / "auto.dat")
-    time = record.scale
-    start = auto.Sequence().first_start - 0.1e-6
-    keep = time >= start
-    time, output = time[keep], record["v(rfout)"][keep]
-    # the carrier's envelope within each burst, with a break between them
-    sequence = auto.Sequence()
-    starts, power = [], []
-    for begin, end in ((sequence.first_start, sequence.first_stop), (sequence.second_start, sequence.stop_time)):
-        burst, peaks = envelope.envelope(time, output, auto.FREQUENCY, begin, end)
-        starts += [*burst, end]
-        power += [*(10 * np.log10(peaks**2 / 100 / 1e-3)), np.nan]
-    starts, power = np.array(starts), np.array(power)
-    figure, axis = plt.subplots(figsize=(8, 3.4), dpi=100)
-    axis.plot(starts * 1e6, power, color="C0", linewidth=0.8, label="RFOUT, each carrier period")
-    axis.axhline(auto.THRESHOLD_UP_DBM, color="C3", linestyle="--", linewidth=0.8, label="P_up")
-    axis.axhline(auto.THRESHOLD_DOWN_DBM, color="C2", linestyle="--", linewidth=0.8, label="P_dn")
-    axis.set_ylim(-35, 10)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("output power (dBm)")
-    logic = axis.twinx()
-    logic.plot(time * 1e6, record["v(mode_logic)"][keep], color="C1", linewidth=1, label="MODE")
-    logic.plot(time * 1e6, record["v(tx_on)"][keep], color="0.5", linewidth=1, linestyle=":", label="tx_on")
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), dpi=100, sharey=True)
+    for axis, run in zip(axes, (auto.UP, auto.DOWN)):
+        record = waveform.read(runs / "auto" / "tt" / run.name / "auto.dat")
+        time = record.scale
+        keep = time >= run.burst_start - 0.1e-6
+        time, output = time[keep], record["v(rfout)"][keep]
+        # the carrier's envelope, one point a carrier period
+        starts, peaks = envelope.envelope(time, output, auto.FREQUENCY, run.burst_start, run.stop_time)
+        axis.plot(starts * 1e6, 10 * np.log10(peaks**2 / 100 / 1e-3), color="C0", linewidth=0.8,
+                  label="RFOUT, each carrier period")
+        axis.axhline(auto.THRESHOLD_UP_DBM, color="C3", linestyle="--", linewidth=0.8, label="P_up")
+        axis.axhline(auto.THRESHOLD_DOWN_DBM, color="C2", linestyle="--", linewidth=0.8, label="P_dn")
+        axis.set_ylim(-35, 10)
+        axis.set_xlabel("time (us)")
+        axis.grid(True, alpha=0.3)
+        logic = axis.twinx()
+        logic.plot(time * 1e6, record["v(mode_logic)"][keep], color="C1", linewidth=1, label="MODE")
+        logic.plot(time * 1e6, record["v(tx_on)"][keep], color="0.5", linewidth=1, linestyle=":", label="tx_on")
+        logic.set_ylim(-0.2, 6)
+        title = "up run: low mode, burst over P_up" if run.sense > 0 else "down run: high mode in auto, burst under P_dn"
+        axis.set_title(title, fontsize=8)
+    axes[0].set_ylabel("output power (dBm)")
     logic.set_ylabel("logic level (V)")
-    logic.set_ylim(-0.2, 6)
-    axis.set_title("Auto mode at tt, whole circuit with shred_ctrl, extracted blocks, auto bench", fontsize=9)
-    axis.grid(True, alpha=0.3)
-    handles = axis.get_legend_handles_labels()[0] + logic.get_legend_handles_labels()[0]
-    labels = axis.get_legend_handles_labels()[1] + logic.get_legend_handles_labels()[1]
-    axis.legend(handles, labels, fontsize=7, loc="upper right")
+    handles = axes[1].get_legend_handles_labels()[0] + logic.get_legend_handles_labels()[0]
+    labels = axes[1].get_legend_handles_labels()[1] + logic.get_legend_handles_labels()[1]
+    axes[1].legend(handles, labels, fontsize=7, loc="upper right")
+    figure.suptitle("Auto mode at tt, whole circuit with shred_ctrl, extracted blocks, auto bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "auto.png")
 

@@ -1,11 +1,12 @@
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from shred import DataError, MeasureError, WindowError, cli, model, sweep, waveform
+from shred import DataError, MeasureError, WindowError, cli, model, sweep
 from shred.gain import logic_level, rising_edges
 from shred.spectrum import available_peak, dbm_from_peak, tone_peak
 
@@ -24,20 +25,38 @@ MARGIN_DB = 2.0
 
 
 @dataclass(frozen=True)
-class Sequence:
-    """Times (s) of the auto run: the first burst starts over P_up in low mode, the second under P_dn in high mode.
+class Run:
+    """One auto run through one threshold crossing, times in s.
 
-    Each burst lasts until ready has risen after its change and the debounce has taken
-    more than 4 samples in the new mode, so that a second change would show.
+    The up run is in auto from the start, in low mode, and its burst lies over P_up;
+    the down run starts in manual with mode_req high, enters auto at auto_start and
+    its burst lies under P_dn. Each burst starts after ready and the auto hold and
+    lasts until ready has risen after the change and the debounce has taken more
+    than 4 samples in the new mode, so that a second change would show.
     """
 
-    first_start: float = 2.3e-6
-    first_stop: float = 3.15e-6
-    second_start: float = 3.35e-6
-    stop_time: float = 4.2e-6
+    name: str
+    sense: int
+    mode: str
+    margin_db: float
+    request_level: float
+    auto_initial: float
+    auto_start: float = 1.5e-6
+    burst_start: float = 2.3e-6
+    stop_time: float = 3.15e-6
 
     def parameters(self):
-        return {name: f"{getattr(self, name):.9g}" for name in self.__dataclass_fields__}
+        names = ("request_level", "auto_initial", "auto_start", "burst_start", "stop_time")
+        return {name: f"{getattr(self, name):.9g}" for name in names}
+
+    @property
+    def counted_from(self):
+        """MODE changes from here on are the controller's in auto."""
+        return 0.0 if self.auto_initial > 0 else self.auto_start
+
+
+UP = Run("up", +1, "low", THRESHOLD_UP_DBM + MARGIN_DB, request_level=0.0, auto_initial=1.8)
+DOWN = Run("down", -1, "high", THRESHOLD_DOWN_DBM - MARGIN_DB, request_level=1.8, auto_initial=0.0)
 
 
 def edges(time, value, threshold):
@@ -47,74 +66,68 @@ def edges(time, value, threshold):
     return sorted(rises + falls)
 
 
-def mode_changes(time, mode, sequence):
-    """Count of MODE changes after reset, and the delay of the rise after the first burst's start and of the fall
-    after the second burst's start.
+def mode_changes(time, mode, run):
+    """Count of MODE changes in auto, and the delay of the expected change after the burst's start.
 
-    A change that the crossings do not explain (a fall in the first burst, a rise
-    in the second, or a change before the first burst) still counts, so the count
-    alone shows a limit cycle or a false switch.
+    A change that the crossing does not explain (one before the burst, or one
+    against the run's sense) still counts, so the count alone shows a limit
+    cycle or a false switch.
     """
     time = np.asarray(time, dtype=float)
     if len(time) < 2 or np.any(np.diff(time) < 0):
         raise DataError("MODE needs a rising time scale of at least 2 samples")
     level = logic_level("mode", mode)
-    changes = edges(time, mode, level)
-
-    rise = next((t for t, sense in changes if sense > 0 and sequence.first_start <= t < sequence.second_start), None)
-    fall = next((t for t, sense in changes if sense < 0 and t >= sequence.second_start), None)
-    if rise is None:
-        raise WindowError(f"MODE never rises after the first burst starts over P_up at {sequence.first_start * 1e6:.4g} us")
-    if fall is None:
-        raise WindowError(f"MODE never falls after the second burst starts at {sequence.second_start * 1e6:.4g} us")
-    return {
-        "changes": len(changes),
-        "delay_up_us": (rise - sequence.first_start) * 1e6,
-        "delay_down_us": (fall - sequence.second_start) * 1e6,
-        "delay_us": max(rise - sequence.first_start, fall - sequence.second_start) * 1e6,
-        "mode_rise_us": rise * 1e6,
-        "mode_fall_us": fall * 1e6,
-    }
+    changes = [(t, sense) for t, sense in edges(time, mode, level) if t >= run.counted_from]
+    change = next((t for t, sense in changes if sense == run.sense and t >= run.burst_start), None)
+    if change is None:
+        word = "rises" if run.sense > 0 else "falls"
+        raise WindowError(f"MODE never {word} after the {run.name} burst starts at {run.burst_start * 1e6:.4g} us")
+    return {"changes": len(changes), "change_us": change * 1e6, "delay_us": (change - run.burst_start) * 1e6}
 
 
-def burst_levels(time, output, mode, sequence, cycles=CYCLES, frequency=FREQUENCY):
-    """RFOUT power (dBm) in the last cycles before each change, and before each burst ends."""
+def burst_levels(time, output, change_us, run, cycles=CYCLES, frequency=FREQUENCY):
+    """RFOUT power (dBm) in the last cycles before the change, and before the burst ends."""
     span = cycles / frequency
-    level = logic_level("mode", mode)
-    changes = edges(time, mode, level)
-    rise = next(t for t, sense in changes if sense > 0 and t >= sequence.first_start)
-    fall = next(t for t, sense in changes if sense < 0 and t >= sequence.second_start)
-    windows = {
-        "above_dbm": rise - span,
-        "first_high_dbm": sequence.first_stop - span,
-        "second_dbm": fall - span,
-        "second_low_dbm": sequence.stop_time - span,
-    }
+    windows = {"before": change_us * 1e-6 - span, "after": run.stop_time - span}
     figures = {}
     for name, start in windows.items():
         try:
             figures[name] = dbm_from_peak(tone_peak(time, output, frequency, start, cycles), 50.0)
         except WindowError as error:
-            raise WindowError(f"{name[:-4]} window: {error}") from None
+            raise WindowError(f"{run.name} run, window {name} the change: {error}") from None
     return figures
 
 
-def calibrate(bench):
-    """Available input power for each burst level, from one tone run in each mode near its level."""
-    guesses = [("low", THRESHOLD_UP_DBM + MARGIN_DB), ("high", THRESHOLD_DOWN_DBM - MARGIN_DB - 12.0)]
-    points = bench.run(guesses)
-    low, high = points
-    targets = {
-        "above": THRESHOLD_UP_DBM + MARGIN_DB - low.gain_db,
-        "second": THRESHOLD_DOWN_DBM - MARGIN_DB - high.gain_db,
-    }
-    return targets, points
+def judge(record, run):
+    """Figures of one run's record."""
+    record.expect_scale("time")
+    try:
+        figures = mode_changes(record.scale, record[MODE], run)
+        figures.update(burst_levels(record.scale, record[OUTPUT], figures["change_us"], run))
+    except MeasureError as error:
+        raise type(error)(f"{record.path}: {error}") from None
+    return figures
+
+
+def crossing(run, calibration, template, header, netlist, folder):
+    """Calibrate the burst level in the run's starting mode, then run it; its figures."""
+    # the available input that puts RFOUT margin_db past the threshold, from one tone run in that mode
+    guess = run.margin_db - (12.0 if run.mode == "high" else 0.0)
+    (point,) = calibration.run([(run.mode, guess)])
+    target = run.margin_db - point.gain_db
+    text = sweep.deck_text(template, header, netlist, available_peak(target, sweep.SOURCE_OHMS), **run.parameters())
+    deck = sweep.prepare(folder, run.name, text, "auto.sp", DATA)
+    figures = judge(sweep.simulate(deck, DATA), run)
+    figures["input_dbm"] = target
+    figures["gain_calibration_db"] = point.gain_db
+    return figures
 
 
 def parse(argv):
     parser = argparse.ArgumentParser(
         prog="python3 -m shred.auto",
-        description="Auto mode through shred_ctrl: two bursts past the detector's thresholds, MODE changes counted.",
+        description="Auto mode through shred_ctrl: a burst past each of the detector's thresholds, "
+        "one run each, MODE changes counted.",
     )
     parser.add_argument("--deck", type=Path, default=DECK, help="deck template (%(default)s)")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once (%(default)s)")
@@ -124,32 +137,31 @@ def parse(argv):
 def main(argv=None):
     args = parse(argv)
     header, netlist, folder = sweep.environment()
-    sequence = Sequence()
+    template = sweep.read_template(args.deck)
 
-    # burst levels
     # with the detector on, because its biased sensing gate loads RFOUT more than an idle one
-    calibration = model.Bench(sweep.read_template(CALIBRATION_DECK), header, netlist, folder, args.jobs,
+    calibration = model.Bench(sweep.read_template(CALIBRATION_DECK), header, netlist, folder, 1,
                               sweep.START, sweep.CYCLES, (("detector_level", "{vdd}"),))
-    targets, points = calibrate(calibration)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = [pool.submit(crossing, run, calibration, template, header, netlist, folder) for run in (UP, DOWN)]
+        up, down = [future.result() for future in futures]
 
-    # auto run
-    text = sweep.deck_text(
-        sweep.read_template(args.deck), header, netlist, available_peak(targets["second"], sweep.SOURCE_OHMS),
-        above_peak=f"{available_peak(targets['above'], sweep.SOURCE_OHMS):.9g}",
-        **sequence.parameters(),
-    )
-    deck = sweep.prepare(folder, "auto", text, "auto.sp", DATA)
-    record = sweep.simulate(deck, DATA)
-    record.expect_scale("time")
-    try:
-        figures = mode_changes(record.scale, record[MODE], sequence)
-        figures.update(burst_levels(record.scale, record[OUTPUT], record[MODE], sequence))
-    except MeasureError as error:
-        raise type(error)(f"{record.path}: {error}") from None
-    figures.update({f"input_{name}_dbm": value for name, value in targets.items()})
-    figures["gain_low_calibration_db"] = points[0].gain_db
-    figures["gain_high_calibration_db"] = points[1].gain_db
-    return figures
+    return {
+        "changes": up["changes"] + down["changes"],
+        "delay_up_us": up["delay_us"],
+        "delay_down_us": down["delay_us"],
+        "delay_us": max(up["delay_us"], down["delay_us"]),
+        "mode_rise_us": up["change_us"],
+        "mode_fall_us": down["change_us"],
+        "above_dbm": up["before"],
+        "first_high_dbm": up["after"],
+        "second_dbm": down["before"],
+        "second_low_dbm": down["after"],
+        "input_above_dbm": up["input_dbm"],
+        "input_second_dbm": down["input_dbm"],
+        "gain_low_calibration_db": up["gain_calibration_db"],
+        "gain_high_calibration_db": down["gain_calibration_db"],
+    }
 
 
 if __name__ == "__main__":

@@ -6,7 +6,6 @@ from shred.spectrum import available_peak
 
 F = 2.45e9
 T = 1.0 / F
-SEQUENCE = auto.Sequence()
 
 
 def mode_wave(time, changes, high=1.8):
@@ -15,75 +14,96 @@ def mode_wave(time, changes, high=1.8):
     return high * (toggles % 2)
 
 
-def timeline(extra=()):
-    points = np.concatenate((np.arange(0.0, SEQUENCE.stop_time, 1e-9), np.asarray(extra, dtype=float)))
-    return np.unique(np.append(points, SEQUENCE.stop_time))
+def timeline(run, extra=()):
+    points = np.concatenate((np.arange(0.0, run.stop_time, 1e-9), np.asarray(extra, dtype=float)))
+    return np.unique(np.append(points, run.stop_time))
 
 
-@pytest.mark.parametrize("up, down", [(0.25e-6, 0.5e-6), (0.6e-6, 0.3e-6)])
-def test_delays_and_count(up, down):
-    rise = SEQUENCE.first_start + up
-    fall = SEQUENCE.second_start + down
-    time = timeline([rise, rise + 0.2e-9, fall, fall + 0.2e-9])
-    figures = auto.mode_changes(time, mode_wave(time, [rise, fall]), SEQUENCE)
-    assert figures["changes"] == 2
-    assert figures["delay_up_us"] == pytest.approx(up * 1e6, abs=0.002)
-    assert figures["delay_down_us"] == pytest.approx(down * 1e6, abs=0.002)
-    assert figures["delay_us"] == pytest.approx(max(up, down) * 1e6, abs=0.002)
+def test_the_runs_cross_each_threshold_from_its_side():
+    assert auto.UP.sense > 0 and auto.UP.mode == "low" and auto.UP.margin_db == pytest.approx(-8.0)
+    assert auto.DOWN.sense < 0 and auto.DOWN.mode == "high" and auto.DOWN.margin_db == pytest.approx(-14.0)
+    # the down run enters auto after its manual high mode, and before its burst
+    assert 0 < auto.DOWN.auto_start < auto.DOWN.burst_start
+
+
+@pytest.mark.parametrize("delay", [0.25e-6, 0.6e-6])
+def test_delay_and_count_up(delay):
+    rise = auto.UP.burst_start + delay
+    time = timeline(auto.UP, [rise, rise + 0.2e-9])
+    figures = auto.mode_changes(time, mode_wave(time, [rise]), auto.UP)
+    assert figures["changes"] == 1
+    assert figures["delay_us"] == pytest.approx(delay * 1e6, abs=0.002)
+    assert figures["change_us"] == pytest.approx(rise * 1e6, abs=0.002)
+
+
+def test_down_run_counts_from_auto_start():
+    # the manual request puts MODE high after reset; only the fall in auto counts
+    fall = auto.DOWN.burst_start + 0.35e-6
+    time = timeline(auto.DOWN, [fall, fall + 0.2e-9])
+    figures = auto.mode_changes(time, mode_wave(time, [0.2e-6, fall]), auto.DOWN)
+    assert figures["changes"] == 1
+    assert figures["delay_us"] == pytest.approx(0.35, abs=0.002)
 
 
 def test_a_false_switch_is_counted():
-    # a rise and fall before the first burst, as from a debounce that sampled with no carrier
-    early = SEQUENCE.first_start - 0.3e-6
-    changes = [early, early + 0.1e-6, SEQUENCE.first_start + 0.3e-6, SEQUENCE.second_start + 0.4e-6]
-    time = timeline()
-    figures = auto.mode_changes(time, mode_wave(time, changes), SEQUENCE)
-    assert figures["changes"] == 4
+    # a rise and fall before the burst, as from a debounce that sampled with no carrier
+    early = auto.UP.burst_start - 0.3e-6
+    changes = [early, early + 0.1e-6, auto.UP.burst_start + 0.3e-6]
+    time = timeline(auto.UP)
+    assert auto.mode_changes(time, mode_wave(time, changes), auto.UP)["changes"] == 3
+
+
+def test_a_change_back_is_counted():
+    changes = [auto.UP.burst_start + 0.3e-6, auto.UP.burst_start + 0.7e-6]
+    time = timeline(auto.UP)
+    assert auto.mode_changes(time, mode_wave(time, changes), auto.UP)["changes"] == 2
+
+
+def test_a_switch_in_auto_before_the_burst_is_counted_in_the_down_run():
+    early = auto.DOWN.auto_start + 0.2e-6
+    changes = [0.2e-6, early, early + 0.1e-6, auto.DOWN.burst_start + 0.3e-6]
+    time = timeline(auto.DOWN)
+    assert auto.mode_changes(time, mode_wave(time, changes), auto.DOWN)["changes"] == 3
 
 
 def test_no_rise_fails():
-    time = timeline()
+    time = timeline(auto.UP)
     with pytest.raises(WindowError, match="never rises"):
-        auto.mode_changes(time, mode_wave(time, [1e-6]), SEQUENCE)
+        auto.mode_changes(time, mode_wave(time, [1e-6]), auto.UP)
 
 
 def test_no_fall_fails():
-    time = timeline()
+    time = timeline(auto.DOWN)
     with pytest.raises(WindowError, match="never falls"):
-        auto.mode_changes(time, mode_wave(time, [SEQUENCE.first_start + 0.3e-6]), SEQUENCE)
+        auto.mode_changes(time, mode_wave(time, [0.2e-6]), auto.DOWN)
 
 
 def test_flat_mode_fails():
-    time = timeline()
+    time = timeline(auto.UP)
     with pytest.raises(DataError, match="never rises above"):
-        auto.mode_changes(time, np.zeros_like(time), SEQUENCE)
+        auto.mode_changes(time, np.zeros_like(time), auto.UP)
 
 
 def test_time_running_backwards_fails():
-    time = timeline()[::-1]
+    time = timeline(auto.UP)[::-1]
     with pytest.raises(DataError, match="rising time scale"):
-        auto.mode_changes(time, np.zeros_like(time), SEQUENCE)
+        auto.mode_changes(time, np.zeros_like(time), auto.UP)
 
 
 def test_burst_levels_read_each_window():
-    rise = SEQUENCE.first_start + 0.35e-6
-    fall = SEQUENCE.second_start + 0.5e-6
-    time = np.unique(np.concatenate((timeline(), np.arange(2.2e-6, SEQUENCE.stop_time, T / 40))))
-    peaks = [
-        (rise, available_peak(-8.0) / 2),
-        (SEQUENCE.first_stop, available_peak(6.0) / 2),
-        (SEQUENCE.second_start, 0.0),
-        (fall, available_peak(-14.0) / 2),
-        (SEQUENCE.stop_time + 1e-9, available_peak(-28.0) / 2),
-    ]
-    amplitude = np.zeros_like(time)
-    start = SEQUENCE.first_start
-    for stop, peak in peaks:
-        amplitude = np.where((time >= start) & (time < stop), peak, amplitude)
-        start = stop
+    run = auto.UP
+    change = run.burst_start + 0.35e-6
+    time = np.unique(np.concatenate((timeline(run), np.arange(run.burst_start - 0.1e-6, run.stop_time, T / 40))))
+    amplitude = np.where(time < run.burst_start, 0.0, available_peak(-8.0) / 2)
+    amplitude = np.where(time >= change, available_peak(6.0) / 2, amplitude)
     output = amplitude * np.sin(2 * np.pi * F * time)
-    figures = auto.burst_levels(time, output, mode_wave(time, [rise, fall]), SEQUENCE)
-    assert figures["above_dbm"] == pytest.approx(-8.0, abs=0.02)
-    assert figures["first_high_dbm"] == pytest.approx(6.0, abs=0.02)
-    assert figures["second_dbm"] == pytest.approx(-14.0, abs=0.02)
-    assert figures["second_low_dbm"] == pytest.approx(-28.0, abs=0.02)
+    figures = auto.burst_levels(time, output, change * 1e6, run)
+    assert figures["before"] == pytest.approx(-8.0, abs=0.02)
+    assert figures["after"] == pytest.approx(6.0, abs=0.02)
+
+
+def test_burst_levels_fail_without_the_window():
+    run = auto.UP
+    time = timeline(run)
+    with pytest.raises(WindowError, match="up run"):
+        auto.burst_levels(time, np.zeros_like(time), 0.01, run)

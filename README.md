@@ -80,7 +80,7 @@ Every block but the output match is drawn, and every transistor figure marked ex
 | Efficiency ratio, high mode from −14 dBm (P_dn at its row's lower limit) |  | model | model | 1.63 | 1.63 | 1.63 | 1.63 |
 | Efficiency ratio, low mode up to −8 dBm (P_up at its row's upper limit) |  | model | model | 2.26 | 2.25 | 2.24 | 2.27 |
 
-The auto run is simulated at tt and ss_hot in CI, and `make auto-corners` runs all four; its two other corners were not run on the drawn blocks. At tt and ss_hot MODE rose 0.366 us after the first burst's start and fell 0.347 us after the second's. The DC power at ss_hot, ss_cold and ff_cold is printed but not bounded, because the specification bounds it at tt only. In the whole-circuit run, ready first rises at 2.166 us, on the 66th clock edge after the release of reset, and then 312 ns after each mode change, at every corner. The buffer's phase margin is least in low mode, and its output impedance is highest in high mode.
+The auto run is simulated at tt and ss_hot in CI, and `make auto-corners` runs all four; its two other corners were not run on the drawn blocks. At tt MODE rose 0.366 us after the start of the burst over P_up and fell 0.366 us after the start of the burst under P_dn in the two-run auto bench (`signoff sim`, commit after 56d4d1a); the one-run bench before it gave 0.366 and 0.347 us at tt and ss_hot. The DC power at ss_hot, ss_cold and ff_cold is printed but not bounded, because the specification bounds it at tt only. In the whole-circuit run, ready first rises at 2.166 us, on the 66th clock edge after the release of reset, and then 312 ns after each mode change, at every corner. The buffer's phase margin is least in low mode, and its output impedance is highest in high mode.
 
 The step sits 0.4 to 0.5 dB under 13.98 dB and spreads by 0.15 dB over the four corners, because in high mode the four extra gates load RFIN and the larger output swing reaches M1's drain through the cascode (design failures document). The model's P1dB at ss_hot, +6.65 dBm, M1's idle margin at ss_hot, 0.267 V against 0.26 V, and the detector's thresholds at ss_cold, P_up 0.64 dB and P_dn 0.61 dB under the upper ends of their rows, are the rows with the least margin. The drawn detector reads both thresholds 0.3 to 0.6 dB higher than its schematic (design failures document), and its worst mismatch sample at tt puts P_dn 0.47 dB inside its row. The least stability factor, 1.011 to 1.012, lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.024 (ff_cold, 1.38 GHz, high mode), and above 5 GHz at least 1.040 (ff_cold, 10 GHz, high mode), from the S-parameter files of the same run.
 
@@ -347,7 +347,7 @@ Each bench is a plain ngspice deck in `benches/`. The Python package `shred/` re
 | model | command, six levels in each mode and one held-out level in each, fit and evaluation | p1db_dbm, eff_ratio, gain_error_high_db, gain_error_low_db, imd3_dbc, the fitted parameters, compression_low_up_db (low mode at P_up + 2 dB), eff_ratio_auto_early and eff_ratio_auto_late (mode boundary at −14 and −8 dBm) | 190 to 300 s (14 runs) |
 | overdrive | transient, high mode, +5 dBm available, RFOUT into 50 ohm and into 3 : 1 VSWR at 0, 90, 180 and 270 degrees, 4 carrier cycles after 30 ns each | overdrive_margin_v (least over every load, device and terminal pair), the least for each load, vdd_peak_v | 60 s |
 | detect | command, one ngspice session on shred_detect and shred_bias with RFOUT driven from 25 ohm: no carrier in each mode and with EN low, an 8-step bisection of each threshold with 90 ns probes, steps from 1 dB under to 1 dB over each threshold, a burst start and the enable | up_dbm, down_dbm, hyst_db, det_idle, idd_on_ua, idd_off_ua, rise_ns, fall_ns, burst_ns, enable_ns, enable_idle_ns, tap_ff | 60 s |
-| auto | command, a calibration tone in each mode with the detector on, then the whole circuit with shred_ctrl in d_cosim in auto from reset: a burst 2 dB over P_up in low mode, a gap, a burst 2 dB under P_dn in high mode | changes, delay_up_us, delay_down_us, delay_us, the burst levels at RFOUT | about 12 min wall time in CI |
+| auto | command, two runs at once, each a calibration tone in its mode with the detector on and then the whole circuit with shred_ctrl in d_cosim: the up run in auto from reset with a burst 2 dB over P_up in low mode, the down run in manual high mode, auto from 1.5 us and a burst 2 dB under P_dn | changes (both runs), delay_up_us, delay_down_us, delay_us, the burst levels at RFOUT | 15 min (up) and 11 min (down) of CPU at tt, 17 min wall time |
 | gain in each drawn block's configuration | the gain bench (`benches/gain.inc`) around the drawn block, every other block schematic: `benches/array.sp`, `input_gain.sp`, `bias_gain.sp`, `driver_gain.sp` | step_db, gain_high_db | about 1 to 2 min |
 | bias in `signoff/shred_fvf.toml` | the bias bench (`benches/bias.inc`) around the drawn buffer, `benches/fvf_bias.sp` | loop_pm_deg, zout_ohm | under 10 s |
 | detect in `signoff/shred_detect.toml` | the detect bench on the drawn detector, one device a finger, with shred_bias schematic (`--include`) | up_dbm, down_dbm | several minutes |
@@ -367,7 +367,7 @@ The mode bench takes the amplitude of the output tone in every carrier period af
 
 The detect bench takes each probe's power from the fundamental at RFOUT over its last 40 carrier cycles, and DET's state from its time average over the last 2 ns, the same average that the deck's bisection reads. A threshold is the midpoint between the highest probe with DET low and the lowest with DET high, and the bench fails if the probes are not monotone in power, if the bracket is wider than 0.05 dB or if the threshold lies outside the search. Each probe starts from the operating point with no carrier, so a threshold reads high wherever the comparison has not settled in 90 ns. The step tests settle within 36 ns at every corner.
 
-The auto bench counts every MODE edge after reset, so a false change or a limit cycle shows in the count. The first burst starts at 2.3 us with RFOUT 2 dB over P_up in low mode, ends at 3.15 us, and the second starts at 3.35 us with RFOUT 2 dB under P_dn in high mode and runs to 4.2 us. Each burst lasts until ready has risen after its change and more than four samples have been taken in the new mode. The drive of each burst comes from a 30 ns tone run in each mode at the same corner with the detector on. The delays count from the start of each burst, where its output crosses the threshold.
+The auto bench makes one run for each threshold crossing, and the two run at once. The up run is in auto from reset, and its burst starts at 2.3 us, after ready, with RFOUT 2 dB over P_up in low mode. The down run starts in manual with mode_req high, so MODE is high from reset, raises auto_en at 1.5 us and holds high mode in auto with no carrier until its burst starts at 2.3 us with RFOUT 2 dB under P_dn; a controller that sampled DET between bursts would fall there. Each run ends at 3.15 us, once ready has risen after its change and more than four samples have been taken in the new mode. Every MODE edge counts, from reset in the up run and from auto_en in the down run, so a false change or a limit cycle shows in the count, whose row asks for exactly 2. The drive of each burst comes from a 30 ns tone run in its mode at the same corner with the detector on. The delays count from the start of each burst, where its output crosses the threshold. Until commit 56d4d1a the bench was one run from reset, a burst over P_up from 2.3 to 3.15 us, a gap and a burst under P_dn from 3.35 to 4.2 us; at tt it took 25.8 min and gave 2 changes and delays of 0.366 and 0.347 us (clean-clone CI run of 049e7d7), and in CI on 56d4d1a it passed the tool's 30-minute time-out at both corners. The two runs give 2 changes and 0.366 and 0.366 us at tt (`signoff sim signoff/shred.toml auto --corner tt --samples 0`); the fall's delay differs by 19 ns because its burst now starts at another phase of the 32 MHz clock (1.05 us, 33.6 periods, earlier), and every burst level agrees within 0.01 dB.
 
 The detector has no feedback loop and no self-biased node, because its bias is IDET into a diode. Its start-up is its enable, which the detect bench times with a carrier 2 dB over P_up (enable_ns) and without one, where DET must stay low throughout (enable_idle_ns is 0 at every corner and sample).
 
