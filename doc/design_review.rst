@@ -192,7 +192,7 @@ The plan for auto mode, for drawing the remaining blocks and for the stability a
      - With no carrier DET is 0, so between bursts auto would fall to low mode, and the next burst would start in low mode with the drive set for high mode, 3.5 dB over the overdrive drive at ss_hot.
      - high
      - shred_ctrl samples det only while tx_on is high, so the mode holds across gaps, and holds off for 4 cycles (125 ns) after tx_on rises, against 31 ns for DET to settle on a burst.
-     - logic bench (gaps held in high mode, tx_on rising during a debounce); auto bench, whose gap between bursts must not change the mode
+     - logic bench (gaps held in high mode, tx_on rising during a debounce); auto bench, whose down run holds high mode in auto for 0.8 us with no carrier before its burst, where a change would count
    * - 4
      - det_en rises with auto_en, and the debounce may hold a stale 0 from while the detector was off, so a part in manual high mode at −8 dBm would drop to low mode and rise again about 0.4 us later.
      - medium
