@@ -27,7 +27,7 @@ xdut rfin rfout mode iref en det vdd vss shred_top
 .control
 set num_threads=1
 save v(rfout)
-tran 12.7p 410n 0 12.7p
+tran 16.33p 410n 0 16.33p
 set wr_singlescale
 set wr_vecnames
 wrdata mode.dat v(rfout)

@@ -53,7 +53,7 @@ foreach load matched vswr0 vswr90 vswr180 vswr270
   alter cload = $capacitance[$index]
 
   * the least margin after 30 ns is within 5 mV of its value at 58 ns at tt
-  tran 12.7p 31.7n 29.9n 12.7p
+  tran 16.33p 31.7n 29.9n 16.33p
   wrdata overdrive_{$load}.dat $nets
 
   let next = $index + 1
