@@ -7,8 +7,9 @@ iref vdd_board iref {iref_current}
 rgnd vss ret 0.05
 lgnd ret 0 0.05n
 
-* mode falls at 30 ns, 200 ps edge
-vmode mode_source 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
+* mode held high, then low in the second run, since the mode and system
+* benches judge the edge between them
+vmode mode_source 0 dc {vdd}
 rmode mode_source mode 1k
 
 * 35.57 mV peak is -25 dBm available from 50 ohm
@@ -22,11 +23,17 @@ rdet det 0 100k
 
 xdut rfin rfout mode iref en det vdd vss shred_top
 
+* each run starts from its own operating point, 25 steps a carrier period
 .control
 set num_threads=1
-save v(rfout)
-tran 12.7p 120n 0 12.7p
 set wr_singlescale
 set wr_vecnames
-wrdata gain.dat v(rfout)
+save v(rfout)
+
+tran 16.33p 15.3n 0 16.33p
+wrdata gain_high.dat v(rfout)
+
+alter vmode dc=0
+tran 16.33p 15.3n 0 16.33p
+wrdata gain_low.dat v(rfout)
 .endc

@@ -20,37 +20,49 @@ SEQUENCE = ("low", "high", "low")
 
 @dataclass(frozen=True)
 class Bench:
-    data: str
+    data: tuple[str, ...]
     source_dbm: float
     high: float | None
     low: float | None
     cycles: int = 49
 
 
-# window starts in seconds, source power as available power in dBm; the system
-# bench takes its windows from the controller
+# window starts in seconds, each in its own mode's run, source power as
+# available power in dBm; the system bench takes its windows from the controller
 BENCHES = {
-    "gain": Bench(data="gain.dat", source_dbm=-25.0, high=10e-9, low=100e-9),
-    "system": Bench(data="system.dat", source_dbm=-10.0, high=None, low=None),
+    "gain": Bench(data=("gain_high.dat", "gain_low.dat"), source_dbm=-25.0, high=5e-9, low=5e-9, cycles=25),
+    "system": Bench(data=("system.dat",), source_dbm=-10.0, high=None, low=None),
 }
+MODES = ("high", "low")
 
 
-def measure(time, output, source_dbm, high, low, cycles, frequency=FREQUENCY):
-    figures = {}
-    for mode, start in (("high", high), ("low", low)):
-        try:
-            peak = tone_peak(time, output, frequency, start, cycles)
-        except WindowError as error:
-            raise WindowError(f"{mode} mode: {error}") from None
-        figures[f"pout_{mode}_dbm"] = dbm_from_peak(peak, LOAD_OHMS)
-    gain_high = figures["pout_high_dbm"] - source_dbm
-    gain_low = figures["pout_low_dbm"] - source_dbm
+def output_dbm(time, output, start, cycles, frequency=FREQUENCY):
+    """Tone power into the load over cycles periods from start."""
+    return dbm_from_peak(tone_peak(time, output, frequency, start, cycles), LOAD_OHMS)
+
+
+def mode_figures(pout_high, pout_low, source_dbm):
+    gain_high = pout_high - source_dbm
+    gain_low = pout_low - source_dbm
     return {
         "gain_high_db": gain_high,
         "gain_low_db": gain_low,
         "step_db": gain_high - gain_low,
-        **figures,
+        "pout_high_dbm": pout_high,
+        "pout_low_dbm": pout_low,
     }
+
+
+def measure(records, source_dbm, starts, cycles, frequency=FREQUENCY):
+    """Gain in each mode from its own record, a (time, output) pair keyed by mode."""
+    power = {}
+    for mode in MODES:
+        time, output = records[mode]
+        try:
+            power[mode] = output_dbm(time, output, starts[mode], cycles, frequency)
+        except WindowError as error:
+            raise WindowError(f"{mode} mode: {error}") from None
+    return mode_figures(power["high"], power["low"], source_dbm)
 
 
 def logic_level(name, value):
@@ -131,7 +143,7 @@ def measure_system(time, output, ready, mode, request, source_dbm, cycles, frequ
 def parse(argv):
     parser = argparse.ArgumentParser(
         prog="python3 -m shred.gain",
-        description="Power gain in high and low mode from a transient of v(rfout).",
+        description="Power gain in high and low mode from transients of v(rfout).",
     )
     gain, system = BENCHES["gain"], BENCHES["system"]
 
@@ -139,7 +151,9 @@ def parse(argv):
         return f"({getattr(gain, name):g}, {getattr(system, name):g} with --system)"
 
     parser.add_argument("--system", action="store_true", help="use the system bench defaults")
-    parser.add_argument("--data", help=f"wrdata file ({gain.data}, {system.data} with --system)")
+    parser.add_argument("--data", help=f"wrdata file of the system bench ({system.data[0]})")
+    parser.add_argument("--high-data", help=f"wrdata file of the high-mode run ({gain.data[0]})")
+    parser.add_argument("--low-data", help=f"wrdata file of the low-mode run ({gain.data[1]})")
     parser.add_argument("--source-dbm", type=float, help=f"available source power in dBm {both('source_dbm')}")
     parser.add_argument("--high", type=float, help=f"high-mode window start in s ({gain.high:g})")
     parser.add_argument("--low", type=float, help=f"low-mode window start in s ({gain.low:g})")
@@ -147,10 +161,20 @@ def parse(argv):
     parser.add_argument("--frequency", type=float, default=FREQUENCY, help="carrier in Hz (%(default)g)")
     args = parser.parse_args(argv)
 
-    bench = BENCHES["system" if args.system else "gain"]
-    if args.system and (args.high is not None or args.low is not None):
-        parser.error("the system bench takes its windows from the controller, not from --high and --low")
-    for name in ("data", "source_dbm", "high", "low", "cycles"):
+    if args.system:
+        if args.high is not None or args.low is not None:
+            parser.error("the system bench takes its windows from the controller, not from --high and --low")
+        if args.high_data is not None or args.low_data is not None:
+            parser.error("the system bench reads one file, given by --data")
+        bench = system
+        args.data = args.data if args.data is not None else system.data[0]
+    else:
+        if args.data is not None:
+            parser.error("the gain bench reads one file a mode, given by --high-data and --low-data")
+        bench = gain
+        args.high_data = args.high_data if args.high_data is not None else gain.data[0]
+        args.low_data = args.low_data if args.low_data is not None else gain.data[1]
+    for name in ("source_dbm", "high", "low", "cycles"):
         if getattr(args, name) is None:
             setattr(args, name, getattr(bench, name))
     return args
@@ -158,15 +182,25 @@ def parse(argv):
 
 def main(argv=None):
     args = parse(argv)
-    record = waveform.read(cli.data_path(args.data))
-    record.expect_scale("time")
-    try:
-        if args.system:
+    if args.system:
+        record = waveform.read(cli.data_path(args.data))
+        record.expect_scale("time")
+        try:
             return measure_system(record.scale, record[OUTPUT], record[READY], record[MODE], record[REQUEST],
                                   args.source_dbm, args.cycles, args.frequency)
-        return measure(record.scale, record[OUTPUT], args.source_dbm, args.high, args.low, args.cycles, args.frequency)
-    except WindowError as error:
-        raise WindowError(f"{record.path}: {error}") from None
+        except WindowError as error:
+            raise WindowError(f"{record.path}: {error}") from None
+
+    power = {}
+    starts = {"high": args.high, "low": args.low}
+    for mode, name in zip(MODES, (args.high_data, args.low_data)):
+        record = waveform.read(cli.data_path(name))
+        record.expect_scale("time")
+        try:
+            power[mode] = output_dbm(record.scale, record[OUTPUT], starts[mode], args.cycles, args.frequency)
+        except WindowError as error:
+            raise WindowError(f"{record.path}: {mode} mode: {error}") from None
+    return mode_figures(power["high"], power["low"], args.source_dbm)
 
 
 if __name__ == "__main__":

@@ -16,18 +16,14 @@ def output_peak(source_dbm, gain_db):
     return available_peak(source_dbm + gain_db) / 2
 
 
-def mode_record(path, wrdata, high, low, source_dbm, gain_high, gain_low, stop=None):
-    """Tone that starts in high mode and switches to low mode between the windows."""
-    cycles = 49
-    stop = stop if stop is not None else low + (cycles + 4) * T
-    windows = [(start - 2 * T, start + (cycles + 2) * T) for start in (high, low)]
+def mode_record(path, wrdata, start, source_dbm, gain_db, stop=None):
+    """Tone of one mode's run, held from time zero."""
+    cycles = BENCH.cycles
+    stop = stop if stop is not None else start + (cycles + 4) * T
     time = np.arange(0.0, stop, 1e-9)
-    for first, last in windows:
-        time = np.concatenate((time, np.arange(first, last, T / 40)))
-    time = np.unique(np.append(time[time <= stop], stop))
-
-    switch = 0.5 * (high + cycles * T + low)
-    amplitude = np.where(time < switch, output_peak(source_dbm, gain_high), output_peak(source_dbm, gain_low))
+    time = np.concatenate((time, np.arange(start - 2 * T, start + (cycles + 2) * T, T / 40)))
+    time = np.unique(np.append(time[(time >= 0) & (time <= stop)], stop))
+    amplitude = output_peak(source_dbm, gain_db)
     return wrdata(path, "time", time, {"v(rfout)": 0.6 + amplitude * np.sin(2 * np.pi * F * time + 1.1)})
 
 
@@ -35,12 +31,18 @@ BENCH = gain.BENCHES["gain"]
 
 
 @pytest.fixture
-def gain_file(tmp_path, wrdata):
-    return mode_record(tmp_path / "gain.dat", wrdata, BENCH.high, BENCH.low, -25.0, 11.0, -3.0)
+def gain_files(tmp_path, wrdata):
+    high = mode_record(tmp_path / "gain_high.dat", wrdata, BENCH.high, -25.0, 11.0)
+    low = mode_record(tmp_path / "gain_low.dat", wrdata, BENCH.low, -25.0, -3.0)
+    return high, low
 
 
-def test_gain_and_step(gain_file):
-    figures = gain.main(["--data", str(gain_file)])
+def files(high, low):
+    return ["--high-data", str(high), "--low-data", str(low)]
+
+
+def test_gain_and_step(gain_files):
+    figures = gain.main(files(*gain_files))
     assert figures["gain_high_db"] == pytest.approx(11.0, abs=0.01)
     assert figures["gain_low_db"] == pytest.approx(-3.0, abs=0.01)
     assert figures["step_db"] == pytest.approx(14.0, abs=0.01)
@@ -48,21 +50,32 @@ def test_gain_and_step(gain_file):
     assert figures["pout_low_dbm"] == pytest.approx(-28.0, abs=0.01)
 
 
-def test_swapped_windows_give_a_negative_step(gain_file):
-    figures = gain.main(["--data", str(gain_file), "--high", str(BENCH.low), "--low", str(BENCH.high)])
+def test_swapped_files_give_a_negative_step(gain_files):
+    high, low = gain_files
+    figures = gain.main(files(low, high))
     assert figures["step_db"] == pytest.approx(-14.0, abs=0.01)
 
 
-def test_source_power_sets_the_gain(gain_file):
-    figures = gain.main(["--data", str(gain_file), "--source-dbm", "-20"])
+def test_source_power_sets_the_gain(gain_files):
+    figures = gain.main(files(*gain_files) + ["--source-dbm", "-20"])
     assert figures["gain_high_db"] == pytest.approx(6.0, abs=0.01)
     assert figures["step_db"] == pytest.approx(14.0, abs=0.01)
 
 
-def test_data_is_found_in_the_run_folder(gain_file, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(gain_file.parent))
+def test_data_is_found_in_the_run_folder(gain_files, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(gain_files[0].parent))
     monkeypatch.chdir(ROOT)
     assert gain.main([])["step_db"] == pytest.approx(14.0, abs=0.01)
+
+
+def test_gain_bench_takes_no_single_file(gain_files):
+    with pytest.raises(SystemExit):
+        gain.main(["--data", str(gain_files[0])])
+
+
+def test_system_bench_takes_no_mode_files(gain_files):
+    with pytest.raises(SystemExit):
+        gain.main(["--system", "--high-data", str(gain_files[0])])
 
 
 # controller timeline of the system bench stand-in: ready rises at each
@@ -141,38 +154,41 @@ def test_ready_falling_inside_a_window_fails(tmp_path, wrdata):
         gain.main(["--system", "--data", str(path)])
 
 
-def test_system_needs_the_controller_vectors(gain_file):
+def test_system_needs_the_controller_vectors(gain_files):
     with pytest.raises(gain.DataError, match="ready"):
-        gain.main(["--system", "--data", str(gain_file)])
+        gain.main(["--system", "--data", str(gain_files[0])])
 
 
 def test_matched_load_from_ngspice_has_no_gain(cases):
     record = gain.waveform.read(cases / "tone.dat")
-    figures = gain.measure(record.scale, record["v(rfout)"], -25.0, 1e-9, 3e-9, 4)
+    trace = (record.scale, record["v(rfout)"])
+    figures = gain.measure({"high": trace, "low": trace}, -25.0, {"high": 1e-9, "low": 3e-9}, 4)
     assert figures["gain_high_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["step_db"] == pytest.approx(0.0, abs=0.01)
 
 
-def test_truncated_record_fails(tmp_path, wrdata, capsys):
-    stop = BENCH.low + 10 * T
-    path = mode_record(tmp_path / "gain.dat", wrdata, BENCH.high, BENCH.low, -25.0, 11.0, -3.0, stop=stop)
-    assert cli.run(gain.main, ["--data", str(path)], program="shred.gain") == 1
+def test_truncated_record_fails(gain_files, wrdata, capsys):
+    high, low = gain_files
+    mode_record(low, wrdata, BENCH.low, -25.0, -3.0, stop=BENCH.low + 10 * T)
+    assert cli.run(gain.main, files(high, low), program="shred.gain") == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "low mode: window ends" in captured.err
+    assert "gain_low.dat: low mode: window ends" in captured.err
     assert captured.err.count("\n") == 1
 
 
-def test_garbled_file_fails(tmp_path, capsys):
-    path = tmp_path / "gain.dat"
-    path.write_text(" time v(rfout)\n 0.0 0.0\n 1e-12 0.0 0.0\n")
-    assert cli.run(gain.main, ["--data", str(path)], program="shred.gain") == 1
-    assert "gain.dat:3:" in capsys.readouterr().err
+def test_garbled_file_fails(gain_files, capsys):
+    high, low = gain_files
+    high.write_text(" time v(rfout)\n 0.0 0.0\n 1e-12 0.0 0.0\n")
+    assert cli.run(gain.main, files(high, low), program="shred.gain") == 1
+    assert "gain_high.dat:3:" in capsys.readouterr().err
 
 
-def test_missing_file_exits_non_zero(tmp_path):
+def test_missing_file_exits_non_zero(gain_files):
+    high, low = gain_files
+    low.unlink()
     result = subprocess.run(
-        [sys.executable, "-m", "shred.gain", "--data", str(tmp_path / "gain.dat")],
+        [sys.executable, "-m", "shred.gain"] + files(high, low),
         cwd=ROOT,
         capture_output=True,
         text=True,
@@ -180,5 +196,22 @@ def test_missing_file_exits_non_zero(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.startswith("shred.gain: error: ")
-    assert "gain.dat: no such file" in result.stderr
+    assert "gain_low.dat: no such file" in result.stderr
     assert result.stderr.count("\n") == 1
+
+
+def seconds(value):
+    scale = {"p": 1e-12, "n": 1e-9}
+    return float(value[:-1]) * scale[value[-1]]
+
+
+def test_gain_deck_covers_both_windows():
+    deck = (ROOT / "benches" / "gain.inc").read_text().splitlines()
+    runs = [line.split() for line in deck if line.startswith("tran ")]
+    written = [line.split()[1] for line in deck if line.startswith("wrdata ")]
+    assert written == list(BENCH.data)
+    assert len(runs) == 2
+    for run, start in zip(runs, (BENCH.high, BENCH.low)):
+        assert seconds(run[2]) >= start + BENCH.cycles * T
+        # 16.33 ps rounds a 25th of a period up by 0.02 %
+        assert seconds(run[1]) <= 1.001 * T / 25
