@@ -10,7 +10,9 @@ shred detector bench, threshold searches, step response and enable
 .param en_start = {vdd}
 .param en_time = 20n
 
-* bisection ranges in dB about source_peak, 25 points a carrier cycle, 8 dB in 8 steps for 0.03 dB
+* search ranges in dB about source_peak, 25 points a carrier cycle, 8 dB in 2^8 cells of 0.03 dB
+* trip is RD - SD at the end of a probe that DET has just decided, about 20 mV at tt, and a decided probe's RD - SD
+* less pull bounds it; both only steer the search
 .csparam steps = {search_steps}
 .csparam reference = {source_peak}
 .csparam up_low = -4
@@ -25,6 +27,8 @@ shred detector bench, threshold searches, step response and enable
 .csparam response = 120n
 .csparam enable = 700n
 .csparam decide = 2n
+.csparam trip = 20m
+.csparam pull = 2m
 
 * supply, reference and package returns
 vdd vdd_board 0 {vdd}
@@ -58,7 +62,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(rfout) v(det) i(vtap) i(vsupply) i(videt)
+save v(rfout) v(det) i(vtap) i(vsupply) i(videt) v(xdut.rd) v(xdut.sd)
 
 * no carrier in each mode, then off
 alterparam amp = 0
@@ -81,60 +85,159 @@ setplot const
 destroy all
 let window = probe - decide
 
-* rising threshold in low mode
-* each probe starts from the operating point with no carrier, and DET is read over the last 2 ns
-alterparam mode_level = 0
-let low = up_low
-let high = up_high
-let index = 0
-while index < steps
-  let middle = (low + high) / 2
-  let peak = reference * 10 ^ (middle / 20)
-  alterparam amp = $&peak
-  reset
-  tran $&tstep $&probe 0 $&tstep
-  let det_end = -1
-  meas tran det_end avg v(det) from=$&window to=$&probe
-  wrdata up_{$&index}.dat v(rfout) v(det) i(vtap)
-  if det_end > half
-    setplot const
-    let high = middle
+* threshold searches on a grid of 2^steps cells across each range
+* each probe starts from the operating point with no carrier, and DET is read over the last 2 ns.
+* After two bisection steps, each probe goes to the grid point where a line in power through two earlier
+* probes reaches trip in RD - SD, so the bracket is the one bisection would end with, in fewer probes.
+* The line takes probes with DET low where there are two, because a decision pulls RD - SD back.
+* Two guided probes that leave more than half the bracket are followed by a bisection step.
+let cells = 2 ^ steps
+let pass = 0
+while pass < 2
+  if pass = 0
+    set search = up
+    alterparam mode_level = 0
+    let first = up_low
+    let unit = (up_high - up_low) / cells
   else
-    setplot const
-    let low = middle
+    set search = down
+    alterparam mode_level = $&supply
+    let first = down_low
+    let unit = (down_high - down_low) / cells
   end
-  destroy all
-  let index = index + 1
-end
-let up_peak = reference * 10 ^ ((low + high) / 40)
+  let low = 0
+  let high = cells
+  let lows = 0
+  let highs = 0
+  let low_margin = 0
+  let high_margin = 0
+  let bottom = 0
+  let bottom_margin = 0
+  let last = 0
+  let last_margin = 0
+  let previous = 0
+  let previous_margin = 0
+  let mark = cells
+  let misses = 0
+  let index = 0
+  while high - low > 1
+    if index >= 3 * steps
+      break
+    end
 
-* falling threshold in high mode
-alterparam mode_level = $&supply
-let low = down_low
-let high = down_high
-let index = 0
-while index < steps
-  let middle = (low + high) / 2
-  let peak = reference * 10 ^ (middle / 20)
-  alterparam amp = $&peak
-  reset
-  tran $&tstep $&probe 0 $&tstep
-  let det_end = -1
-  meas tran det_end avg v(det) from=$&window to=$&probe
-  wrdata down_{$&index}.dat v(rfout) v(det) i(vtap)
-  if det_end > half
+    * next grid point
+    let point = floor((low + high) / 2)
+    let guided = 0
+    if index >= 2
+      if misses < 2
+        let guided = 1
+      end
+    end
+    if guided = 1
+      let a = previous
+      let b = last
+      let margin_a = previous_margin
+      let margin_b = last_margin
+      if lows = 1
+        let a = low
+        let b = high
+        let margin_a = low_margin
+        let margin_b = high_margin
+      end
+      if lows > 1
+        let a = bottom
+        let b = low
+        let margin_a = bottom_margin
+        let margin_b = low_margin
+      end
+      let aim = trip
+      if highs > 0
+        if high_margin - pull < trip
+          let aim = high_margin - pull
+        end
+      end
+      if margin_b <> margin_a
+        let power_a = 10 ^ ((first + a * unit) / 10)
+        let power_b = 10 ^ ((first + b * unit) / 10)
+        let target = power_a + (aim - margin_a) * (power_b - power_a) / (margin_b - margin_a)
+        if target > 0
+          let point = floor((10 * log10(target) - first) / unit + 0.5)
+        end
+      end
+      if point < low + 1
+        let point = low + 1
+      end
+      if point > high - 1
+        let point = high - 1
+      end
+    end
+
+    * probe
+    let middle = first + point * unit
+    let peak = reference * 10 ^ (middle / 20)
+    alterparam amp = $&peak
+    reset
+    tran $&tstep $&probe 0 $&tstep
+    let det_end = -1
+    let rd_end = 0
+    let sd_end = 0
+    meas tran det_end avg v(det) from=$&window to=$&probe
+    meas tran rd_end avg v(xdut.rd) from=$&window to=$&probe
+    meas tran sd_end avg v(xdut.sd) from=$&window to=$&probe
+    wrdata {$search}_{$&index}.dat v(rfout) v(det) i(vtap)
+    let probe_margin = rd_end - sd_end
+    set margin = "$&probe_margin"
+    set level = 0
+    if det_end > half
+      set level = 1
+    end
     setplot const
-    let high = middle
-  else
-    setplot const
-    let low = middle
+    destroy all
+
+    * bracket
+    if $level = 1
+      let high = point
+      let high_margin = $margin
+      let highs = highs + 1
+    else
+      let low = point
+      let low_margin = $margin
+      if lows = 0
+        let bottom = point
+        let bottom_margin = $margin
+      end
+      let lows = lows + 1
+    end
+    let previous = last
+    let previous_margin = last_margin
+    let last = point
+    let last_margin = $margin
+    if guided = 1
+      let misses = misses + 1
+    end
+    if 2 * (high - low) <= mark
+      let mark = high - low
+      let misses = 0
+    end
+    if guided = 0
+      let mark = high - low
+      let misses = 0
+    end
+    echo $search probe $&index point $&point margin $margin level $level
+    let index = index + 1
   end
-  destroy all
-  let index = index + 1
+  let result = reference * 10 ^ ((first + (low + high) * unit / 2) / 20)
+  if pass = 0
+    let up_peak = result
+  else
+    let down_peak = result
+  end
+  let pass = pass + 1
 end
-let down_peak = reference * 10 ^ ((low + high) / 40)
 
 * steps of 2 dB across each threshold, at settle
+* the step, burst and enable runs stop once DET has crossed half, because only its first crossing is read;
+* a breakpoint must be set after reset, which drops it
 let stop = settle + response
 alterparam mode_level = 0
 let peak = up_peak * 10 ^ (-1 / 20)
@@ -143,18 +246,22 @@ alterparam amp = $&peak
 alterparam step_amp = $&jump
 alterparam step_time = $&settle
 reset
+stop when v(det) > $&half
 tran $&tstep $&stop 0 $&tstep
 wrdata rise.dat v(det)
 setplot const
+delete all
 alterparam mode_level = $&supply
 let peak = down_peak * 10 ^ (1 / 20)
 let jump = down_peak * (10 ^ (-1 / 20) - 10 ^ (1 / 20))
 alterparam amp = $&peak
 alterparam step_amp = $&jump
 reset
+stop when time > $&settle when v(det) < $&half
 tran $&tstep $&stop 0 $&tstep
 wrdata fall.dat v(det)
 setplot const
+delete all
 
 * burst start 2 dB over P_up in low mode
 alterparam mode_level = 0
@@ -163,9 +270,11 @@ let jump = up_peak * 10 ^ (2 / 20)
 alterparam step_amp = $&jump
 alterparam step_time = 20n
 reset
+stop when v(det) > $&half
 tran $&tstep $&response 0 $&tstep
 wrdata burst.dat v(det)
 setplot const
+delete all
 
 * enable at 20 ns, with that carrier and with none
 * at half the points a carrier cycle, because only the time at which DET rises is read here
@@ -173,8 +282,10 @@ let coarse = 2 * tstep
 alterparam en_start = 0
 alterparam step_time = 0
 reset
+stop when v(det) > $&half
 tran $&coarse $&enable 0 $&coarse
 wrdata enable.dat v(det)
+delete all
 alterparam step_amp = 0
 reset
 tran 0.5n $&enable

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -85,10 +86,22 @@ def threshold(probes, resolution=RESOLUTION_DB):
     return 0.5 * (below + above)
 
 
-def search(folder, name, steps, half):
+def probe_paths(folder, name):
+    """Records of a search in the order the deck ran them, which must be numbered from 0 without a gap."""
+    pattern = re.compile(rf"{re.escape(name)}_(\d+)\.dat")
+    indices = sorted(int(match.group(1)) for path in Path(folder).iterdir()
+                     if (match := pattern.fullmatch(path.name)))
+    if not indices:
+        raise DataError(f"{folder}: no record of the {name} search")
+    if indices != list(range(len(indices))):
+        raise DataError(f"{folder}: the {name} search's records are not numbered 0 to {len(indices) - 1}")
+    return [Path(folder) / f"{name}_{index}.dat" for index in indices]
+
+
+def search(folder, name, half):
     probes = []
-    for index in range(steps):
-        record = waveform.read(folder / f"{name}_{index}.dat")
+    for path in probe_paths(folder, name):
+        record = waveform.read(path)
         probes.append(Probe(tone_dbm(record), final_level(record, half)))
     try:
         return threshold(probes)
@@ -147,10 +160,10 @@ def tap_capacitance(record):
     return current / (2.0 * math.pi * FREQUENCY * voltage)
 
 
-def measure(folder, steps, half):
+def measure(folder, half):
     records = {name: waveform.read(folder / f"{name}.dat") for name in RECORDS}
-    up = search(folder, "up", steps, half)
-    down = search(folder, "down", steps, half)
+    up = search(folder, "up", half)
+    down = search(folder, "down", half)
     idle = [final_level(records[name], half) for name in ("idle_low", "idle_high")]
     return {
         "up_dbm": up,
@@ -188,7 +201,7 @@ def parse(argv):
         prog="python3 -m shred.detect",
         description="Detector thresholds by bisection in one ngspice run, with its step response, enable and current.",
     )
-    parser.add_argument("--steps", type=int, default=STEPS, help="bisection steps a threshold (%(default)s)")
+    parser.add_argument("--steps", type=int, default=STEPS, help="a search grid of 2^STEPS cells (%(default)s)")
     parser.add_argument("--probe-ns", type=float, default=PROBE_NS, help="length of a probe in ns (%(default)g)")
     parser.add_argument("--deck", type=Path, default=DECK, help="deck template (%(default)s)")
     parser.add_argument("--include", action="append", default=[], metavar="FILE",
@@ -218,7 +231,7 @@ def main(argv=None):
             stale.unlink()
     deck = sweep.prepare(folder, "detect", text, "detect.sp", DATA)
     sweep.simulate(deck, DATA)
-    return measure(run_folder, args.steps, half)
+    return measure(run_folder, half)
 
 
 if __name__ == "__main__":

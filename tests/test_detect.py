@@ -50,6 +50,13 @@ def write_search(wrdata, folder, name, threshold_dbm, low, high, steps=detect.ST
             low = middle
 
 
+def write_guided_search(wrdata, folder, name, threshold_dbm, points):
+    # probes in the order a guided search might take them, on the deck's grid of 8 dB in 256 cells
+    for index, point in enumerate(points):
+        level = -10.0 - 4.0 + point * 8.0 / 256
+        write_probe(wrdata, folder / f"{name}_{index}.dat", level, level > threshold_dbm)
+
+
 def write_edge(wrdata, path, start, stop, edge, rising=True):
     time = np.linspace(0.0, stop, int(round(stop / 0.1e-9)) + 1)
     det = np.where(time >= start + edge, VDD, 0.0)
@@ -87,7 +94,7 @@ def test_tone_of_100_mv_is_minus_10_dbm(wrdata, tmp_path):
 
 
 def test_run_with_known_answers(wrdata, tmp_path):
-    figures = detect.measure(write_run(wrdata, tmp_path), detect.STEPS, HALF)
+    figures = detect.measure(write_run(wrdata, tmp_path), HALF)
     assert figures["up_dbm"] == pytest.approx(UP_DBM, abs=0.025)
     assert figures["down_dbm"] == pytest.approx(DOWN_DBM, abs=0.025)
     assert figures["hyst_db"] == pytest.approx(figures["up_dbm"] - figures["down_dbm"], abs=1e-12)
@@ -104,7 +111,7 @@ def test_run_with_known_answers(wrdata, tmp_path):
 
 @pytest.mark.parametrize("idle", [(True, False), (False, True)])
 def test_det_idle_is_the_worse_mode(wrdata, tmp_path, idle):
-    assert detect.measure(write_run(wrdata, tmp_path, idle), detect.STEPS, HALF)["det_idle"] == 1
+    assert detect.measure(write_run(wrdata, tmp_path, idle), HALF)["det_idle"] == 1
 
 
 def test_threshold_does_not_depend_on_probe_order():
@@ -131,7 +138,7 @@ def test_bad_search_fails(probes, message):
 def test_missing_record_fails(wrdata, tmp_path):
     (write_run(wrdata, tmp_path) / "burst.dat").unlink()
     with pytest.raises(DataError, match="no such file"):
-        detect.measure(tmp_path, detect.STEPS, HALF)
+        detect.measure(tmp_path, HALF)
 
 
 @pytest.mark.parametrize(("case", "message"), [
@@ -141,13 +148,13 @@ def test_missing_record_fails(wrdata, tmp_path):
 def test_bad_record_fails(wrdata, tmp_path, cases, case, message):
     shutil.copy(cases / case, write_run(wrdata, tmp_path) / "rise.dat")
     with pytest.raises(DataError, match=message):
-        detect.measure(tmp_path, detect.STEPS, HALF)
+        detect.measure(tmp_path, HALF)
 
 
 def test_step_that_never_crosses_fails(wrdata, tmp_path):
     write_edge(wrdata, write_run(wrdata, tmp_path) / "fall.dat", detect.STEP_TIME, 280e-9, 1.0, rising=False)
     with pytest.raises(MeasureError, match="does not fall"):
-        detect.measure(tmp_path, detect.STEPS, HALF)
+        detect.measure(tmp_path, HALF)
 
 
 @pytest.mark.parametrize("script", [
@@ -206,3 +213,53 @@ def test_circuit_files_follow_the_netlist():
 def test_missing_circuit_file_fails():
     with pytest.raises(DataError, match="no such circuit file"):
         detect.with_includes("title\n.include a\n.include b\nbody\n", ["circuits/none.sp"])
+
+
+def test_search_reads_every_probe_the_deck_ran(wrdata, tmp_path):
+    write_guided_search(wrdata, tmp_path, "up", UP_DBM, [128, 192, 130, 127, 129])
+    assert detect.search(tmp_path, "up", HALF) == pytest.approx(-14.0 + 127.5 * 8.0 / 256, abs=0.001)
+
+
+def test_search_with_a_missing_probe_fails(wrdata, tmp_path):
+    write_guided_search(wrdata, tmp_path, "up", UP_DBM, [128, 192, 130, 127, 129])
+    (tmp_path / "up_2.dat").unlink()
+    with pytest.raises(DataError, match="not numbered 0 to 3"):
+        detect.search(tmp_path, "up", HALF)
+
+
+def test_search_with_no_probe_fails(wrdata, tmp_path):
+    write_guided_search(wrdata, tmp_path, "down", DOWN_DBM, [128, 64])
+    with pytest.raises(DataError, match="no record of the up search"):
+        detect.search(tmp_path, "up", HALF)
+
+
+def test_guided_search_that_ends_wide_fails(wrdata, tmp_path):
+    write_guided_search(wrdata, tmp_path, "up", UP_DBM, [128, 192, 126, 131])
+    with pytest.raises(MeasureError, match="up search: .*resolution"):
+        detect.search(tmp_path, "up", HALF)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_step_record_that_stops_at_its_crossing(wrdata, tmp_path, rising):
+    # the deck stops a step run at the first sample past half after the step
+    time = np.linspace(0.0, 280e-9, 2801)
+    ramp = np.clip((time - detect.STEP_TIME - 29.97e-9) / 1e-9, 0.0, 1.0) * VDD
+    det = ramp if rising else VDD - ramp
+    past = (det > HALF) if rising else (time > detect.STEP_TIME) & (det < HALF)
+    stop = int(np.flatnonzero(past)[0]) + 1
+    wrdata(tmp_path / "full.dat", "time", time, {"v(det)": det})
+    wrdata(tmp_path / "cut.dat", "time", time[:stop], {"v(det)": det[:stop]})
+    whole = detect.edge_after(detect.waveform.read(tmp_path / "full.dat"), detect.STEP_TIME, HALF, rising)
+    stopped = detect.edge_after(detect.waveform.read(tmp_path / "cut.dat"), detect.STEP_TIME, HALF, rising)
+    assert stopped == pytest.approx(30.47e-9, abs=1e-12)
+    assert stopped == whole
+
+
+def test_breakpoints_follow_each_reset():
+    # reset drops a breakpoint, so every stop must come between a reset and its tran
+    lines = [line.strip() for line in detect.DECK.read_text().splitlines()]
+    stops = [index for index, line in enumerate(lines) if line.startswith("stop when")]
+    assert len(stops) == 4
+    for index in stops:
+        assert lines[index - 1] == "reset"
+        assert lines[index + 1].startswith("tran ")
