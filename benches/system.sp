@@ -1,4 +1,4 @@
-shred system bench, power-up and mode requests low, high, low through shred_ctrl, -10 dBm tone
+shred system bench, power-up and mode requests low, high, low through shred_ctrl, -10 dBm tone at each completion
 .include $ROOT/circuits/shred_top.sp
 
 * supply and reference ramp over 1 us
@@ -39,8 +39,32 @@ rmode mode_logic mode 1k
 rready ready 0 100k
 ren det_en en 1k
 
-* 0.2 V peak is -10 dBm available from 50 ohm, on from 2 us so that start-up runs at long steps
-vs source 0 dc 0 sin(0 0.2 2.45e9 2u)
+* completions on clock edges 69, 83 and 97 (edge k at 7.8 ns + k * 31.25 ns): ready
+* rises on the 66th edge after reset, and 10 edges after each mode change, which the
+* controller takes on the third edge after its request
+.param frequency = 2.45e9
+.param first_edge = 7.8n
+.param clock_period = 31.25n
+.param ready_low_first = {first_edge + 69 * clock_period}
+.param ready_high = {first_edge + 83 * clock_period}
+.param ready_low = {first_edge + 97 * clock_period}
+
+* tone on lead before each completion and off tail after it, whole periods from t = 0,
+* so that the turn-off source cancels its turn-on source exactly
+.param lead = 40n
+.param tail = 25n
+.param on_low_first = {floor((ready_low_first - lead) * frequency) / frequency}
+.param on_high = {floor((ready_high - lead) * frequency) / frequency}
+.param on_low = {floor((ready_low - lead) * frequency) / frequency}
+.param burst = {ceil((lead + tail) * frequency) / frequency}
+
+* 0.2 V peak is -10 dBm available from 50 ohm
+von_low_first source tone_1 dc 0 sin(0 0.2 {frequency} {on_low_first})
+voff_low_first tone_1 tone_2 dc 0 sin(0 -0.2 {frequency} {on_low_first + burst})
+von_high tone_2 tone_3 dc 0 sin(0 0.2 {frequency} {on_high})
+voff_high tone_3 tone_4 dc 0 sin(0 -0.2 {frequency} {on_high + burst})
+von_low tone_4 tone_5 dc 0 sin(0 0.2 {frequency} {on_low})
+voff_low tone_5 0 dc 0 sin(0 -0.2 {frequency} {on_low + burst})
 rs source rfin 50
 rl rfout 0 50
 
@@ -48,12 +72,12 @@ xdut rfin rfout mode iref en det vdd vss shred_top
 
 .control
 set num_threads=1
-save v(rfout) v(ready) v(mode_logic) v(mode_req)
+save v(rfout) v(source) v(ready) v(mode_logic) v(mode_req)
 * the step's error against 12.7 ps steps stays under 0.01 dB at trtol=1
 option trtol=1
 tran 12.7p 3.065u 0 1n uic
 set wr_singlescale
 set wr_vecnames
-wrdata system.dat v(rfout) v(ready) v(mode_logic) v(mode_req)
+wrdata system.dat v(rfout) v(source) v(ready) v(mode_logic) v(mode_req)
 .endc
 .end

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from shred import DataError, WindowError, cli, waveform
-from shred.spectrum import dbm_from_peak, tone_peak
+from shred.spectrum import available_peak, dbm_from_peak, tone_peak, window_samples
 
 FREQUENCY = 2.45e9
 LOAD_OHMS = 50.0
@@ -15,7 +15,18 @@ OUTPUT = "v(rfout)"
 READY = "v(ready)"
 MODE = "v(mode_logic)"
 REQUEST = "v(mode_req)"
+SOURCE = "v(source)"
 SEQUENCE = ("low", "high", "low")
+SOURCE_OHMS = 50.0
+
+# the system bench gates its tone on around each completion, so every window
+# needs the tone on from TONE_SETTLE before it, each period within TONE_TOLERANCE
+# of the source's peak, and the output's first and last DRIFT_CYCLES periods
+# within DRIFT_DB of each other
+TONE_SETTLE = 25e-9
+TONE_TOLERANCE = 0.01
+DRIFT_CYCLES = 12
+DRIFT_DB = 0.01
 
 
 @dataclass(frozen=True)
@@ -104,7 +115,34 @@ def held_until(time, ready, start, stop):
     return bool(np.all(ready[inside] >= level)) and np.interp(stop, time, ready) >= level
 
 
-def measure_system(time, output, ready, mode, request, source_dbm, cycles, frequency=FREQUENCY):
+def cycle_peaks(time, value, frequency, start, cycles, points_per_cycle=32):
+    """Peak amplitude (V) of the tone at frequency in each of cycles periods from start."""
+    samples = window_samples(time, value, frequency, start, cycles, points_per_cycle)
+    phase = np.exp(-2j * np.pi * np.arange(points_per_cycle) / points_per_cycle)
+    return np.abs(2.0 * samples.reshape(cycles, points_per_cycle) @ phase / points_per_cycle)
+
+
+def check_tone(time, source, output, peak, start, cycles, frequency=FREQUENCY):
+    """Fail unless the source tone is on from TONE_SETTLE before the window to its end, and the output is flat."""
+    lead = int(np.ceil(TONE_SETTLE * frequency))
+    first = start - lead / frequency
+    peaks = cycle_peaks(time, source, frequency, first, lead + cycles)
+    off = np.flatnonzero(np.abs(peaks / peak - 1.0) > TONE_TOLERANCE)
+    if len(off):
+        at = first + off[0] / frequency
+        raise WindowError(
+            f"source tone is {peaks[off[0]]:.4g} V against {peak:.4g} V in the period from {at:.6g} s, "
+            f"inside the {TONE_SETTLE * 1e9:g} ns before the window or the window"
+        )
+
+    early = tone_peak(time, output, frequency, start, DRIFT_CYCLES)
+    late = tone_peak(time, output, frequency, start + (cycles - DRIFT_CYCLES) / frequency, DRIFT_CYCLES)
+    drift = 20.0 * np.log10(late / early)
+    if abs(drift) > DRIFT_DB:
+        raise WindowError(f"output tone moves by {drift:.3g} dB through the window, more than {DRIFT_DB:g} dB")
+
+
+def measure_system(time, output, source, ready, mode, request, source_dbm, cycles, frequency=FREQUENCY):
     """Gain in each window of completion for the requests low, high, low, and the step."""
     found = completions(time, ready, mode, request)
     if tuple(level for _, level in found) != SEQUENCE:
@@ -118,6 +156,7 @@ def measure_system(time, output, ready, mode, request, source_dbm, cycles, frequ
         if not held_until(time, ready, start, stop):
             raise WindowError(f"ready falls inside the {name} window from {start:.6g} s")
         try:
+            check_tone(time, source, output, available_peak(source_dbm, SOURCE_OHMS), start, cycles, frequency)
             peak = tone_peak(time, output, frequency, start, cycles)
         except WindowError as error:
             raise WindowError(f"{name} window: {error}") from None
@@ -162,7 +201,7 @@ def main(argv=None):
     record.expect_scale("time")
     try:
         if args.system:
-            return measure_system(record.scale, record[OUTPUT], record[READY], record[MODE], record[REQUEST],
+            return measure_system(record.scale, record[OUTPUT], record[SOURCE], record[READY], record[MODE], record[REQUEST],
                                   args.source_dbm, args.cycles, args.frequency)
         return measure(record.scale, record[OUTPUT], args.source_dbm, args.high, args.low, args.cycles, args.frequency)
     except WindowError as error:

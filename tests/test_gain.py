@@ -80,11 +80,16 @@ def logic(time, edges, start_high=False, level=1.8):
     return np.where(state, level, 0.0)
 
 
-def system_record(path, wrdata, gains, source_dbm=-10.0, ready_rises=READY_RISES, mode_edges=MODE_EDGES):
-    """Tone whose gain steps with mode, and the controller's vectors."""
+def system_record(path, wrdata, gains, source_dbm=-10.0, ready_rises=READY_RISES, mode_edges=MODE_EDGES,
+                  tone_on=None, drift_db=0.0):
+    """Tone whose gain steps with mode, and the controller's vectors.
+
+    tone_on lists the (on, off) times of the source tone, which runs
+    throughout without it. drift_db ramps the output over each window.
+    """
     time = np.arange(0.0, SYSTEM_STOP, 1e-9)
     for start in ready_rises:
-        time = np.concatenate((time, np.arange(start - 2 * T, start + 52 * T, T / 40)))
+        time = np.concatenate((time, np.arange(start - 30 * T - 70 * T, start + 52 * T, T / 40)))
     time = np.unique(np.append(time[time <= SYSTEM_STOP], SYSTEM_STOP))
 
     mode = logic(time, mode_edges)
@@ -95,8 +100,17 @@ def system_record(path, wrdata, gains, source_dbm=-10.0, ready_rises=READY_RISES
     amplitude = np.where(mode > 0.9, output_peak(source_dbm, gains[1]), output_peak(source_dbm, gains[0]))
     if len(gains) == 3:
         amplitude = np.where((mode < 0.9) & (time < mode_edges[0]), output_peak(source_dbm, gains[2]), amplitude)
+    for rise in ready_rises:
+        inside = (time >= rise) & (time < rise + 49 * T)
+        amplitude[inside] *= 10.0 ** (drift_db * (time[inside] - rise) / (49 * T) / 20.0)
+
+    gate = np.ones(len(time)) if tone_on is None else np.zeros(len(time))
+    for on, off in tone_on or ():
+        gate[(time >= on) & (time < off)] = 1.0
+    phase = 2 * np.pi * F * time
     return wrdata(path, "time", time, {
-        "v(rfout)": 0.6 + amplitude * np.sin(2 * np.pi * F * time + 1.1),
+        "v(rfout)": 0.6 + gate * amplitude * np.sin(phase + 1.1),
+        "v(source)": gate * available_peak(source_dbm) * np.sin(phase),
         "v(ready)": ready,
         "v(mode_logic)": mode,
         "v(mode_req)": logic(time, REQUEST_EDGES),
@@ -141,8 +155,45 @@ def test_ready_falling_inside_a_window_fails(tmp_path, wrdata):
         gain.main(["--system", "--data", str(path)])
 
 
+def test_gated_tone_through_each_window_is_measured(tmp_path, wrdata):
+    gates = [(rise - 40e-9, rise + 25e-9) for rise in READY_RISES]
+    path = system_record(tmp_path / "system.dat", wrdata, (-4.5, 10.0), tone_on=gates)
+    figures = gain.main(["--system", "--data", str(path)])
+    assert figures["step_db"] == pytest.approx(14.5, abs=0.01)
+
+
+def test_tone_on_too_late_before_a_window_fails(tmp_path, wrdata):
+    # the high window's tone starts 10 ns before its completion, short of the settling time
+    gates = [(rise - (10e-9 if index == 1 else 40e-9), rise + 25e-9) for index, rise in enumerate(READY_RISES)]
+    path = system_record(tmp_path / "system.dat", wrdata, (-4.5, 10.0), tone_on=gates)
+    with pytest.raises(gain.WindowError, match="high window: source tone"):
+        gain.main(["--system", "--data", str(path)])
+
+
+def test_tone_off_inside_a_window_fails(tmp_path, wrdata):
+    # a completion that moved late runs past the end of its tone
+    gates = [(rise - 40e-9, rise + 15e-9) for rise in READY_RISES]
+    path = system_record(tmp_path / "system.dat", wrdata, (-4.5, 10.0), tone_on=gates)
+    with pytest.raises(gain.WindowError, match="source tone"):
+        gain.main(["--system", "--data", str(path)])
+
+
+def test_output_moving_through_a_window_fails(tmp_path, wrdata):
+    path = system_record(tmp_path / "system.dat", wrdata, (-4.5, 10.0), drift_db=0.05)
+    with pytest.raises(gain.WindowError, match="moves by"):
+        gain.main(["--system", "--data", str(path)])
+
+
+def test_cycle_peaks_read_each_period():
+    time = np.arange(0.0, 10 * T, T / 50)
+    value = np.where(time < 5 * T, 0.3, 0.1) * np.sin(2 * np.pi * F * time)
+    peaks = gain.cycle_peaks(time, value, F, 0.0, 9)
+    assert peaks[:5] == pytest.approx([0.3] * 5, rel=1e-3)
+    assert peaks[5:] == pytest.approx([0.1] * 4, rel=1e-3)
+
+
 def test_system_needs_the_controller_vectors(gain_file):
-    with pytest.raises(gain.DataError, match="ready"):
+    with pytest.raises(gain.DataError, match="no vector"):
         gain.main(["--system", "--data", str(gain_file)])
 
 
