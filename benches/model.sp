@@ -29,7 +29,8 @@ xdut rfin rfout mode iref en det vdd vss shred_top
 .control
 set num_threads=1
 save v(rfout) vdd#branch
-tran 12.7p 30n 0 12.7p
+* 25 points a carrier period, to the end of the window from START in shred/model.py
+tran 16.33p 22n 0 16.33p
 
 * current drawn from the board supply, IREF included
 let supply = -vdd#branch

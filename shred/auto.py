@@ -141,7 +141,7 @@ def main(argv=None):
 
     # with the detector on, because its biased sensing gate loads RFOUT more than an idle one
     calibration = model.Bench(sweep.read_template(CALIBRATION_DECK), header, netlist, folder, 1,
-                              sweep.START, sweep.CYCLES, (("detector_level", "{vdd}"),))
+                              model.START, model.CYCLES, (("detector_level", "{vdd}"),))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(crossing, run, calibration, template, header, netlist, folder) for run in (UP, DOWN)]
         up, down = [future.result() for future in futures]

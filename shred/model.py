@@ -27,6 +27,12 @@ LEVELS = {
 USE = {"low": (0.7, -25.0, -10.0), "high": (0.3, -10.0, 5.0)}
 GRID = 301
 
+# near compression the output still drifts by about 0.006 dB/ns 20 ns after the
+# tone's turn-on, so the window is short and centred at 19.5 ns like the mean from
+# 9.5 to 29.5 ns, and model.sp stops at its end
+START = 17.05e-9
+CYCLES = 12
+
 LOW_HELD_OUT_DBM = -10.0
 
 # auto mode: the detector's thresholds at RFOUT (dBm) and the bounds of the project's rows on them
@@ -247,7 +253,7 @@ class Point:
         return self.pout_dbm - self.pin_dbm
 
 
-def measure(record, start=sweep.START, cycles=sweep.CYCLES):
+def measure(record, start=START, cycles=CYCLES):
     """Output power (dBm) and mean supply current (A) over the settled window."""
     pout = sweep.output_dbm(record, start, cycles)
     supply = record[SUPPLY]
@@ -341,8 +347,8 @@ def parse(argv):
         parser.add_argument(f"--{mode}-levels", type=float, nargs="+", default=LEVELS[mode], metavar="DBM",
                             help=f"available input power in {mode} mode ({' '.join(f'{x:g}' for x in LEVELS[mode])})")
     parser.add_argument("--deck", type=Path, default=DECK, help="deck template (%(default)s)")
-    parser.add_argument("--start", type=float, default=sweep.START, help="window start in s (%(default)g)")
-    parser.add_argument("--cycles", type=int, default=sweep.CYCLES, help="carrier periods in the window (%(default)s)")
+    parser.add_argument("--start", type=float, default=START, help="window start in s (%(default)g)")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="carrier periods in the window (%(default)s)")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once (%(default)s)")
     return parser.parse_args(argv)
 

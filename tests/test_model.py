@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from conftest import install_ngspice as fake_ngspice
 
-from shred import CompressionError, DataError, MeasureError, SimulationError, WindowError, model, waveform
+from shred import CompressionError, DataError, MeasureError, SimulationError, WindowError, model, sweep, waveform
 
 HIGH = model.Rapp(g0=10 ** (12.5 / 20), a_sat=float(model.amplitude(13.0)), p=1.5)
 LOW = model.Rapp(g0=10 ** (-1.5 / 20), a_sat=float(model.amplitude(0.0)), p=0.9)
@@ -252,3 +252,11 @@ def test_compression_at_a_level():
     assert model.compression_db(curve, float(model.dbm(curve.output(a1)))) == pytest.approx(1.0, abs=1e-6)
     with pytest.raises(model.MeasureError):
         model.compression_db(curve, 1.0)
+
+
+def test_model_deck_stops_at_the_end_of_its_window():
+    tran = next(line.split() for line in model.DECK.read_text().splitlines() if line.startswith("tran "))
+    step, stop = (float(text.rstrip("pn")) * (1e-12 if text.endswith("p") else 1e-9) for text in tran[1:3])
+    window_end = model.START + model.CYCLES / sweep.FREQUENCY
+    assert window_end <= stop < window_end + 0.5e-9
+    assert step * sweep.FREQUENCY == pytest.approx(1 / 25, rel=1e-3)
