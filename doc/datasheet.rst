@@ -861,6 +861,448 @@ Output network
 
 The coil is not part of the core. The figures assume 2.35 nH with a Q of 10 at 2.45 GHz and 0.3 ohm of winding resistance, with the series capacitor, the damping arm and the detector's tap on chip. Any further capacitance at RFOUT retunes the match by about 2 dB/pF of high-mode gain.
 
+Characterisation runs
+---------------------
+
+The runs below are longer sweeps and comparisons made outside the sign-off run. Each names the run that gave it.
+
+IREF range
+~~~~~~~~~~
+
+``make iref`` runs the gain and idle benches at tt with IREF at the ends of the datasheet's range, extracted array, detector on in idle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IREF (uA)
+     - Gain, high mode (dB)
+     - Gain, low mode (dB)
+     - Step (dB)
+     - DC power, high mode (mW)
+     - Low-mode current (%)
+     - M1 idle margin (V)
+   * - 45
+     - 12.59
+     - −1.00
+     - 13.59
+     - 29.2
+     - 24.6
+     - 0.499
+   * - 50 (sign-off run)
+     - 12.92
+     - −0.65
+     - 13.57
+     - 32.3
+     - 24.5
+     - 0.480
+   * - 55
+     - 13.19
+     - −0.35
+     - 13.54
+     - 35.4
+     - 24.4
+     - 0.462
+
+
+The step moves by 0.05 dB over the range. At 55 uA the DC power with the detector on is 35.4 mW, over the 35 mW that the specification sets at typical conditions (50 uA), and ``make iref`` reports that row as missed there. The figures come from ``make iref`` on commit 522207e.
+
+Drawn against schematic
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row of ``signoff/shred.toml`` at every corner, on the schematic of every block and on the six drawn blocks extracted. The schematic figures come from ``signoff sim signoff/shred.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --schematic`` on commit 4d2fd1e, and for the buffer and the detector on commit e3976ca, whose folded resistors are listed as drawn (the buffer's pull-down 99.5 instead of 96.6 kohm, the detector's unchanged). Mismatch was not run on the schematic. The extracted figures come from the sign-off run of commits 049e7d7 and 8f0ad17 (CI on clean clones), where a row bounded at fewer corners gives the bench's printed figure at the others (in parentheses).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - View
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Power gain, high mode (dB)
+     - schematic
+     - 12.75
+     - 10.63
+     - 13.65
+     - 13.40
+   * - 
+     - extracted
+     - 12.86
+     - 10.78
+     - 13.49
+     - 13.77
+   * - Gain step (dB)
+     - schematic
+     - 13.60
+     - 13.67
+     - 13.55
+     - 13.67
+   * - 
+     - extracted
+     - 13.55
+     - 13.59
+     - 13.60
+     - 13.45
+   * - Low-mode quiescent current (%)
+     - schematic
+     - 24.5
+     - 24.6
+     - 24.8
+     - 24.7
+   * - 
+     - extracted
+     - 24.5
+     - 24.8
+     - 25.1
+     - 24.4
+   * - DC power, high mode (mW)
+     - schematic
+     - 31.8
+     - 29.1
+     - 28.8
+     - 34.3
+   * - 
+     - extracted
+     - 31.8
+     - (28.0)
+     - (27.4)
+     - (36.2)
+   * - Whole circuit, gain step (dB)
+     - schematic
+     - 13.62
+     - 13.63
+     - 13.54
+     - 13.74
+   * - 
+     - extracted
+     - 13.56
+     - 13.57
+     - 13.60
+     - 13.49
+   * - Bias settled (us)
+     - schematic
+     - 1.104
+     - 1.067
+     - 1.141
+     - 1.069
+   * - 
+     - extracted
+     - 1.112
+     - 1.073
+     - 1.151
+     - 1.075
+   * - Buffer output impedance (ohm)
+     - schematic
+     - 3.92
+     - 4.39
+     - 2.30
+     - 3.08
+   * - 
+     - extracted
+     - 4.86
+     - 5.45
+     - 2.89
+     - 3.85
+   * - Buffer phase margin (deg)
+     - schematic
+     - 59.9
+     - 55.9
+     - 56.5
+     - 60.8
+   * - 
+     - extracted
+     - 64.0
+     - 60.2
+     - 61.5
+     - 63.7
+   * - Output P1dB (dBm, model)
+     - schematic
+     - +9.13
+     - +6.61
+     - +7.93
+     - +10.33
+   * - 
+     - extracted
+     - +8.72
+     - +6.65
+     - +7.79
+     - +9.61
+   * - Efficiency ratio (model)
+     - schematic
+     - 2.117
+     - 2.117
+     - 2.112
+     - 2.110
+   * - 
+     - extracted
+     - 2.119
+     - 2.112
+     - 2.104
+     - 2.123
+   * - Model error, high mode (dB)
+     - schematic
+     - 0.024
+     - 0.023
+     - 0.038
+     - 0.017
+   * - 
+     - extracted
+     - 0.005
+     - 0.026
+     - 0.033
+     - 0.020
+   * - Model error, low mode (dB)
+     - schematic
+     - 0.009
+     - 0.010
+     - 0.012
+     - 0.016
+   * - 
+     - extracted
+     - 0.008
+     - 0.012
+     - 0.010
+     - 0.012
+   * - IMD3 (dBc, model, stretch)
+     - schematic
+     - −38.5
+     - −37.8
+     - −38.2
+     - −38.3
+   * - 
+     - extracted
+     - −38.2
+     - −38.0
+     - −38.2
+     - −37.8
+   * - Input S11 (dB, stretch at tt)
+     - schematic
+     - −11.9
+     - −11.3
+     - −12.2
+     - −10.8
+   * - 
+     - extracted
+     - −10.7
+     - (−10.3)
+     - (−10.8)
+     - (−10.0)
+   * - Auto run, MODE changes
+     - schematic
+     - 2
+     - 2
+     -  
+     -  
+   * - 
+     - extracted
+     - 2
+     - 2
+     -  
+     -  
+   * - Auto run, delay (us)
+     - schematic
+     - 0.366
+     - 0.366
+     -  
+     -  
+   * - 
+     - extracted
+     - 0.366
+     - 0.366
+     -  
+     -  
+   * - M1 idle margin (V)
+     - schematic
+     - 0.483
+     - 0.262
+     - 0.268
+     - 0.707
+   * - 
+     - extracted
+     - (0.483)
+     - 0.267
+     - 0.272
+     - (0.702)
+   * - Mode settling (ns)
+     - schematic
+     - 143
+     - 107
+     - 160
+     - 118
+   * - 
+     - extracted
+     - 149
+     - 115
+     - 166
+     - 124
+   * - P_up (dBm)
+     - schematic
+     - −9.57
+     - −10.68
+     - −9.12
+     - −10.79
+   * - 
+     - extracted
+     - −9.22
+     - −10.16
+     - −8.64
+     - −10.53
+   * - P_dn (dBm)
+     - schematic
+     - −11.51
+     - −12.62
+     - −11.09
+     - −12.73
+   * - 
+     - extracted
+     - −11.12
+     - −11.98
+     - −10.61
+     - −12.43
+   * - Hysteresis (dB)
+     - schematic
+     - 1.94
+     - 1.94
+     - 1.97
+     - 1.94
+   * - 
+     - extracted
+     - 1.91
+     - 1.81
+     - 1.97
+     - 1.91
+   * - DET with no carrier
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 
+     - extracted
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Least μ, 0.1 to 10 GHz
+     - schematic
+     - 1.012
+     - 1.013
+     - 1.011
+     - 1.013
+   * - 
+     - extracted
+     - 1.011
+     - 1.012
+     - 1.011
+     - 1.012
+   * - Overdrive margin (V)
+     - schematic
+     - 0.616
+     - 0.615
+     - 0.514
+     - 0.681
+   * - 
+     - extracted
+     - 0.638
+     - 0.635
+     - 0.537
+     - 0.705
+
+
+The drawn input network costs 0.8 to 1.5 dB of S11, mostly its wiring on RFIN and on the gate nodes. The drawn buffer has 1 to 1.5 ohm more output impedance and 4 to 5 degrees more phase margin than its schematic, because its wiring lowers the loop's crossover from 474 to 347 MHz at tt. The drawn detector's thresholds sit 0.3 to 0.6 dB higher (design failures document). High-mode gain reads 0.11 to 0.37 dB higher at tt, ss_hot and ff_cold and 0.16 dB lower at ss_cold, and the step moves by −0.22 to +0.05 dB.
+
+With the bias block, the buffer and the detector as Magic lists them, one device a finger, the same benches at tt (``signoff sim signoff/shred.toml BENCH --corner tt --samples 0`` on the circuits of commit 049e7d7 before ``make joined`` existed) gave high-mode gain 13.01 dB, step 13.54 dB, S11 −10.72 dB, μ 1.008 (at 10 GHz in high mode), buffer phase margin 64.0 degrees and output impedance 4.86 ohm, M1 margin 0.483 V, overdrive margin 0.638 V, P_up −9.20 dBm and P_dn −11.08 dBm. Gain is 0.15 dB higher and μ 0.003 lower than with the fingers joined, and the other figures agree within 0.05 dB, 0.1 degree, 0.01 ohm or 1 mV. Each drawn block's own configuration judges its row on the netlist as Magic lists it.
+
+Compression
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - At the 1 dB point (`make compress`, extracted)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Output power (dBm)
+     - +9.53
+     - +6.97
+     - +8.16
+     - +10.48
+   * - Available input power (dBm)
+     - −2.24
+     - −2.64
+     - −4.29
+     - −2.27
+   * - Small-signal gain at −25 dBm (dB)
+     - 12.77
+     - 10.61
+     - 13.45
+     - 13.74
+   * - Least Vds − Vdsat of M1 over a carrier cycle (V)
+     - 0.156
+     - 0.019
+     - 0.054
+     - 0.358
+   * - Least Vds − Vdsat of M2 over a carrier cycle (V)
+     - 0.017
+     - 0.163
+     - 0.212
+     - −0.035
+
+
+At the 1.62 V corners M1 is closest to its saturation edge at the 1 dB point, while at tt and ff_cold M2 reaches its knee first. Holding CASC at VDD moved the balance from M1 alone, which had limited P1dB to +3.2 dBm at ss_hot and +4.7 dBm at ss_cold on the earlier schematic, to both devices.
+
+Mismatch and ground
+~~~~~~~~~~~~~~~~~~~
+
+With 200 fixed-seed mismatch samples at tt on the extracted array (``make mismatch JOBS=4``, commit 251b418), the step lies between 13.54 and 13.73 dB, with a standard deviation of 0.038 dB. This run was not repeated with the present match, where the 12 samples of the sign-off run at tt give 13.54 to 13.63 dB.
+
+The step moves with the impedance shared by all segments, and the stability factor with the VSS return. ``make ground`` runs the S-parameters on the extracted array of commit 522207e, with the present match, and prints S21 high minus S21 low (s21_step_db) and the least stability factor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VSS return (nH)
+     - 0
+     - 0.05
+     - 0.075
+     - 0.09
+     - 0.1
+     - 0.2
+   * - Step at tt (dB)
+     - 13.48
+     - 13.57
+     - 13.60
+     - 13.61
+     - 13.62
+     - 13.68
+   * - Least μ at tt
+     - 1.012
+     - 1.012
+     - 1.012
+     - 1.003
+     - 0.995
+     - 0.901
+   * - Step at ss_cold (dB)
+     - 13.56
+     - 13.61
+     - 13.62
+     - 13.63
+     - 13.63
+     - 13.65
+   * - Least μ at ss_cold
+     - 1.011
+     - 1.011
+     - 1.011
+     - 0.999
+     - 0.990
+     - 0.892
+
+
+Past 0.075 nH the least factor moves from 0.1 GHz to 1.5 to 1.9 GHz in high mode, where the shared return closes a loop with the supply network's resonance, so the VSS return must stay at or under 0.075 nH (design failures document). Against the shared source resistance at tt the step is 13.61, 13.58, 13.55, 13.45, 13.29 and 12.99 dB for 0, 0.05, 0.1, 0.25, 0.5 and 1 ohm, and the stability factor does not move. The design's 0.07 ohm therefore costs 0.05 dB, within the 0.1 dB budget.
+
 Not covered
 -----------
 

@@ -203,3 +203,50 @@ The plan for auto mode, for drawing the remaining blocks and for the stability a
      - medium
      - The limits apply to the devices whose terminals the carrier drives (M1, M2, the gate switches and the detector's sensing device), and the on-chip VDD peak is printed as its own figure.
      - overdrive bench at every corner, row overdrive_margin_v and figure vdd_peak_v
+
+Sixth review
+------------
+
+The as-built design at its last sign-off was run against cases that the project had not run: the stability factor against the VSS return from 0.05 to 0.5 nH at five corners, the detector's thresholds from slow ramps at eight corners, 30 seeds and both ends of IREF, and the controller with directed cases of its own. The plan for the package, the detector's hot corners, CI time and the drawn macro was then read against the specification, the netlists and the sign-off tool's manual.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 1
+     - The stage is stable only up to a VSS return of about 0.075 nH, which no package gives. In high mode at tt the least of μ and μ′ is 0.92, 0.26 and 0.03 at 0.1, 0.2 and 0.3 nH, near 1.5 GHz, and a separate return for the input network made it worse.
+     - high
+     - Not built yet. The stage is to be designed for 0.25 nH and 0.05 ohm on VSS with 0.5 and 1.5 nH on VDD, damped where the loop has gain below the band.
+     - today only `make ground`, which shows the limit of 0.075 nH
+   * - 2
+     - μ from an AC run holds for every passive load only if the stage between 50 ohm ports has no right-half-plane pole, and a ring-down printed at two corners would leave ff_cold unjudged, where μ above 1 GHz is least.
+     - medium
+     - Not built yet. The RF amplitude at RFOUT 500 ns after each mode edge, with no drive, is to be a row at every corner in the package.
+     - nothing yet
+   * - 3
+     - Both thresholds are highest at 85 °C with res high, a corner that the locked set lacks. Slow ramps there put P_up at −8.06 to −8.33 dBm and P_dn at −10.11 to −10.45 dBm before mismatch, and 30 seeds at 1.62 V reach −7.90 and −9.89 dBm, outside both rows.
+     - high
+     - Not built yet. The detector's configuration has the four locked corners only. It is to get hot, res-high corners at both supplies and a span budget with 0.3 dB to spare, met by a smaller spread rather than by re-centring.
+     - today `signoff/shred_detect.toml` and the detect bench at the four locked corners
+   * - 4
+     - The detector reads RFOUT against the on-chip VSS while the load returns to the board. At 0.25 nH the return currents put up to about 15 mV on VSS against 100 mV at RFOUT, which moves a threshold by about ±1.2 dB.
+     - medium
+     - Not built yet. The thresholds are to be taken also from a whole-circuit ramp through each threshold in the package.
+     - nothing yet; the auto bench meets the whole circuit with the benches' 0.05 nH return
+   * - 5
+     - CI took 59 minutes on 8 cores, with about 6.5 hours of runs for the rows and 1.3 for the faults, and the coming rows add about 1.5 hours. On 2 cores CI would pass its limit of 120 minutes.
+     - high
+     - Each bench simulates only what it judges: the gain bench in two 15.3 ns runs from each mode's own operating point, the system run with its tone only around each completion, the model's runs to the end of a 12-period window, the detector's searches steered to the cell that bisection ends on, 25 points a carrier cycle in the gain, model, mode and overdrive benches, the auto bench in two runs, and every configuration solving with KLU. `.ci/run` prints the sum of the runs' times for each bench.
+     - the run-time sums that `.ci/run` prints, and the bench table of the README
+   * - 6
+     - In a drawn macro the lumped source resistors and the bias loop's break cannot stay. LVS refuses ideal resistors, a capacitance-only extraction joins S1 to S5, SR and VSS into one net, and a strap between LOOPA and LOOPB leaves the bias bench nothing to open.
+     - high
+     - Not built yet (`shred_macro` in `signoff/pending`). The source nodes, the replica's source, LOOPA and LOOPB are to be macro pins, joined in shred_top through the computed resistors.
+     - nothing yet
+
+Found sound in the same review: μ and μ′ cross 1 together, so a row on μ alone is enough. The detector's chatter at each crossing lasts under 20 ns, at most one 31.25 ns sample, which the debounce absorbs. The hysteresis at the hot corners is 2.05 to 2.16 dB, the slow-ramp thresholds at tt agree with the detect bench's 90 ns probes within 0.12 dB, and the controller passed twelve directed cases.

@@ -191,3 +191,20 @@ Auto run past the sign-off tool's time-out
 ------------------------------------------
 
 In CI on commit 56d4d1a both auto rows failed: at tt and at ss_hot the auto run had not finished after the sign-off tool's 30 minutes (its time-out times the configuration's patience of 3), where the same run had taken 25.8 min in a clean clone on this machine. The run was one whole-circuit transient from reset with two bursts, 1.7 us of carrier at 17 to 22 steps a carrier period and about 18 ms a step. Lowering the step count was no help, because the carrier already ran at fewer than 25 points a period under the default truncation control. The bench now makes one run for each threshold crossing, at once: the up run from reset in auto, and the down run in manual high mode that enters auto at 1.5 us and holds high mode there without carrier until its burst. At tt the two take 15 and 11 min of CPU and the bench 17 min of wall time, with the same count of changes, the same rise delay and burst levels within 0.01 dB; the fall's delay reads 0.366 us against 0.347 us, because its burst now starts at another phase of the clock.
+
+In the CI run on commit 1bd34ea the two auto runs of each corner, started at once, took 25.6 min of wall time against 25.8 min for the single run before, because the sign-off run had more runs going than the machine had cores, and the extra runs slowed the system bench past the same time-out at every corner. With more runs than cores, wall time follows the CPU time of the whole sign-off run, so the benches had to become cheaper, not more parallel (Sign-off run time).
+
+Sign-off run time
+-----------------
+
+The CI run on commit 1bd34ea summed 7.9 hours of run time for the rows and 0.53 for the faults, read from the sign-off tool's run folders, against an aim of 4 hours in all. The largest parts were 52 gain runs (2.6 h), the detector's runs in both configurations (1.9 h), the two auto runs (0.85 h), the model with its fault (0.87 h), the mode bench (0.67 h) and the system runs, which passed the time-out. Each bench now simulates only what it judges (Testbenches in the README). Every configuration also solves with KLU instead of the default sparse solver, which gave the same waveforms to 1 nV and the same figures to the last printed digit, at 288 s of wall time for the mode bench at tt against 508 s under the same load, and 9 % less CPU time for the auto bench.
+
+Low-mode gain read before the output had settled
+------------------------------------------------
+
+The gain bench used to read low mode from 100 ns, 70 ns after MODE fell in the same run. Held in low mode from its own operating point the output is flat within 0.0003 dB from 5 ns to 1.4 us, while after a mode edge it dips by about 0.02 dB and takes microseconds to come back, inside the mode bench's 0.05 dB band. The old bench therefore read low-mode gain 0.012 to 0.014 dB low. The two-run bench reads it from the settled operating point, so the step moved by −0.015 to +0.009 dB at the four corners and by up to −0.021 dB in the drawn blocks' configurations, where about 0.010 dB of it is the step from 32 to 25 points a cycle.
+
+Detector search stop lost on reset
+----------------------------------
+
+In the faster detector bench, a `stop when` condition set before `reset` was dropped without a message, because reset reloads the circuit, and the step runs went on to their full length. The condition is now set after each reset, and a test checks the deck for it. A `stop when time > X` also puts a timestep breakpoint at X, which moves fall_ns by 0.07 to 0.48 ns.

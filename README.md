@@ -94,78 +94,19 @@ With the thresholds at the limits of their rows, the model's average efficiency 
 
 The plots are made by `make plots` (generator `doc/plots.py`) from the run folders of the sign-off run above. The picture of the drawn blocks is under Layout.
 
-### IREF range
+## Set-up
 
-`make iref` runs the gain and idle benches at tt with IREF at the ends of the datasheet's range, extracted array, detector on in idle.
+On a fresh machine with the tools listed under Tools, this draws the blocks, joins the fingers of the extracted bias blocks and detector, builds the controller for d_cosim and runs every bench once at typical:
 
-| IREF (uA) | Gain, high mode (dB) | Gain, low mode (dB) | Step (dB) | DC power, high mode (mW) | Low-mode current (%) | M1 idle margin (V) |
-|---|---|---|---|---|---|---|
-| 45 | 12.59 | −1.00 | 13.59 | 29.2 | 24.6 | 0.499 |
-| 50 (sign-off run) | 12.92 | −0.65 | 13.57 | 32.3 | 24.5 | 0.480 |
-| 55 | 13.19 | −0.35 | 13.54 | 35.4 | 24.4 | 0.462 |
+    python3 -m pip install -r requirements.txt && make typical
 
-The step moves by 0.05 dB over the range. At 55 uA the DC power with the detector on is 35.4 mW, over the 35 mW that the specification sets at typical conditions (50 uA), and `make iref` reports that row as missed there. The figures come from `make iref` on commit 522207e.
+and this passes the tests:
 
-### Cost of layout
+    python3 -m pip install -r requirements.txt && python3 -m pytest -q tests
 
-Every row of `signoff/shred.toml` at every corner, on the schematic of every block and on the six drawn blocks extracted. The schematic figures come from `signoff sim signoff/shred.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --schematic` on commit 4d2fd1e, and for the buffer and the detector on commit e3976ca, whose folded resistors are listed as drawn (the buffer's pull-down 99.5 instead of 96.6 kohm, the detector's unchanged). Mismatch was not run on the schematic. The extracted figures come from the sign-off run above, where a row bounded at fewer corners gives the bench's printed figure at the others (in parentheses).
+Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
-| Row | View | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Power gain, high mode (dB) | schematic | 12.75 | 10.63 | 13.65 | 13.40 |
-| | extracted | 12.86 | 10.78 | 13.49 | 13.77 |
-| Gain step (dB) | schematic | 13.60 | 13.67 | 13.55 | 13.67 |
-| | extracted | 13.55 | 13.59 | 13.60 | 13.45 |
-| Low-mode quiescent current (%) | schematic | 24.5 | 24.6 | 24.8 | 24.7 |
-| | extracted | 24.5 | 24.8 | 25.1 | 24.4 |
-| DC power, high mode (mW) | schematic | 31.8 | 29.1 | 28.8 | 34.3 |
-| | extracted | 31.8 | (28.0) | (27.4) | (36.2) |
-| Whole circuit, gain step (dB) | schematic | 13.62 | 13.63 | 13.54 | 13.74 |
-| | extracted | 13.56 | 13.57 | 13.60 | 13.49 |
-| Bias settled (us) | schematic | 1.104 | 1.067 | 1.141 | 1.069 |
-| | extracted | 1.112 | 1.073 | 1.151 | 1.075 |
-| Buffer output impedance (ohm) | schematic | 3.92 | 4.39 | 2.30 | 3.08 |
-| | extracted | 4.86 | 5.45 | 2.89 | 3.85 |
-| Buffer phase margin (deg) | schematic | 59.9 | 55.9 | 56.5 | 60.8 |
-| | extracted | 64.0 | 60.2 | 61.5 | 63.7 |
-| Output P1dB (dBm, model) | schematic | +9.13 | +6.61 | +7.93 | +10.33 |
-| | extracted | +8.72 | +6.65 | +7.79 | +9.61 |
-| Efficiency ratio (model) | schematic | 2.117 | 2.117 | 2.112 | 2.110 |
-| | extracted | 2.119 | 2.112 | 2.104 | 2.123 |
-| Model error, high mode (dB) | schematic | 0.024 | 0.023 | 0.038 | 0.017 |
-| | extracted | 0.005 | 0.026 | 0.033 | 0.020 |
-| Model error, low mode (dB) | schematic | 0.009 | 0.010 | 0.012 | 0.016 |
-| | extracted | 0.008 | 0.012 | 0.010 | 0.012 |
-| IMD3 (dBc, model, stretch) | schematic | −38.5 | −37.8 | −38.2 | −38.3 |
-| | extracted | −38.2 | −38.0 | −38.2 | −37.8 |
-| Input S11 (dB, stretch at tt) | schematic | −11.9 | −11.3 | −12.2 | −10.8 |
-| | extracted | −10.7 | (−10.3) | (−10.8) | (−10.0) |
-| Auto run, MODE changes | schematic | 2 | 2 | | |
-| | extracted | 2 | 2 | | |
-| Auto run, delay (us) | schematic | 0.366 | 0.366 | | |
-| | extracted | 0.366 | 0.366 | | |
-| M1 idle margin (V) | schematic | 0.483 | 0.262 | 0.268 | 0.707 |
-| | extracted | (0.483) | 0.267 | 0.272 | (0.702) |
-| Mode settling (ns) | schematic | 143 | 107 | 160 | 118 |
-| | extracted | 149 | 115 | 166 | 124 |
-| P_up (dBm) | schematic | −9.57 | −10.68 | −9.12 | −10.79 |
-| | extracted | −9.22 | −10.16 | −8.64 | −10.53 |
-| P_dn (dBm) | schematic | −11.51 | −12.62 | −11.09 | −12.73 |
-| | extracted | −11.12 | −11.98 | −10.61 | −12.43 |
-| Hysteresis (dB) | schematic | 1.94 | 1.94 | 1.97 | 1.94 |
-| | extracted | 1.91 | 1.81 | 1.97 | 1.91 |
-| DET with no carrier | schematic | 0 | 0 | 0 | 0 |
-| | extracted | 0 | 0 | 0 | 0 |
-| Least μ, 0.1 to 10 GHz | schematic | 1.012 | 1.013 | 1.011 | 1.013 |
-| | extracted | 1.011 | 1.012 | 1.011 | 1.012 |
-| Overdrive margin (V) | schematic | 0.616 | 0.615 | 0.514 | 0.681 |
-| | extracted | 0.638 | 0.635 | 0.537 | 0.705 |
-
-The drawn input network costs 0.8 to 1.5 dB of S11, mostly its wiring on RFIN and on the gate nodes. The drawn buffer has 1 to 1.5 ohm more output impedance and 4 to 5 degrees more phase margin than its schematic, because its wiring lowers the loop's crossover from 474 to 347 MHz at tt. The drawn detector's thresholds sit 0.3 to 0.6 dB higher (design failures document). High-mode gain reads 0.11 to 0.37 dB higher at tt, ss_hot and ff_cold and 0.16 dB lower at ss_cold, and the step moves by −0.22 to +0.05 dB.
-
-With the bias block, the buffer and the detector as Magic lists them, one device a finger, the same benches at tt (`signoff sim signoff/shred.toml BENCH --corner tt --samples 0` on the circuits of commit 049e7d7 before `make joined` existed) gave high-mode gain 13.01 dB, step 13.54 dB, S11 −10.72 dB, μ 1.008 (at 10 GHz in high mode), buffer phase margin 64.0 degrees and output impedance 4.86 ohm, M1 margin 0.483 V, overdrive margin 0.638 V, P_up −9.20 dBm and P_dn −11.08 dBm. Gain is 0.15 dB higher and μ 0.003 lower than with the fingers joined, and the other figures agree within 0.05 dB, 0.1 degree, 0.01 ohm or 1 mV. Each drawn block's own configuration judges its row on the netlist as Magic lists it.
-
-### Drawn blocks
+## Drawn blocks
 
 Each drawn block's configuration, `signoff/CELL.toml`, runs DRC in KLayout and Magic, LVS and extraction on the block alone and its one row on its extraction, with the other blocks as schematic. The locked rows come from the specification's limits files; the detector's rows are the project's own. All six ended in SIGNOFF PASS in the CI run above.
 
@@ -179,34 +120,7 @@ Each drawn block's configuration, `signoff/CELL.toml`, runs DRC in KLayout and M
 | shred_detect | detect_up_dbm (dBm) | −12 to −8 | −9.20 | −10.12 | −8.63 | −10.51 |
 | shred_detect | detect_down_dbm (dBm) | −14 to −10 | −11.08 | −11.93 | −10.57 | −12.42 |
 
-### Compression
-
-| At the 1 dB point (`make compress`, extracted) | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| Output power (dBm) | +9.53 | +6.97 | +8.16 | +10.48 |
-| Available input power (dBm) | −2.24 | −2.64 | −4.29 | −2.27 |
-| Small-signal gain at −25 dBm (dB) | 12.77 | 10.61 | 13.45 | 13.74 |
-| Least Vds − Vdsat of M1 over a carrier cycle (V) | 0.156 | 0.019 | 0.054 | 0.358 |
-| Least Vds − Vdsat of M2 over a carrier cycle (V) | 0.017 | 0.163 | 0.212 | −0.035 |
-
-At the 1.62 V corners M1 is closest to its saturation edge at the 1 dB point, while at tt and ff_cold M2 reaches its knee first. Holding CASC at VDD moved the balance from M1 alone, which had limited P1dB to +3.2 dBm at ss_hot and +4.7 dBm at ss_cold on the earlier schematic, to both devices.
-
-### Mismatch and ground
-
-With 200 fixed-seed mismatch samples at tt on the extracted array (`make mismatch JOBS=4`, commit 251b418), the step lies between 13.54 and 13.73 dB, with a standard deviation of 0.038 dB. This run was not repeated with the present match, where the 12 samples of the sign-off run at tt give 13.54 to 13.63 dB.
-
-The step moves with the impedance shared by all segments, and the stability factor with the VSS return. `make ground` runs the S-parameters on the extracted array of commit 522207e, with the present match, and prints S21 high minus S21 low (s21_step_db) and the least stability factor.
-
-| VSS return (nH) | 0 | 0.05 | 0.075 | 0.09 | 0.1 | 0.2 |
-|---|---|---|---|---|---|---|
-| Step at tt (dB) | 13.48 | 13.57 | 13.60 | 13.61 | 13.62 | 13.68 |
-| Least μ at tt | 1.012 | 1.012 | 1.012 | 1.003 | 0.995 | 0.901 |
-| Step at ss_cold (dB) | 13.56 | 13.61 | 13.62 | 13.63 | 13.63 | 13.65 |
-| Least μ at ss_cold | 1.011 | 1.011 | 1.011 | 0.999 | 0.990 | 0.892 |
-
-Past 0.075 nH the least factor moves from 0.1 GHz to 1.5 to 1.9 GHz in high mode, where the shared return closes a loop with the supply network's resonance, so the VSS return must stay at or under 0.075 nH (design failures document). Against the shared source resistance at tt the step is 13.61, 13.58, 13.55, 13.45, 13.29 and 12.99 dB for 0, 0.05, 0.1, 0.25, 0.5 and 1 ohm, and the stability factor does not move. The design's 0.07 ohm therefore costs 0.05 dB, within the 0.1 dB budget.
-
-### Crossed corners
+## Crossed corners
 
 The locked corners pair slow process with low supply and fast process with high supply. `make crossed` runs the idle, sparam, bias, startup, mode and model benches, which are the shortest benches of each analog block plus the stability factor, the mode change and the model, at ten crossings inside the specification's ranges (`benches/crossed.toml`): slow and cold at high supply, fast and hot at low supply, the NMOS and PMOS split corners, and the kit's passives taken against the transistors. The figures below come from `make crossed` on commit 522207e, extracted array, other blocks schematic, detector on in the idle bench.
 
@@ -337,17 +251,17 @@ Each bench is a plain ngspice deck in `benches/`. The Python package `shred/` re
 
 | Bench | Analysis | Figures | CPU at tt, extracted |
 |---|---|---|---|
-| gain | transient, −25 dBm tone, high mode then low mode, two 49-cycle windows, FFT | gain_high_db, gain_low_db, step_db | 40 s |
+| gain | two transients in one session, each from its own mode's operating point with MODE held, −25 dBm tone, 15.3 ns at 25 points a carrier cycle, a 25-cycle window from 5 ns, FFT | gain_high_db, gain_low_db, step_db |
 | sparam | AC 0.1 to 10 GHz in both modes, each port driven in turn, 397 points | s11_db, s21_high_db, s21_step_db, stability_mu (least Edwards–Sinsky factor, worse mode), s22_db, s12_db, S21 high and the step at 2.400 and 2.4835 GHz | 6 s |
 | idle | transient with no drive in each mode, operating point for headroom | p_dc_high_mw, iq_ratio_pct, headroom_m1_v; also casc_drop_v and headroom_m2_v | 6 s |
 | bias | AC, Tian probe between LOOPA and LOOPB, Zout with the loop closed, both modes | zout_ohm, loop_pm_deg | 3.6 s |
 | startup | transient, VDD and IREF ramp in 1 us, then the VDD ramp alone | settle_us, bias_no_iref_v | 9.8 s |
-| mode | transient, −25 dBm tone, MODE falls at 10 ns and rises at 210 ns, amplitude of every carrier period | settle_ns, settle_fall_ns, settle_rise_ns | 175 s |
+| mode | transient, −25 dBm tone, MODE falls at 10 ns and rises at 210 ns, 25 points a carrier cycle, amplitude of every carrier period | settle_ns, settle_fall_ns, settle_rise_ns |
 | system | transient from a supply ramp with shred_ctrl in d_cosim (Icarus), requests low, high, low, −10 dBm tone from 2 us, 49-cycle windows from each completion | step_db, gain_high_db, gain_low_db, gain_low_first_db, ready_*_us | 512 s |
 | model | command, six levels in each mode and one held-out level in each, fit and evaluation | p1db_dbm, eff_ratio, gain_error_high_db, gain_error_low_db, imd3_dbc, the fitted parameters, compression_low_up_db (low mode at P_up + 2 dB), eff_ratio_auto_early and eff_ratio_auto_late (mode boundary at −14 and −8 dBm) | 190 to 300 s (14 runs) |
-| overdrive | transient, high mode, +5 dBm available, RFOUT into 50 ohm and into 3 : 1 VSWR at 0, 90, 180 and 270 degrees, 4 carrier cycles after 30 ns each | overdrive_margin_v (least over every load, device and terminal pair), the least for each load, vdd_peak_v | 60 s |
-| detect | command, one ngspice session on shred_detect and shred_bias with RFOUT driven from 25 ohm: no carrier in each mode and with EN low, an 8-step bisection of each threshold with 90 ns probes, steps from 1 dB under to 1 dB over each threshold, a burst start and the enable | up_dbm, down_dbm, hyst_db, det_idle, idd_on_ua, idd_off_ua, rise_ns, fall_ns, burst_ns, enable_ns, enable_idle_ns, tap_ff | 60 s |
-| auto | command, two runs at once, each a calibration tone in its mode with the detector on and then the whole circuit with shred_ctrl in d_cosim: the up run in auto from reset with a burst 2 dB over P_up in low mode, the down run in manual high mode, auto from 1.5 us and a burst 2 dB under P_dn | changes (both runs), delay_up_us, delay_down_us, delay_us, the burst levels at RFOUT | 15 min (up) and 11 min (down) of CPU at tt, 17 min wall time |
+| overdrive | transient, high mode, +5 dBm available, RFOUT into 50 ohm and into 3 : 1 VSWR at 0, 90, 180 and 270 degrees, 4 carrier cycles after 30 ns each, 25 points a carrier cycle | overdrive_margin_v (least over every load, device and terminal pair), the least for each load, vdd_peak_v |
+| detect | command, one ngspice session on shred_detect and shred_bias with RFOUT driven from 25 ohm: no carrier in each mode and with EN low, a search of each threshold on a 256-point grid over 8 dB with 90 ns probes (two bisection steps, then probes steered by RD − SD towards the grid cell that bisection ends on), steps from 1 dB under to 1 dB over each threshold, a burst start and the enable, each stopped once DET crosses half | up_dbm, down_dbm, hyst_db, det_idle, idd_on_ua, idd_off_ua, rise_ns, fall_ns, burst_ns, enable_ns, enable_idle_ns, tap_ff |
+| auto | command, two runs at once, each a calibration tone in its mode with the detector on and then the whole circuit with shred_ctrl in d_cosim: the up run in auto from reset with a burst 2 dB over P_up in low mode, the down run in manual high mode, auto from 1.5 us and a burst 2 dB under P_dn | changes (both runs), delay_up_us, delay_down_us, delay_us, the burst levels at RFOUT |
 | gain in each drawn block's configuration | the gain bench (`benches/gain.inc`) around the drawn block, every other block schematic: `benches/array.sp`, `input_gain.sp`, `bias_gain.sp`, `driver_gain.sp` | step_db, gain_high_db | about 1 to 2 min |
 | bias in `signoff/shred_fvf.toml` | the bias bench (`benches/bias.inc`) around the drawn buffer, `benches/fvf_bias.sp` | loop_pm_deg, zout_ohm | under 10 s |
 | detect in `signoff/shred_detect.toml` | the detect bench on the drawn detector, one device a finger, with shred_bias schematic (`--include`) | up_dbm, down_dbm | several minutes |
@@ -390,14 +304,6 @@ Three other slips were tried as the fault on a model figure and left the model's
 ## Tools
 
 The project needs ngspice 45 (with the ivlng library for d_cosim), Icarus Verilog 13 (iverilog and vvp), Magic, netgen and KLayout, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
-
-On a fresh machine, this draws the blocks, joins the fingers of the extracted bias blocks and detector, builds the controller for d_cosim and runs every bench once at typical:
-
-    python3 -m pip install -r requirements.txt && make typical
-
-and this passes the tests:
-
-    python3 -m pip install -r requirements.txt && python3 -m pytest -q tests
 
 `.ci/run` installs the packages, runs the tests, draws the blocks (`make gds`), writes the joined extractions (`make joined`), compiles the controller and runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The whole circuit runs in `signoff/shred.toml`, each drawn block on its own in `signoff/CELL.toml`. The make targets below run longer sweeps that CI does not run, and their results are recorded in this file.
 
