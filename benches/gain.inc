@@ -30,10 +30,10 @@ set wr_singlescale
 set wr_vecnames
 save v(rfout)
 
-tran 16.33p 15.3n 0 16.33p
+tran 16.33p 10n 0 16.33p
 wrdata gain_high.dat v(rfout)
 
 alter vmode dc=0
-tran 16.33p 15.3n 0 16.33p
+tran 16.33p 10n 0 16.33p
 wrdata gain_low.dat v(rfout)
 .endc

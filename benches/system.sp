@@ -51,7 +51,7 @@ ren det_en en 1k
 
 * tone on lead before each completion and off tail after it, whole periods from t = 0,
 * so that the turn-off source cancels its turn-on source exactly
-.param lead = 40n
+.param lead = 25n
 .param tail = 25n
 .param on_low_first = {floor((ready_low_first - lead) * frequency) / frequency}
 .param on_high = {floor((ready_high - lead) * frequency) / frequency}

@@ -41,7 +41,7 @@ class Bench:
 # window starts in seconds, each in its own mode's run, source power as
 # available power in dBm; the system bench takes its windows from the controller
 BENCHES = {
-    "gain": Bench(data=("gain_high.dat", "gain_low.dat"), source_dbm=-25.0, high=5e-9, low=5e-9, cycles=25),
+    "gain": Bench(data=("gain_high.dat", "gain_low.dat"), source_dbm=-25.0, high=5e-9, low=5e-9, cycles=12),
     "system": Bench(data=("system.dat",), source_dbm=-10.0, high=None, low=None),
 }
 MODES = ("high", "low")
