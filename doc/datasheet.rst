@@ -147,14 +147,14 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
    * - Power gain, high mode
      - −25 dBm available input
      - 10.78
-     - 12.86
+     - 12.85
      - 13.77
      - dB
      - ≥ 9
      - extracted, gain bench
    * - Power gain, low mode
      - −25 dBm available input
-     - −2.81
+     - −2.80
      - −0.69
      - 0.32
      - dB
@@ -162,24 +162,24 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - extracted, gain bench
    * - Gain step
      - −25 dBm available input
-     - 13.45
-     - 13.55
-     - 13.60
+     - 13.46
+     - 13.54
+     - 13.59
      - dB
      - 12.5 to 15.5
      - extracted, gain bench
    * - Gain step with mismatch
      - 12 samples a corner
-     - 13.40
+     - 13.41
      - 
-     - 13.69
+     - 13.67
      - dB
      - 12.5 to 15.5
      - extracted, gain bench
    * - Gain step, whole circuit with shred_ctrl
      - −10 dBm, from power-up
-     - 13.49
-     - 13.56
+     - 13.48
+     - 13.55
      - 13.60
      - dB
      - 12.5 to 15.5
@@ -187,16 +187,16 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
    * - Output 1 dB compression, high mode
      - 
      - +6.65
-     - +8.72
-     - +9.61
+     - +8.71
+     - +9.59
      - dBm
      - ≥ +5
      - model, model bench
    * - Input 1 dB compression, high mode
      - available power
      - −4.66
+     - −3.12
      - −3.11
-     - −3.10
      - dBm
      - 
      - model, model bench
@@ -212,7 +212,7 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - two tones, 6 dB below input P1dB
      - −38.2
      - −38.2
-     - −37.8
+     - −37.7
      - dBc
      - ≤ −30 (stretch)
      - model, model bench
@@ -242,9 +242,9 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - model, model bench
    * - Model gain error, high mode
      - at the model's input P1dB
-     - 0.005
-     - 0.005
-     - 0.033
+     - 0.004
+     - 0.004
+     - 0.032
      - dB
      - ≤ 0.5
      - model against extracted
@@ -252,7 +252,7 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - at −10 dBm output
      - 0.008
      - 0.008
-     - 0.012
+     - 0.011
      - dB
      - ≤ 0.5
      - model against extracted
@@ -725,26 +725,26 @@ The whole circuit runs auto mode in the auto bench, with shred_ctrl in d_cosim, 
      - not run
    * - MODE falls after the burst under P_dn starts (us)
      - 0.366
-     - 0.347 (one run, until 56d4d1a)
+     - 0.366
      - not run
      - not run
    * - RFOUT before the rise, low mode (dBm)
-     - −8.04
-     - −8.18
+     - −8.03
+     - −8.17
      - not run
      - not run
    * - RFOUT at the end of the burst over P_up, high mode (dBm)
-     - +5.39
+     - +5.40
      - +5.16
      - not run
      - not run
    * - RFOUT before the fall, high mode (dBm)
-     - −14.04
+     - −14.03
      - −14.01
      - not run
      - not run
    * - RFOUT at the end of the burst under P_dn, low mode (dBm)
-     - −27.62
+     - −27.61
      - −27.61
      - not run
      - not run

@@ -26,16 +26,16 @@ The mode controller shred_ctrl synchronises an asynchronous mode request to a 32
 
 ## Results
 
-Every block but the output match is drawn, and every transistor figure marked extracted comes from the whole circuit with all six drawn blocks as Magic extracts them (capacitance only) in the same run: the array, the input network and the mode driver as extracted, and the bias block, the buffer and the detector from the same extraction with each device's fingers joined as in the schematic (Layout). The detector's rows come from the detector and shred_bias alone, driven at RFOUT from 25 ohm (the match and the load in parallel), and the whole circuit meets the detector in the auto run. The model's figures come from the Python model fitted in the same run to transistor sweeps on the extracted circuit. The run is `signoff run signoff/shred.toml` in `.ci/run` on clean clones of commits 049e7d7 and 8f0ad17 with an empty HOME, which gave the same figure for every row, corner and sample. On 8f0ad17 every row was met and three of the four planted faults of that configuration were caught. The detector's tap fault failed its bench at ss_cold there (design failures document); with the longer enable record of commit 65214aa, `signoff run signoff/shred.toml --only faults` on a clean clone of that commit made every one of the four faults fail its row at every corner it ran, but its rerun of the unpatched rows had not finished when these documents were written, so that run has no verdict yet (Planted faults). The sign-off tool labels these rows "met on the schematic" because the output match and the wire estimates stay schematic netlists. The limits are the specification's, or the project's own where a row says so. Only a last line of SIGNOFF PASS is a sign-off. Each drawn block's own configuration in the same CI run also ends in SIGNOFF PASS, with DRC in KLayout and Magic, LVS, extraction and its row on that block alone (Drawn blocks below).
+Every block but the output match is drawn. Every transistor figure marked extracted comes from the whole circuit with all six drawn blocks as Magic extracts them (capacitance only), in the same run: the array, the input network and the mode driver one device a finger, and the bias block, the buffer and the detector with each device's fingers joined as in the schematic (Layout). The detector's rows come from the detector and shred_bias alone, driven at RFOUT from 25 ohm (the match and the load in parallel), and the whole circuit meets the detector in the auto run. The model's figures come from the Python model fitted in the same run to transistor sweeps on the extracted circuit. The run is `.ci/run` on a clean clone of commit 66621b1 with an empty HOME, in which every configuration ended in SIGNOFF PASS and every planted fault made its row fail. The sign-off tool labels the rows "met on the schematic" because the output match and the wire estimates stay schematic netlists. The limits are the specification's, or the project's own where a row says so. Only a last line of SIGNOFF PASS is a sign-off.
 
 | Figure | Limit | Source | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Power gain, high mode (dB) | at least 9 | extracted | gain | 12.86 | 10.78 | 13.49 | 13.77 |
-| Power gain, low mode (dB) |  | extracted | gain | −0.69 | −2.81 | −0.11 | 0.32 |
-| Gain step (dB) | 12.5 to 15.5 | extracted | gain | 13.55 | 13.59 | 13.60 | 13.45 |
-| Gain step with mismatch, 12 samples, least to greatest (dB) | 12.5 to 15.5 | extracted | gain | 13.51 to 13.64 | 13.56 to 13.66 | 13.56 to 13.69 | 13.40 to 13.55 |
-| Whole circuit with shred_ctrl, gain step (dB) | 12.5 to 15.5 | extracted | system | 13.56 | 13.57 | 13.60 | 13.49 |
-| Whole circuit, gain step from the first low window (dB) |  | extracted | system | 13.55 | 13.56 | 13.59 | 13.49 |
+| Power gain, high mode (dB) | at least 9 | extracted | gain | 12.85 | 10.78 | 13.48 | 13.77 |
+| Power gain, low mode (dB) |  | extracted | gain | −0.69 | −2.80 | −0.11 | 0.32 |
+| Gain step (dB) | 12.5 to 15.5 | extracted | gain | 13.54 | 13.58 | 13.59 | 13.46 |
+| Gain step with mismatch, 12 samples, least to greatest (dB) | 12.5 to 15.5 | extracted | gain | 13.50 to 13.62 | 13.55 to 13.65 | 13.54 to 13.67 | 13.41 to 13.56 |
+| Whole circuit with shred_ctrl, gain step (dB) | 12.5 to 15.5 | extracted | system | 13.55 | 13.57 | 13.60 | 13.48 |
+| Whole circuit, gain step from the first low window (dB) |  | extracted | system | 13.55 | 13.56 | 13.58 | 13.48 |
 | Low-mode quiescent current, detector on (% of high mode) | at most 30 | extracted | idle | 24.5 | 24.8 | 25.1 | 24.4 |
 | DC power, high mode, no drive, detector on (mW) | at most 35 at tt | extracted | idle | 31.8 | 28.0 | 27.4 | 36.2 |
 | Least idle Vds − Vdsat of M1, high mode (V) | at least 0.26 at ss_hot and ss_cold (project row m1_margin) | extracted | idle | 0.483 | 0.267 | 0.272 | 0.702 |
@@ -44,11 +44,11 @@ Every block but the output match is drawn, and every transistor figure marked ex
 | Bias buffer output impedance, DC to 5 MHz, worse mode (ohm) | at most 10 | extracted | bias | 4.86 | 5.45 | 2.89 | 3.85 |
 | Bias buffer loop phase margin, worse mode (deg) | at least 45 | extracted | bias | 64.0 | 60.2 | 61.5 | 63.7 |
 | Output settling after a mode change, worse edge (ns) | at most 250 (project row mode_settle) | extracted | mode | 149 | 115 | 166 | 124 |
-| Output P1dB, high mode (dBm) | at least +5 | model | model | +8.72 | +6.65 | +7.79 | +9.61 |
+| Output P1dB, high mode (dBm) | at least +5 | model | model | +8.71 | +6.65 | +7.79 | +9.59 |
 | Average efficiency ratio, switching over high mode alone | at least 1.8 | model | model | 2.12 | 2.11 | 2.10 | 2.12 |
-| Model against transistors, gain, high mode (dB) | at most 0.5 | model | model | 0.005 | 0.026 | 0.033 | 0.020 |
-| Model against transistors, gain, low mode (dB) | at most 0.5 | model | model | 0.008 | 0.012 | 0.010 | 0.012 |
-| IMD3 at 6 dB below compression (dBc, stretch) | at most −30 | model | model | −38.2 | −38.0 | −38.2 | −37.8 |
+| Model against transistors, gain, high mode (dB) | at most 0.5 | model | model | 0.004 | 0.026 | 0.032 | 0.020 |
+| Model against transistors, gain, low mode (dB) | at most 0.5 | model | model | 0.008 | 0.009 | 0.008 | 0.011 |
+| IMD3 at 6 dB below compression (dBc, stretch) | at most −30 | model | model | −38.2 | −38.0 | −38.2 | −37.7 |
 | Input S11, worse mode (dB, stretch) | at most −10 at tt | extracted | sparam | −10.7 |  |  |  |
 | Input S11 at the other corners (dB, printed) |  | extracted | sparam |  | −10.3 | −10.8 | −10.0 |
 | Least Edwards–Sinsky μ, 0.1 to 10 GHz, worse mode | at least 1 (project row stability_mu) | extracted | sparam | 1.011 | 1.012 | 1.011 | 1.012 |
@@ -58,7 +58,7 @@ Every block but the output match is drawn, and every transistor figure marked ex
 | S21 high at 2.4835 GHz (dB) |  | extracted | sparam | 12.83 | 10.78 | 13.43 | 13.77 |
 | S21 step at 2.400 GHz (dB) |  | extracted | sparam | 13.56 | 13.60 | 13.59 | 13.48 |
 | S21 step at 2.4835 GHz (dB) |  | extracted | sparam | 13.54 | 13.58 | 13.59 | 13.45 |
-| Least margin to the kit's voltage limits, +5 dBm into 50 ohm and 3 : 1 VSWR (V) | at least 0 (project row overdrive_margin_v) | extracted | overdrive | 0.638 | 0.635 | 0.537 | 0.705 |
+| Least margin to the kit's voltage limits, +5 dBm into 50 ohm and 3 : 1 VSWR (V) | at least 0 (project row overdrive_margin_v) | extracted | overdrive | 0.638 | 0.635 | 0.536 | 0.705 |
 | On-chip VDD peak in overdrive (V) |  | extracted | overdrive | 1.876 | 1.686 | 1.681 | 2.081 |
 | Detector P_up, DET rises in low mode (dBm) | −12 to −8 (project row detect_up_dbm) | extracted | detect | −9.22 | −10.16 | −8.64 | −10.53 |
 | P_up with mismatch, 12 samples (dBm) | −12 to −8 | extracted | detect | −9.37 to −8.75 | −10.38 to −9.57 |  |  |
@@ -70,17 +70,17 @@ Every block but the output match is drawn, and every transistor figure marked ex
 | Detector current, EN high (uA) |  | extracted | detect | 87.5 | 68.4 | 110.0 | 94.6 |
 | Detector current, EN low (nA) |  | extracted | detect | 1.58 | 4.21 | 0.03 | 0.39 |
 | DET after a step from 1 dB under to 1 dB over P_up (ns) |  | extracted | detect | 35 | 41 | 28 | 34 |
-| DET after a step from 1 dB over to 1 dB under P_dn (ns) |  | extracted | detect | 48 | 82 | 61 | 37 |
+| DET after a step from 1 dB over to 1 dB under P_dn (ns) |  | extracted | detect | 47 | 81 | 61 | 37 |
 | DET after a burst starts 2 dB over P_up (ns) |  | extracted | detect | 36 | 42 | 36 | 33 |
 | DET after EN rises, carrier 2 dB over P_up (ns) |  | extracted | detect | 405 | 374 | 470 | 375 |
 | Tap capacitance at RFOUT (fF) |  | extracted | detect | 748 | 720 | 769 | 742 |
 | Auto run, MODE changes | exactly 2 (project row auto_function) | extracted | auto | 2 | 2 |  |  |
 | Auto run, MODE after the later crossing (us) | at most 1 (project row auto_delay) | extracted | auto | 0.366 | 0.366 |  |  |
-| Low-mode compression at P_up + 2 dB (dB) |  | model | model | 0.28 | 0.41 | 0.35 | 0.23 |
+| Low-mode compression at P_up + 2 dB (dB) |  | model | model | 0.28 | 0.42 | 0.35 | 0.23 |
 | Efficiency ratio, high mode from −14 dBm (P_dn at its row's lower limit) |  | model | model | 1.63 | 1.63 | 1.63 | 1.63 |
 | Efficiency ratio, low mode up to −8 dBm (P_up at its row's upper limit) |  | model | model | 2.26 | 2.25 | 2.24 | 2.27 |
 
-The auto run is simulated at tt and ss_hot in CI, and `make auto-corners` runs all four; its two other corners were not run on the drawn blocks. At tt MODE rose 0.366 us after the start of the burst over P_up and fell 0.366 us after the start of the burst under P_dn in the two-run auto bench (`signoff sim`, commit after 56d4d1a); the one-run bench before it gave 0.366 and 0.347 us at tt and ss_hot. The DC power at ss_hot, ss_cold and ff_cold is printed but not bounded, because the specification bounds it at tt only. In the whole-circuit run, ready first rises at 2.166 us, on the 66th clock edge after the release of reset, and then 312 ns after each mode change, at every corner. The buffer's phase margin is least in low mode, and its output impedance is highest in high mode.
+The auto run is simulated at tt and ss_hot in CI, and `make auto-corners` runs all four; its two other corners were not run on the drawn blocks. At tt and ss_hot MODE rose 0.366 us after the start of the burst over P_up and fell 0.366 us after the start of the burst under P_dn. The DC power at ss_hot, ss_cold and ff_cold is printed but not bounded, because the specification bounds it at tt only. In the whole-circuit run, ready first rises at 2.166 us, on the 66th clock edge after the release of reset, and then 312 ns after each mode change, at every corner. The buffer's phase margin is least in low mode, and its output impedance is highest in high mode.
 
 The step sits 0.4 to 0.5 dB under 13.98 dB and spreads by 0.15 dB over the four corners, because in high mode the four extra gates load RFIN and the larger output swing reaches M1's drain through the cascode (design failures document). The model's P1dB at ss_hot, +6.65 dBm, M1's idle margin at ss_hot, 0.267 V against 0.26 V, and the detector's thresholds at ss_cold, P_up 0.64 dB and P_dn 0.61 dB under the upper ends of their rows, are the rows with the least margin. The drawn detector reads both thresholds 0.3 to 0.6 dB higher than its schematic (design failures document), and its worst mismatch sample at tt puts P_dn 0.47 dB inside its row. The least stability factor, 1.011 to 1.012, lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.024 (ff_cold, 1.38 GHz, high mode), and above 5 GHz at least 1.040 (ff_cold, 10 GHz, high mode), from the S-parameter files of the same run.
 
@@ -112,11 +112,11 @@ Each drawn block's configuration, `signoff/CELL.toml`, runs DRC in KLayout and M
 
 | Configuration | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| shred_array | array_step (dB) | 12.5 to 15.5 | 13.57 | 13.61 | 13.61 | 13.47 |
-| shred_input | input_step (dB) | 12.5 to 15.5 | 13.58 | 13.65 | 13.52 | 13.65 |
-| shred_bias | bias_gain (dB) | at least 9 | 12.76 | 10.64 | 13.66 | 13.42 |
+| shred_array | array_step (dB) | 12.5 to 15.5 | 13.57 | 13.61 | 13.61 | 13.48 |
+| shred_input | input_step (dB) | 12.5 to 15.5 | 13.56 | 13.63 | 13.51 | 13.62 |
+| shred_bias | bias_gain (dB) | at least 9 | 12.77 | 10.65 | 13.65 | 13.43 |
 | shred_fvf | fvf_pm (deg) | at least 45 | 65.0 | 61.0 | 62.3 | 64.9 |
-| shred_driver | driver_step (dB) | 12.5 to 15.5 | 13.60 | 13.67 | 13.55 | 13.67 |
+| shred_driver | driver_step (dB) | 12.5 to 15.5 | 13.58 | 13.65 | 13.54 | 13.64 |
 | shred_detect | detect_up_dbm (dBm) | −12 to −8 | −9.20 | −10.12 | −8.63 | −10.51 |
 | shred_detect | detect_down_dbm (dBm) | −14 to −10 | −11.08 | −11.93 | −10.57 | −12.42 |
 
@@ -249,39 +249,79 @@ These come from the flow bench of the sign-off run above. Both setup figures are
 
 Each bench is a plain ngspice deck in `benches/`. The Python package `shred/` reads what a deck writes and prints the figures (FFT of settled windows for gain, scikit-rf for S-parameters).
 
-| Bench | Analysis | Figures | CPU at tt, extracted |
-|---|---|---|---|
-| gain | two transients in one session, each from its own mode's operating point with MODE held, −25 dBm tone, 15.3 ns at 25 points a carrier cycle, a 25-cycle window from 5 ns, FFT | gain_high_db, gain_low_db, step_db |
-| sparam | AC 0.1 to 10 GHz in both modes, each port driven in turn, 397 points | s11_db, s21_high_db, s21_step_db, stability_mu (least Edwards–Sinsky factor, worse mode), s22_db, s12_db, S21 high and the step at 2.400 and 2.4835 GHz | 6 s |
-| idle | transient with no drive in each mode, operating point for headroom | p_dc_high_mw, iq_ratio_pct, headroom_m1_v; also casc_drop_v and headroom_m2_v | 6 s |
-| bias | AC, Tian probe between LOOPA and LOOPB, Zout with the loop closed, both modes | zout_ohm, loop_pm_deg | 3.6 s |
-| startup | transient, VDD and IREF ramp in 1 us, then the VDD ramp alone | settle_us, bias_no_iref_v | 9.8 s |
+| Bench | Analysis | Figures |
+|---|---|---|
+| gain | two transients in one session, each from its own mode's operating point with MODE held, −25 dBm tone, 10 ns at 25 points a carrier cycle, a 12-cycle window from 5 ns, FFT | gain_high_db, gain_low_db, step_db |
+| sparam | AC 0.1 to 10 GHz in both modes, each port driven in turn, 397 points | s11_db, s21_high_db, s21_step_db, stability_mu (least Edwards–Sinsky factor, worse mode), s22_db, s12_db, S21 high and the step at 2.400 and 2.4835 GHz |
+| idle | transient with no drive in each mode, operating point for headroom | p_dc_high_mw, iq_ratio_pct, headroom_m1_v; also casc_drop_v and headroom_m2_v |
+| bias | AC, Tian probe between LOOPA and LOOPB, Zout with the loop closed, both modes | zout_ohm, loop_pm_deg |
+| startup | transient, VDD and IREF ramp in 1 us, then the VDD ramp alone | settle_us, bias_no_iref_v |
 | mode | transient, −25 dBm tone, MODE falls at 10 ns and rises at 210 ns, 25 points a carrier cycle, amplitude of every carrier period | settle_ns, settle_fall_ns, settle_rise_ns |
-| system | transient from a supply ramp with shred_ctrl in d_cosim (Icarus), requests low, high, low, −10 dBm tone from 2 us, 49-cycle windows from each completion | step_db, gain_high_db, gain_low_db, gain_low_first_db, ready_*_us | 512 s |
-| model | command, six levels in each mode and one held-out level in each, fit and evaluation | p1db_dbm, eff_ratio, gain_error_high_db, gain_error_low_db, imd3_dbc, the fitted parameters, compression_low_up_db (low mode at P_up + 2 dB), eff_ratio_auto_early and eff_ratio_auto_late (mode boundary at −14 and −8 dBm) | 190 to 300 s (14 runs) |
+| system | transient from a supply ramp with shred_ctrl in d_cosim (Icarus), requests low, high, low, a −10 dBm tone from 25 ns before each expected completion to 25 ns after it, 49-cycle windows from each completion | step_db, gain_high_db, gain_low_db, gain_low_first_db, ready_*_us |
+| model | command, six levels in each mode and one held-out level in each, 22 ns transients at 25 points a carrier cycle, a 12-cycle window centred at 19.5 ns, fit and evaluation | p1db_dbm, eff_ratio, gain_error_high_db, gain_error_low_db, imd3_dbc, the fitted parameters, compression_low_up_db (low mode at P_up + 2 dB), eff_ratio_auto_early and eff_ratio_auto_late (mode boundary at −14 and −8 dBm) |
 | overdrive | transient, high mode, +5 dBm available, RFOUT into 50 ohm and into 3 : 1 VSWR at 0, 90, 180 and 270 degrees, 4 carrier cycles after 30 ns each, 25 points a carrier cycle | overdrive_margin_v (least over every load, device and terminal pair), the least for each load, vdd_peak_v |
 | detect | command, one ngspice session on shred_detect and shred_bias with RFOUT driven from 25 ohm: no carrier in each mode and with EN low, a search of each threshold on a 256-point grid over 8 dB with 90 ns probes (two bisection steps, then probes steered by RD − SD towards the grid cell that bisection ends on), steps from 1 dB under to 1 dB over each threshold, a burst start and the enable, each stopped once DET crosses half | up_dbm, down_dbm, hyst_db, det_idle, idd_on_ua, idd_off_ua, rise_ns, fall_ns, burst_ns, enable_ns, enable_idle_ns, tap_ff |
 | auto | command, two runs at once, each a calibration tone in its mode with the detector on and then the whole circuit with shred_ctrl in d_cosim: the up run in auto from reset with a burst 2 dB over P_up in low mode, the down run in manual high mode, auto from 1.5 us and a burst 2 dB under P_dn | changes (both runs), delay_up_us, delay_down_us, delay_us, the burst levels at RFOUT |
-| gain in each drawn block's configuration | the gain bench (`benches/gain.inc`) around the drawn block, every other block schematic: `benches/array.sp`, `input_gain.sp`, `bias_gain.sp`, `driver_gain.sp` | step_db, gain_high_db | about 1 to 2 min |
-| bias in `signoff/shred_fvf.toml` | the bias bench (`benches/bias.inc`) around the drawn buffer, `benches/fvf_bias.sp` | loop_pm_deg, zout_ohm | under 10 s |
-| detect in `signoff/shred_detect.toml` | the detect bench on the drawn detector, one device a finger, with shred_bias schematic (`--include`) | up_dbm, down_dbm | several minutes |
-| compress | command, 15 input levels in high mode (make target only) | p1db_dbm, p1db_input_dbm, gain_small_db, m1_margin_p1db_v, m2_margin_p1db_v | about 20 s a level |
-| logic | command, Icarus: self-checking bench around a cycle model, and a reset test | errors, reset_unknowns | under 5 s |
-| flow | command, the mode controller through the digital flow to a routed GDS | setup_slack_ns, hold_slack_ns, route_violations | about 60 s wall time |
+| gain in each drawn block's configuration | the gain bench (`benches/gain.inc`) around the drawn block, every other block schematic: `benches/array.sp`, `input_gain.sp`, `bias_gain.sp`, `driver_gain.sp` | step_db, gain_high_db |
+| bias in `signoff/shred_fvf.toml` | the bias bench (`benches/bias.inc`) around the drawn buffer, `benches/fvf_bias.sp` | loop_pm_deg, zout_ohm |
+| detect in `signoff/shred_detect.toml` | the detect bench on the drawn detector, one device a finger, with shred_bias schematic (`--include`) | up_dbm, down_dbm |
+| compress | command, 15 input levels in high mode (make target only) | p1db_dbm, p1db_input_dbm, gain_small_db, m1_margin_p1db_v, m2_margin_p1db_v |
+| logic | command, Icarus: self-checking bench around a cycle model, and a reset test | errors, reset_unknowns |
+| flow | command, the mode controller through the digital flow to a routed GDS | setup_slack_ns, hold_slack_ns, route_violations |
 
-The CPU times are ngspice user time for one run of each deck as the sign-off tool writes it, on this project's machine, from `signoff sim` at tt (model: its four corners) on commit 522207e, when only the array was drawn. With every block drawn a gain run at tt takes 120 s of CPU, against 81 s with only the array drawn (commit d34fadd) and 246 s with the bias block, buffer and detector one device a finger (`signoff sim signoff/shred.toml gain --corner tt --samples 0`, one run alone). The CI runs above, with all seven configurations at once, took 58 min (049e7d7, faults failed at once) and 63 min (8f0ad17) on 8 cores in clean clones with an empty HOME, and the whole-circuit configuration's rows 55 to 56 min of it. The sign-off tool starts the runs in the order of the rows, so the two auto runs start behind the system and model runs of the locked rows. The extracted array lists every finger as its own device, which makes a transient about 20 times slower than on the schematic.
+### Sign-off run time
+
+Each bench simulates only what it judges, and every configuration solves with KLU. The changes, with each bench's figures before and after at the corners named, from `signoff sim signoff/shred.toml BENCH --corner C --samples 0` before and after each change on the extracted blocks:
+
+| Bench | Change | Figures before → after | One run before → after |
+|---|---|---|---|
+| every bench | KLU in place of ngspice's default sparse solver (`[spice] options`) | the same to the last printed digit in the mode, sparam, idle, bias, startup and gain benches at tt, waveforms within 1 nV | mode at tt 508 → 288 s of wall time under the same load; auto 28.1 → 25.5 min of CPU |
+| gain | two 10 ns runs in one session, each from its own mode's operating point with MODE held, 25 points a cycle, a 12-cycle window from 5 ns; was one 120 ns run at 32 points a cycle, MODE falling at 30 ns, 49-cycle windows from 10 and 100 ns | step_db 13.5501 → 13.5384, 13.5906 → 13.5830, 13.6007 → 13.5856, 13.4468 → 13.4556 dB at tt, ss_hot, ss_cold, ff_cold; gain_high_db within 0.012 dB and gain_low_db within 0.008 dB; the first two mismatch samples at tt within 0.014 dB; the block configurations' step within 0.021 dB (design failures document: the old low window was not settled) | 155 → 36 s of ngspice time at tt with 25-cycle windows and 15.3 ns runs, without KLU; 16.5 s with KLU and 12-cycle windows, which moved every figure by at most 0.0013 dB at the four corners |
+| mode | 25 points a carrier cycle | settle_ns 149.39 → 149.39 ns at tt, 114.69 → 114.69 ns at ss_hot; settle_fall_ns 31.02 → 31.02 and 31.43 → 29.39 ns | 25,100 points a run in place of 32,300 |
+| overdrive | 25 points a carrier cycle | overdrive_margin_v 0.6381 → 0.6376 V at tt, 0.6350 → 0.6353 V at ss_hot; vdd_peak_v within 0.3 mV | 0.78 of the points |
+| model | 22 ns runs at 25 points a cycle and a 12-cycle window centred at 19.5 ns, where the old 49-cycle window from 9.5 ns was centred; was 30 ns at 32 points | p1db_dbm 8.7212 → 8.7056 and 6.6540 → 6.6486 dBm at tt and ss_hot; imd3_dbc −38.186 → −38.169 and −37.952 → −37.950; eff_ratio within 0.0005; model errors within 0.003 dB; the printed low-mode saturation level psat_low_dbm, extrapolated far above the fitted points, moved 0.088 dB at ss_hot and bounds nothing | 589 → 359 s of CPU a corner |
+| system | the tone only from 25 ns before each expected completion to 25 ns after it, with a check of the tone and of the output's settling in each window; was a tone from 2 us to the end | step_db 13.5587 → 13.5543 dB at tt, 13.5718 → 13.5700 dB at ss_hot; every gain within 0.01 dB; ready times within 7 ps | 1368 → 383 s of CPU at tt with the tone from 40 ns before, 188 s of wall time with KLU and 25 ns |
+| detect | threshold searches steered by RD − SD to the grid cell that bisection ends on; the step, burst and enable runs stop at DET's crossing | thresholds and hysteresis unchanged to the last digit at tt and ss_hot in both configurations, and at ss_cold and ff_cold and two mismatch samples at ss_hot in the whole circuit's; fall_ns within 0.48 ns; the other figures unchanged | 140 → 87 s of CPU at tt (joined detector), 477 → 297 s (one device a finger) |
+| auto | one run for each threshold crossing, the two at once; was one run with two bursts | changes 2 → 2, delay_up_us 0.366 → 0.366, delay_down_us 0.347 → 0.366 at tt (the burst now starts at another phase of the clock); burst levels within 0.01 dB | at tt, 28.1 min of CPU and 16.8 min of wall time run alone, 25.5 and 15.6 min with KLU; the single run took 25.8 min of wall time in CI |
+
+`.ci/run` prints, after the verdicts, the sum of the runs' times for each bench, rows and faults apart, read from the sign-off tool's run folders (`python3 -m shred.runtime`), and its own wall time. A run's time is its wall time from the tool's command file to its last log, under the load of the whole sign-off run, which starts more runs than the machine has cores, so the sums move with the load by 10 to 20 % from run to run. Before is the CI run on a clean clone of commit 1bd34ea, in which the system runs passed the tool's 30-minute time-out (their sum is cut there) and `.ci/run` took 80 min. After is the CI run of commit 66621b1, which took 32 min on 8 cores.
+
+| Configuration | Bench | Runs | Rows before (s) | Rows after (s) | Faults before (s) | Faults after (s) |
+|---|---|---|---|---|---|---|
+| shred | auto | 2 | 3052 | 2188 |  |  |
+| shred | bias | 4 | 130 | 95 |  |  |
+| shred | detect | 32 | 3801 | 3560 | 510 | 325 |
+| shred | flow | 1 | 175 | 148 |  |  |
+| shred | gain | 52 | 9526 | 1374 |  |  |
+| shred | idle | 8 | 84 | 63 | 70 | 52 |
+| shred | logic | 2 | 2 | 3 | 1 | 2 |
+| shred | mode | 4 | 2396 | 1627 |  |  |
+| shred | model | 8 | 1810 | 1005 | 1310 | 466 |
+| shred | overdrive | 4 | 978 | 655 |  |  |
+| shred | sparam | 4 | 74 | 62 |  |  |
+| shred | startup | 4 | 164 | 128 |  |  |
+| shred | system | 4 | 1810 | 1306 |  |  |
+| shred_array | array | 4 | 924 | 121 |  |  |
+| shred_bias | gain | 4 | 368 | 62 |  |  |
+| shred_detect | detect | 4 | 2638 | 2031 |  |  |
+| shred_driver | gain | 4 | 172 | 25 |  |  |
+| shred_fvf | bias | 4 | 143 | 61 |  |  |
+| shred_input | gain | 4 | 182 | 40 |  |  |
+| all | | | 7.90 h | 4.04 h | 0.53 h | 0.23 h |
+
+The sum is 4.28 h against the aim of 4 h, and the wall time 32 min against 30. The longest single run is the auto bench's up run, 15.6 min alone at tt, which starts about 9 min into the sign-off run; with the faults after the rows it sets the wall time. The detector's runs in both configurations are the largest part of the sum (1.6 h).
 
 The idle and compress benches read Vds − Vdsat from sense copies of each segment's M1 and M2 (`benches/sense.sp`), placed in the testbench and not in the IP. Voltage-controlled sources copy the real devices' gate, drain, source and body voltages onto the copies and draw no current from the DUT. The copies therefore have the same operating point, and they can still be read when the extracted array has renumbered its devices, because they probe only the nets labelled in the array's top cell (G1 to G5, D1 to D5, S1 to S5, CASC, OUT and VSS). On the schematic, their Vdsat equals that of the real devices to rounding, in the operating point at every corner and in transient at tt and ss_hot. Under mismatch, each copy takes its own draw and differs from its device by about 1 mV. A net missing from the DUT leaves a floating node, and the run fails.
 
 The compress bench takes the least Vds − Vdsat of each device over the settled 49-cycle window at every input level. The margin of each segment is interpolated linearly in input dBm between the two levels around the 1 dB point, with the same fraction as the power, and the least over the segments is printed.
 
-The system bench clocks shred_ctrl at 32 MHz with 1 ns edges through 100 ohm, releases rst_n at 113 ns and changes mode_req at 2.206 and 2.637 us, each through 1 kohm. The bridges into the controller switch at 0.9 V, and its outputs drive MODE through 1 kohm with 0.2 ns edges. The measurement windows start where ready rises with MODE equal to the request, and the bench fails unless it finds completions in the order low, high, low, each holding through its 49 carrier cycles. The tone starts at 2 us and the run takes steps of at most 1 ns with trtol=1, so the steps shrink only while the tone runs. On the gain bench this gave a step within 0.002 dB of a run at 12.7 ps steps.
+The system bench clocks shred_ctrl at 32 MHz with 1 ns edges through 100 ohm, releases rst_n at 113 ns and changes mode_req at 2.206 and 2.637 us, each through 1 kohm. The bridges into the controller switch at 0.9 V, and its outputs drive MODE through 1 kohm with 0.2 ns edges. The measurement windows start where ready rises with MODE equal to the request, and the bench fails unless it finds completions in the order low, high, low, each holding through its 49 carrier cycles. The deck computes each completion from the clock (ready rises on the 66th edge after the release of reset, and 10 edges after each mode change, which the controller takes on the third edge after its request) and turns the tone on 25 ns before it and off 25 ns after it, on whole carrier periods, so the mode changes happen with no drive, in the state the controller leaves the circuit. The post script fails unless the source runs at its full peak from 25 ns before each window to its end and the output's first and last 12 periods in the window agree within 0.01 dB, so a completion that moved by one clock edge fails the bench. The run takes steps of at most 1 ns with trtol=1, so the steps shrink only while the tone runs.
 
 The mode bench takes the amplitude of the output tone in every carrier period after each mode edge and reports the time after which it stays within 0.05 dB of its mean over the last 20 ns before the next edge.
 
-The detect bench takes each probe's power from the fundamental at RFOUT over its last 40 carrier cycles, and DET's state from its time average over the last 2 ns, the same average that the deck's bisection reads. A threshold is the midpoint between the highest probe with DET low and the lowest with DET high, and the bench fails if the probes are not monotone in power, if the bracket is wider than 0.05 dB or if the threshold lies outside the search. Each probe starts from the operating point with no carrier, so a threshold reads high wherever the comparison has not settled in 90 ns. The step tests settle within 36 ns at every corner.
+The detect bench searches each threshold on a grid of 256 points over 8 dB (0.031 dB a step). The first two probes halve the range, and each later probe goes to the grid point where a straight line through two earlier probes, in RD − SD against linear power, predicts the comparator trips; two guided probes in a row that do not halve the bracket give way to a bisection step. The search ends on the grid step where bisection would end, with both its ends probed, so the thresholds are those of the 8-step bisection it replaced. The step, burst and enable runs stop at DET's first crossing of half, the only point they read, and the detector's RD and SD must stay labelled nets. The bench takes each probe's power from the fundamental at RFOUT over its last 40 carrier cycles, and DET's state from its time average over the last 2 ns. A threshold is the midpoint between the highest probe with DET low and the lowest with DET high, and the bench fails if the probes are not monotone in power, if the bracket is wider than 0.05 dB or if the threshold lies outside the search. Each probe starts from the operating point with no carrier, so a threshold reads high wherever the comparison has not settled in 90 ns. The step tests settle within 36 ns at every corner.
 
-The auto bench makes one run for each threshold crossing, and the two run at once. The up run is in auto from reset, and its burst starts at 2.3 us, after ready, with RFOUT 2 dB over P_up in low mode. The down run starts in manual with mode_req high, so MODE is high from reset, raises auto_en at 1.5 us and holds high mode in auto with no carrier until its burst starts at 2.3 us with RFOUT 2 dB under P_dn; a controller that sampled DET between bursts would fall there. Each run ends at 3.15 us, once ready has risen after its change and more than four samples have been taken in the new mode. Every MODE edge counts, from reset in the up run and from auto_en in the down run, so a false change or a limit cycle shows in the count, whose row asks for exactly 2. The drive of each burst comes from a 30 ns tone run in its mode at the same corner with the detector on. The delays count from the start of each burst, where its output crosses the threshold. Until commit 56d4d1a the bench was one run from reset, a burst over P_up from 2.3 to 3.15 us, a gap and a burst under P_dn from 3.35 to 4.2 us; at tt it took 25.8 min and gave 2 changes and delays of 0.366 and 0.347 us (clean-clone CI run of 049e7d7), and in CI on 56d4d1a it passed the tool's 30-minute time-out at both corners. The two runs give 2 changes and 0.366 and 0.366 us at tt (`signoff sim signoff/shred.toml auto --corner tt --samples 0`); the fall's delay differs by 19 ns because its burst now starts at another phase of the 32 MHz clock (1.05 us, 33.6 periods, earlier), and every burst level agrees within 0.01 dB.
+The auto bench makes one run for each threshold crossing, and the two run at once. The up run is in auto from reset, and its burst starts at 2.3 us, after ready, with RFOUT 2 dB over P_up in low mode. The down run starts in manual with mode_req high, so MODE is high from reset, raises auto_en at 1.5 us and holds high mode in auto with no carrier until its burst starts at 2.3 us with RFOUT 2 dB under P_dn; a controller that sampled DET between bursts would fall there. Each run ends at 3.15 us, once ready has risen after its change and more than four samples have been taken in the new mode. Every MODE edge counts, from reset in the up run and from auto_en in the down run, so a false change or a limit cycle shows in the count, whose row asks for exactly 2. The drive of each burst comes from a model-bench tone run in its mode at the same corner with the detector on. The delays count from the start of each burst, where its output crosses the threshold. Until commit 56d4d1a the bench was one run from reset, a burst over P_up from 2.3 to 3.15 us, a gap and a burst under P_dn from 3.35 to 4.2 us; at tt it took 25.8 min and gave 2 changes and delays of 0.366 and 0.347 us (clean-clone CI run of 049e7d7), and in CI on 56d4d1a it passed the tool's 30-minute time-out at both corners. The two runs give 2 changes and 0.366 and 0.366 us at tt (`signoff sim signoff/shred.toml auto --corner tt --samples 0`); the fall's delay differs by 19 ns because its burst now starts at another phase of the 32 MHz clock (1.05 us, 33.6 periods, earlier), and every burst level agrees within 0.01 dB.
 
 The detector has no feedback loop and no self-biased node, because its bias is IDET into a diode. Its start-up is its enable, which the detect bench times with a carrier 2 dB over P_up (enable_ns) and without one, where DET must stay low throughout (enable_idle_ns is 0 at every corner and sample).
 
@@ -294,10 +334,10 @@ Each planted fault is a patch that the sign-off tool applies to a copy of the pr
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/driver_even_stages.patch` | the mode driver loses its last inverter, so SW follows MODE | row iq_ratio (`signoff/shred.toml`): 408, 404, 399 and 410 % at tt, ss_hot, ss_cold and ff_cold |
-| `tests/faults/casc_decoupling_small.patch` | the CASC decoupling drawn at the 1 pF size of the VREF capacitor instead of 20 pF, so the cascode gates follow the drain swing through Cgd | model row p1db: +1.91 dBm at ss_hot and +3.46 dBm at ss_cold in the sign-off run (+6.96 at tt, +9.74 at ff_cold) |
+| `tests/faults/casc_decoupling_small.patch` | the CASC decoupling drawn at the 1 pF size of the VREF capacitor instead of 20 pF, so the cascode gates follow the drain swing through Cgd | model row p1db: +1.92 dBm at ss_hot and +3.46 dBm at ss_cold in the sign-off run (+6.96 at tt, +9.75 at ff_cold) |
 | `tests/faults/ctrl_sync_bypass.patch` | the request synchroniser bypassed, so MODE takes mode_req directly | row logic_bench (1273 errors in manual mode) |
 | `tests/faults/array_source_strips_short.patch` | the metal over the M1 sources stops at the diffusion | LVS in `signoff/shred_array.toml` |
-| `tests/faults/detect_taps_swapped.patch` | the detector's tap selection wired to the opposite phase of MODE, so low mode takes the inner taps | row detect_hyst_db: −1.91, −1.81 and −1.91 dB at tt, ss_hot and ff_cold in the sign-off run of 8f0ad17, where the bench failed at ss_cold; −1.97 dB at ss_cold with the 700 ns enable record |
+| `tests/faults/detect_taps_swapped.patch` | the detector's tap selection wired to the opposite phase of MODE, so low mode takes the inner taps | row detect_hyst_db: −1.91, −1.81, −1.97 and −1.91 dB at tt, ss_hot, ss_cold and ff_cold |
 
 Three other slips were tried as the fault on a model figure and left the model's P1dB above +5 dBm, so none was kept: a replica with four fingers instead of three (+6.3 dBm at ss_hot, transistor sweep), a replica cascode of one finger instead of two (+6.6 dBm) and a 1 pF series output capacitor instead of 2 pF (+6.4 dBm).
 
@@ -332,7 +372,7 @@ Every row of the specification is built and met, every row of the project's own 
 - Unconditional stability needs a VSS return of at most 0.075 nH (`make ground` on commit 522207e, before the other blocks were drawn).
 - IMD3 comes from the AM-AM model alone, with no AM-PM and no two-tone transistor run, so it is a lower bound on the real product.
 - Input S11 is judged at tt only, as the specification asks. It is −10.7 dB there on the drawn input network, and −10.0 dB at ff_cold.
-- CI took 63 min on 8 cores in the clean-clone run of 8f0ad17, against its aim of 30 minutes. The whole-circuit configuration's rows took 55 min of it and its faults 7 min.
+- CI took 32 min on 8 cores in the clean-clone run of 66621b1, against its aim of 30 minutes, and the runs' times add up to 4.28 h against an aim of 4 h (Sign-off run time). The three attempts are in the design failures document.
 - No noise analysis was run. The specification sets no noise limit.
 - The DC power in high mode is 36.2 mW at ff_cold, over 35 mW, which the specification bounds at tt only.
 - At the crossing fs_hot_low, M1's idle margin is 0.224 V, under the 0.26 V that the project row m1_margin holds at ss_hot and ss_cold. The model's P1dB there is +6.18 dBm, so the row that the margin guards is met. The case stays listed in `signoff/pending` as crossed_m1_margin. It comes from `make crossed` (Crossed corners above) and was not repeated on the drawn blocks.
