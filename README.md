@@ -281,7 +281,7 @@ Each bench simulates only what it judges, and every configuration solves with KL
 | overdrive | 25 points a carrier cycle | overdrive_margin_v 0.6381 → 0.6376 V at tt, 0.6350 → 0.6353 V at ss_hot; vdd_peak_v within 0.3 mV | 0.78 of the points |
 | model | 22 ns runs at 25 points a cycle and a 12-cycle window centred at 19.5 ns, where the old 49-cycle window from 9.5 ns was centred; was 30 ns at 32 points | p1db_dbm 8.7212 → 8.7056 and 6.6540 → 6.6486 dBm at tt and ss_hot; imd3_dbc −38.186 → −38.169 and −37.952 → −37.950; eff_ratio within 0.0005; model errors within 0.003 dB; the printed low-mode saturation level psat_low_dbm, extrapolated far above the fitted points, moved 0.088 dB at ss_hot and bounds nothing | 589 → 359 s of CPU a corner |
 | system | the tone only from 25 ns before each expected completion to 25 ns after it, with a check of the tone and of the output's settling in each window; was a tone from 2 us to the end | step_db 13.5587 → 13.5543 dB at tt, 13.5718 → 13.5700 dB at ss_hot; every gain within 0.01 dB; ready times within 7 ps | 1368 → 383 s of CPU at tt with the tone from 40 ns before, 188 s of wall time with KLU and 25 ns |
-| detect | threshold searches steered by RD − SD to the grid cell that bisection ends on; the step, burst and enable runs stop at DET's crossing | thresholds and hysteresis unchanged to the last digit at tt and ss_hot in both configurations, and at ss_cold and ff_cold and two mismatch samples at ss_hot in the whole circuit's; fall_ns within 0.48 ns; the other figures unchanged | 140 → 87 s of CPU at tt (joined detector), 477 → 297 s (one device a finger) |
+| detect | threshold searches steered by RD − SD to the grid cell that bisection ends on; the step, burst and enable runs stop at DET's crossing | thresholds and hysteresis unchanged to the last digit at tt and ss_hot in both configurations, and within the 0.01 dB printed before at ss_cold and ff_cold in the whole circuit's; fall_ns within 0.48 ns; the other figures unchanged | 140 → 87 s of CPU at tt (joined detector), 477 → 297 s (one device a finger) |
 | auto | one run for each threshold crossing, the two at once; was one run with two bursts | changes 2 → 2, delay_up_us 0.366 → 0.366, delay_down_us 0.347 → 0.366 at tt (the burst now starts at another phase of the clock); burst levels within 0.01 dB | at tt, 28.1 min of CPU and 16.8 min of wall time run alone, 25.5 and 15.6 min with KLU; the single run took 25.8 min of wall time in CI |
 
 `.ci/run` prints, after the verdicts, the sum of the runs' times for each bench, rows and faults apart, read from the sign-off tool's run folders (`python3 -m shred.runtime`), and its own wall time. A run's time is its wall time from the tool's command file to its last log, under the load of the whole sign-off run, which starts more runs than the machine has cores, so the sums move with the load by 10 to 20 % from run to run. Before is the CI run on a clean clone of commit 1bd34ea, in which the system runs passed the tool's 30-minute time-out (their sum is cut there) and `.ci/run` took 80 min. After is the CI run of commit 66621b1, which took 32 min on 8 cores.
