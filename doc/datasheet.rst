@@ -410,7 +410,7 @@ where G0 is the small-signal gain, Asat the saturated output amplitude and p the
 
    A_1 = \frac{A_\mathrm{sat}}{G_0}\left(10^{p/10} - 1\right)^{1/(2p)}
 
-The model bench (`python3 -m shred.model`) fits both curves at each corner to a six-point amplitude sweep in each mode on the extracted array, with output power from an FFT of a settled 49-cycle window and supply current averaged over the same window. It then simulates a seventh level in each mode that the fit never used (high mode at the model's own input 1 dB point, low mode at the input that the model says gives −10 dBm) and reports the model's gain error there. The high-mode levels are −25, −12, −6, −3, 0 and +3 dBm of available input power, and the low-mode levels −25, −18, −13, −7, −3 and +1 dBm.
+The model bench (`python3 -m shred.model`) fits both curves at each corner to a six-point amplitude sweep in each mode on the extracted array, with output power from an FFT of a 12-cycle window centred 19.5 ns into a 22 ns run, at 25 points a carrier cycle, and supply current averaged over the same window. It then simulates a seventh level in each mode that the fit never used (high mode at the model's own input 1 dB point, low mode at the input that the model says gives −10 dBm) and reports the model's gain error there. The high-mode levels are −25, −12, −6, −3, 0 and +3 dBm of available input power, and the low-mode levels −25, −18, −13, −7, −3 and +1 dBm.
 
 Average efficiency is average output power over average DC power over a use profile of 70 % of the time spread uniformly in output dBm from −25 to −10 dBm in low mode, and 30 % from −10 to +5 dBm in high mode. The ratio to the same profile served in high mode alone is the benefit of switching modes. For an ideal class-A stage with a 5 : 1 current step it is 1/(0.7·0.2 + 0.3) = 2.27.
 
