@@ -361,7 +361,7 @@ The project needs ngspice 45 (with the ivlng library for d_cosim), Icarus Verilo
 
 ## Open items
 
-Every row of the specification is built and met, every row of the project's own for auto mode, stability and overdrive is met where it runs, every drawn block's configuration ends in SIGNOFF PASS, and the five planted faults are caught. `signoff/pending` holds two rows of the project's own: `crossed_m1_margin`, for the crossing below, and `shred_macro`, the top assembly of the drawn blocks, which is not built yet. What the runs do not cover is written here plainly.
+Every row of the specification is built and met, every row of the project's own for auto mode, stability and overdrive is met where it runs, every drawn block's configuration ends in SIGNOFF PASS, and the five planted faults are caught. `signoff/pending` holds three rows of the project's own: `crossed_m1_margin`, for the crossing below, `shred_macro`, the top assembly of the drawn blocks, which is not built yet, and `ci_time`, the sign-off run time below. What the runs do not cover is written here plainly.
 
 - The drawn blocks are not yet placed and joined into one macro, so the connections between them are the estimates of shred_wires, the shared source bus is a computed resistance, and the controller is routed on its own.
 - The whole-circuit configuration simulates the bias block, the buffer and the detector with each device's fingers joined, and the array, input network and driver finger by finger (Layout). The two forms differ by 0.15 dB of high-mode gain at tt.
@@ -372,7 +372,7 @@ Every row of the specification is built and met, every row of the project's own 
 - Unconditional stability needs a VSS return of at most 0.075 nH (`make ground` on commit 522207e, before the other blocks were drawn).
 - IMD3 comes from the AM-AM model alone, with no AM-PM and no two-tone transistor run, so it is a lower bound on the real product.
 - Input S11 is judged at tt only, as the specification asks. It is −10.7 dB there on the drawn input network, and −10.0 dB at ff_cold.
-- CI took 32 min on 8 cores in the clean-clone run of 66621b1, against its aim of 30 minutes, and the runs' times add up to 4.28 h against an aim of 4 h (Sign-off run time). The three attempts are in the design failures document.
+- CI took 32 min on 8 cores in the clean-clone run of 66621b1, against its aim of 30 minutes, and the runs' times add up to 4.28 h against an aim of 4 h (Sign-off run time). The three attempts are in the design failures document, and the miss stands in `signoff/pending` as ci_time.
 - No noise analysis was run. The specification sets no noise limit.
 - The DC power in high mode is 36.2 mW at ff_cold, over 35 mW, which the specification bounds at tt only.
 - At the crossing fs_hot_low, M1's idle margin is 0.224 V, under the 0.26 V that the project row m1_margin holds at ss_hot and ss_cold. The model's P1dB there is +6.18 dBm, so the row that the margin guards is met. The case stays listed in `signoff/pending` as crossed_m1_margin. It comes from `make crossed` (Crossed corners above) and was not repeated on the drawn blocks.
