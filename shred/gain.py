@@ -5,7 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from shred import DataError, WindowError, cli, waveform
-from shred.spectrum import available_peak, dbm_from_peak, tone_peak, window_samples
+from shred.envelope import envelope
+from shred.spectrum import available_peak, dbm_from_peak, tone_peak
 
 FREQUENCY = 2.45e9
 LOAD_OHMS = 50.0
@@ -64,15 +65,16 @@ def mode_figures(pout_high, pout_low, source_dbm):
     }
 
 
-def measure(records, source_dbm, starts, cycles, frequency=FREQUENCY):
-    """Gain in each mode from its own record, a (time, output) pair keyed by mode."""
+def measure(records, source_dbm, starts, cycles, frequency=FREQUENCY, names=None):
+    """Gain in each mode from its own record, a (time, output) pair keyed by mode; names label its errors."""
     power = {}
     for mode in MODES:
         time, output = records[mode]
         try:
             power[mode] = output_dbm(time, output, starts[mode], cycles, frequency)
         except WindowError as error:
-            raise WindowError(f"{mode} mode: {error}") from None
+            where = f"{names[mode]}: " if names else ""
+            raise WindowError(f"{where}{mode} mode: {error}") from None
     return mode_figures(power["high"], power["low"], source_dbm)
 
 
@@ -127,18 +129,11 @@ def held_until(time, ready, start, stop):
     return bool(np.all(ready[inside] >= level)) and np.interp(stop, time, ready) >= level
 
 
-def cycle_peaks(time, value, frequency, start, cycles, points_per_cycle=32):
-    """Peak amplitude (V) of the tone at frequency in each of cycles periods from start."""
-    samples = window_samples(time, value, frequency, start, cycles, points_per_cycle)
-    phase = np.exp(-2j * np.pi * np.arange(points_per_cycle) / points_per_cycle)
-    return np.abs(2.0 * samples.reshape(cycles, points_per_cycle) @ phase / points_per_cycle)
-
-
 def check_tone(time, source, output, peak, start, cycles, frequency=FREQUENCY):
     """Fail unless the source tone is on from TONE_SETTLE before the window to its end, and the output is flat."""
     lead = int(np.ceil(TONE_SETTLE * frequency))
     first = start - lead / frequency
-    peaks = cycle_peaks(time, source, frequency, first, lead + cycles)
+    _, peaks = envelope(time, source, frequency, first, start + cycles / frequency)
     off = np.flatnonzero(np.abs(peaks / peak - 1.0) > TONE_TOLERANCE)
     if len(off):
         at = first + off[0] / frequency
@@ -230,16 +225,13 @@ def main(argv=None):
         except WindowError as error:
             raise WindowError(f"{record.path}: {error}") from None
 
-    power = {}
-    starts = {"high": args.high, "low": args.low}
+    records, names = {}, {}
     for mode, name in zip(MODES, (args.high_data, args.low_data)):
         record = waveform.read(cli.data_path(name))
         record.expect_scale("time")
-        try:
-            power[mode] = output_dbm(record.scale, record[OUTPUT], starts[mode], args.cycles, args.frequency)
-        except WindowError as error:
-            raise WindowError(f"{record.path}: {mode} mode: {error}") from None
-    return mode_figures(power["high"], power["low"], args.source_dbm)
+        records[mode] = (record.scale, record[OUTPUT])
+        names[mode] = record.path
+    return measure(records, args.source_dbm, {"high": args.high, "low": args.low}, args.cycles, args.frequency, names)
 
 
 if __name__ == "__main__":

@@ -197,14 +197,6 @@ def test_output_moving_through_a_window_fails(tmp_path, wrdata):
         gain.main(["--system", "--data", str(path)])
 
 
-def test_cycle_peaks_read_each_period():
-    time = np.arange(0.0, 10 * T, T / 50)
-    value = np.where(time < 5 * T, 0.3, 0.1) * np.sin(2 * np.pi * F * time)
-    peaks = gain.cycle_peaks(time, value, F, 0.0, 9)
-    assert peaks[:5] == pytest.approx([0.3] * 5, rel=1e-3)
-    assert peaks[5:] == pytest.approx([0.1] * 4, rel=1e-3)
-
-
 def test_system_needs_the_controller_vectors(gain_files):
     with pytest.raises(gain.DataError, match="no vector"):
         gain.main(["--system", "--data", str(gain_files[0])])
