@@ -184,7 +184,8 @@ while pass < 2
     meas tran det_end avg v(det) from=$&window to=$&probe
     meas tran rd_end avg v(xdut.rd) from=$&window to=$&probe
     meas tran sd_end avg v(xdut.sd) from=$&window to=$&probe
-    wrdata {$search}_{$&index}.dat v(rfout) v(det) i(vtap)
+    * RD and SD too, so that a probe record is missing if either net is
+    wrdata {$search}_{$&index}.dat v(rfout) v(det) i(vtap) v(xdut.rd) v(xdut.sd)
     let probe_margin = rd_end - sd_end
     set margin = "$&probe_margin"
     set level = 0

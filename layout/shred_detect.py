@@ -421,12 +421,13 @@ for x0, y0, x1, y1 in ((0, 0, WIDTH, RING), (0, HEIGHT - RING, WIDTH, HEIGHT),
     cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
 
 
-# pins on the spines, the tap's top plate and the ring; SG and SD as probes
+# pins on the spines, the tap's top plate and the ring; SG, SD and RD as probes
 for net in ("MODE", "EN", "IDET", "DET", "VDD"):
     text("met3", net, spine_x[net], 1.2)
 text("met4", "RFOUT", cap_x[0] + UNIT_CAP / 2, cap_y + UNIT_CAP / 2)
 text("met1", "VSS", RING / 2, HEIGHT / 2)
 text("met3", "SG", spine_x["SG"], 1.2)
 text("met3", "SD", spine_x["SD"], 1.2)
-target = canvas.write("RFOUT MODE EN IDET DET VDD VSS".split(), ["SG", "SD"])
+text("met3", "RD", spine_x["RD"], 1.2)
+target = canvas.write("RFOUT MODE EN IDET DET VDD VSS".split(), ["SG", "SD", "RD"])
 print(f"{target}: {WIDTH:.2f} x {HEIGHT:.2f} um")

@@ -92,7 +92,7 @@ def probe_paths(folder, name):
     indices = sorted(int(match.group(1)) for path in Path(folder).iterdir()
                      if (match := pattern.fullmatch(path.name)))
     if not indices:
-        raise DataError(f"{folder}: no record of the {name} search")
+        raise DataError(f"{folder}: no record of the {name} search (ngspice writes none if v(xdut.rd) or v(xdut.sd) is missing)")
     if indices != list(range(len(indices))):
         raise DataError(f"{folder}: the {name} search's records are not numbered 0 to {len(indices) - 1}")
     return [Path(folder) / f"{name}_{index}.dat" for index in indices]

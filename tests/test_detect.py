@@ -263,3 +263,12 @@ def test_breakpoints_follow_each_reset():
     for index in stops:
         assert lines[index - 1] == "reset"
         assert lines[index + 1].startswith("tran ")
+
+
+def test_probe_records_need_the_steering_nets():
+    # ngspice writes no record when a vector is missing, so a probe record exists only if RD and SD do
+    lines = [line.strip() for line in detect.DECK.read_text().splitlines()]
+    measured = {line.split()[-3] for line in lines if line.startswith("meas tran") and "xdut." in line}
+    (record,) = [line for line in lines if line.startswith("wrdata {$search}")]
+    assert measured == {"v(xdut.rd)", "v(xdut.sd)"}
+    assert measured <= set(record.split())

@@ -181,7 +181,7 @@ Every block but the output match and the wire estimates is drawn by its own klay
 
 ## Layout
 
-`make gds` runs every `layout/shred_*.py` and writes `build/gds/CELL.gds` (never committed). Each block has a substrate tap ring on VSS, and every PMOS well has its n-tap on VDD. Every port is a pin on metal in the block's top cell, and the inner nets that a bench reads are labelled on metal too: the M1 drains D1 to D5 of the array, and SG and SD of the detector, which the overdrive bench probes.
+`make gds` runs every `layout/shred_*.py` and writes `build/gds/CELL.gds` (never committed). Each block has a substrate tap ring on VSS, and every PMOS well has its n-tap on VDD. Every port is a pin on metal in the block's top cell, and the inner nets that a bench reads are labelled on metal too: the M1 drains D1 to D5 of the array, and SG, SD and RD of the detector, which the overdrive bench probes and whose RD − SD steers the detector bench's threshold searches.
 
 | Block | Size (um) | Matching drawn |
 |---|---|---|
