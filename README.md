@@ -26,7 +26,7 @@ The mode controller shred_ctrl synchronises an asynchronous mode request to a 32
 
 ## Results
 
-Every block but the output match is drawn. Every transistor figure marked extracted comes from the whole circuit with all six drawn blocks as Magic extracts them (capacitance only), in the same run: the array, the input network and the mode driver one device a finger, and the bias block, the buffer and the detector with each device's fingers joined as in the schematic (Layout). The detector's rows come from the detector and shred_bias alone, driven at RFOUT from 25 ohm (the match and the load in parallel), and the whole circuit meets the detector in the auto run. The model's figures come from the Python model fitted in the same run to transistor sweeps on the extracted circuit. The run is `.ci/run` on a clean clone of commit 66621b1 with an empty HOME, in which every configuration ended in SIGNOFF PASS and every planted fault made its row fail; the same run on commits c597aa0 and 5163ae6 gave every figure to the last printed digit. The sign-off tool labels the rows "met on the schematic" because the output match and the wire estimates stay schematic netlists. The limits are the specification's, or the project's own where a row says so. Only a last line of SIGNOFF PASS is a sign-off.
+Every block but the output match is drawn. Every transistor figure marked extracted comes from the whole circuit with all six drawn blocks as Magic extracts them (capacitance only), in the same run: the array, the input network and the mode driver one device a finger, and the bias block, the buffer and the detector with each device's fingers joined as in the schematic (Layout). The detector's rows come from the detector and shred_bias alone, driven at RFOUT from 25 ohm (the match and the load in parallel), and the whole circuit meets the detector in the auto run. The model's figures come from the Python model fitted in the same run to transistor sweeps on the extracted circuit. The run is `.ci/run` on a clean clone of commit 66621b1 with an empty HOME, in which every configuration ended in SIGNOFF PASS and every planted fault made its row fail; the same run on commit 5163ae6 gave the same gain, step, system step, P1dB, settling, μ, detector thresholds, hysteresis and auto delay at every corner, to the digits given here (the other rows were not compared). The sign-off tool labels the rows "met on the schematic" because the output match and the wire estimates stay schematic netlists. The limits are the specification's, or the project's own where a row says so. Only a last line of SIGNOFF PASS is a sign-off.
 
 | Figure | Limit | Source | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -309,7 +309,7 @@ Each bench simulates only what it judges, and every configuration solves with KL
 | shred_input | gain | 4 | 182 | 40 |  |  |
 | all | | | 7.90 h | 4.04 h | 0.53 h | 0.23 h |
 
-The sum is 4.28 h against the aim of 4 h, and the wall time 32 min against 30. Two later CI runs on clean clones, with the same benches and the same figures to the last printed digit, summed 5.08 h (c597aa0: rows 4.83 h, faults 0.25 h) in 37 min, every bench 10 to 35 % longer under that run's load, and 4.45 h (5163ae6: rows 4.22 h, faults 0.23 h) in 32 min. The longest single run is the auto bench's up run, 15.6 min alone at tt, which starts about 9 min into the sign-off run; with the faults after the rows it sets the wall time. The detector's runs in both configurations are the largest part of the sum (1.6 h).
+The sum is 4.28 h against the aim of 4 h, and the wall time 32 min against 30. Two later CI runs on clean clones, with the same benches, summed 5.08 h (c597aa0: rows 4.83 h, faults 0.25 h) in 37 min, every bench 10 to 35 % longer under that run's load, and 4.45 h (5163ae6: rows 4.22 h, faults 0.23 h) in 32 min. The longest single run is the auto bench's up run, 15.6 min alone at tt, which starts about 9 min into the sign-off run; with the faults after the rows it sets the wall time. The detector's runs in both configurations are the largest part of the sum (1.6 h).
 
 The idle and compress benches read Vds − Vdsat from sense copies of each segment's M1 and M2 (`benches/sense.sp`), placed in the testbench and not in the IP. Voltage-controlled sources copy the real devices' gate, drain, source and body voltages onto the copies and draw no current from the DUT. The copies therefore have the same operating point, and they can still be read when the extracted array has renumbered its devices, because they probe only the nets labelled in the array's top cell (G1 to G5, D1 to D5, S1 to S5, CASC, OUT and VSS). On the schematic, their Vdsat equals that of the real devices to rounding, in the operating point at every corner and in transient at tt and ss_hot. Under mismatch, each copy takes its own draw and differs from its device by about 1 mV. A net missing from the DUT leaves a floating node, and the run fails.
 
