@@ -1,6 +1,6 @@
 CONFIG := signoff/shred.toml
 CORNER ?= tt
-BENCHES := gain sparam idle bias startup mode system model detect overdrive auto
+BENCHES := gain sparam package ring idle bias startup mode system model detect overdrive auto
 CORNERS := tt ss_hot ss_cold ff_cold
 SAMPLES := 200
 JOBS ?= 2
@@ -55,11 +55,14 @@ mismatch:
 plots:
 	PYTHONPATH=. python3 doc/plots.py
 
-# S-parameters and stability against the VSS return inductance (tt, ss_cold) and the shared source resistance (tt),
-# where a sweep point outside a row's limit is printed as missed and the next sweep still runs
-ground:
-	-signoff sim $(CONFIG) sparam --corner tt,ss_cold --at ground_henry=0,0.05n,0.075n,0.09n,0.1n,0.2n
-	-signoff sim $(CONFIG) sparam --corner tt --at r_shared=0,0.05,0.1,0.25,0.5,1
+# stability and step in the package against the VSS return inductance from 0 to 0.5 nH, both VDD bonds (tt, ss_cold),
+# and S-parameters against the shared source resistance (tt), not part of CI;
+# a sweep point outside a row's limit is printed as missed and the next sweep still runs
+ground: gds ctrl joined
+	rm -rf build/ground build/ground_shared
+	-signoff sim $(CONFIG) package --corner tt,ss_cold --samples 0 -j $(JOBS) --out build/ground \
+	  --at ground_henry=0,0.05n,0.1n,0.15n,0.2n,0.25n,0.3n,0.4n,0.5n
+	-signoff sim $(CONFIG) sparam --corner tt --samples 0 --out build/ground_shared --at r_shared=0,0.05,0.1,0.25,0.5,1
 
 # the auto run at all four corners, where CI runs tt and ss_hot
 auto-corners: gds ctrl joined

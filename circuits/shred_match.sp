@@ -7,13 +7,21 @@ lcoil OUT C 2.35n $ centres the high-mode response on 2.44 GHz with the detector
 rcoilp OUT C 362 $ Q times omega L, the coil's RF loss
 rcoils C VDD 0.3 $ DC resistance of the winding
 
-* series arm and supply decoupling
-xcser OUT RFOUT sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4 $ 2.5 pF, which with the shunt load on RFOUT lifts 50 ohm to about 110 ohm at the drain
-xcdec VDD VSS sky130_fd_pr__cap_mim_m3_1 w=158 l=158 $ 50 pF, closes the coil current on chip and puts the supply bond resonance near 1 GHz
+* series arm
+* xcser and the coil are in series resonance near 1.8 GHz, where a reactive load on RFOUT closes a loop
+* through the VSS bond that the stage's gain sustains; xrser is the loss in that loop, and at the carrier
+* it takes 6.25 / 56 of the output
+xcser OUT SER sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4 $ 2.5 pF, which with the shunt load on RFOUT lifts 50 ohm to about 110 ohm at the drain
+xrser SER RFOUT VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 m=24 $ 24 units of the termination's 150 ohm in parallel, 6.25 ohm; 5 ohm left 0.996 at ff_cold, where res is low
+
+* supply decoupling
+xcdec VDD VSS sky130_fd_pr__cap_mim_m3_1 w=158 l=158 $ 50 pF, closes the coil current on chip
+xcdec2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=316 l=316 $ 200 pF more, so the VDD bond shares the VSS bond's RF current above 0.5 GHz
 
 * output damping
-* costs 7 % of the output at the carrier, but keeps RFOUT lossy above 5 GHz, where the VSS bond closes a loop around the stage
-xcsn RFOUT SN sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+* keeps RFOUT lossy above 5 GHz, where the VSS bond couples the ports; with the gate resistors it holds
+* the stability factor at or above 1 up to 10 GHz in the package, and takes about 10 % of the output at the carrier
+xcsn RFOUT SN sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.72 pF; 0.5 pF left 0.99 near 7 GHz at ff_cold with a 1.5 nH VDD bond
 xrsn1 SN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ six 150 ohm units of the termination in parallel, 25 ohm
 xrsn2 SN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrsn3 SN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.36

@@ -8,6 +8,8 @@ CC = 18.7
 RB_WIDTH = 0.35
 RB1_LENGTH = 19.1
 RB2_LENGTH = 9.06
+RG_WIDTH = 11.46
+RG_LENGTH = 0.8
 
 # the array's segment pitch and order, so every G and B strap to the array is straight
 PITCH = 26.99
@@ -23,7 +25,8 @@ box, cuts, stack, text = canvas.box, canvas.cuts, canvas.stack, canvas.text
 Y_BLOCK = RING + 2.0
 RFIN_BUS = (Y_BLOCK + BLOCK + 2.0, Y_BLOCK + BLOCK + 6.0)
 Y_CC = RFIN_BUS[1] + 2.0
-Y_RB1 = Y_CC + CC + 5.0
+Y_RG = Y_CC + CC + 3.0
+Y_RB1 = Y_CC + CC + 11.0
 Y_TOP_BODY = Y_RB1 + RB1_LENGTH
 Y_RB2 = Y_TOP_BODY - RB2_LENGTH
 BIAS_BUS = (Y_RB1 - 1.9, Y_RB1 - 0.6)
@@ -44,9 +47,16 @@ def column(number, x):
     # top plate down to the RFIN bus
     box("met4", centre - 2.0, RFIN_BUS[0], centre + 2.0, Y_CC + 1.0)
 
-    # bottom plate straight up to its pin
+    # gate resistor just above the plate: the bottom plate up to its lower head, its upper head
+    # across to the strap that carries the gate up to its pin
     gate = left + 0.2
-    box("met3", gate, Y_CC + CC, gate + 1.0, HEIGHT)
+    rg = left + 9.5
+    lower, upper = resistor(canvas, rg, Y_RG, RG_WIDTH, RG_LENGTH)
+    box("met3", rg, Y_CC + CC, rg + RG_WIDTH, lower[3])
+    stack(*lower, "met1", "met3")
+    stack(*upper, "met1", "met3")
+    box("met3", gate, upper[1], upper[2], upper[3])
+    box("met3", gate, upper[1], gate + 1.0, HEIGHT)
     text("met3", f"G{number}", gate + 0.5, HEIGHT - RING / 2)
 
     # bias resistors, bodies side by side with their upper heads level
