@@ -68,9 +68,10 @@ ground: gds ctrl joined
 auto-corners: gds ctrl joined
 	signoff sim $(CONFIG) auto --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/auto
 
-# S-parameters and stability with the detector on, as in auto mode, not part of CI
+# S-parameters and stability with the detector on, as in auto mode, at the benches' return and in the package, not part of CI
 detector-on: gds ctrl joined
-	signoff sim $(CONFIG) sparam --corner tt,ss_hot,ss_cold,ff_cold --at detector_level=1.62 -j $(JOBS) --out build/detector_on
+	rm -rf build/detector_on
+	signoff sim $(CONFIG) sparam package --samples 0 --corner tt,ss_hot,ss_cold,ff_cold --at detector_level=1.62 -j $(JOBS) --out build/detector_on
 
 # detector thresholds with IREF made as 1 V over a res_high_po (w 0.35, l 19.1), which gives 50 uA at tt
 # and 58.66, 46.68 and 58.25 uA at ss_hot, ss_cold and ff_cold with the kit's resistor corners, not part of CI
@@ -88,10 +89,10 @@ iref: gds ctrl joined
 logic:
 	python3 -m shred.logic
 
-# the shortest benches, the mode change and the model at the crossings of benches/crossed.toml, not part of CI
+# the shortest benches, the mode change, the model and the package at the crossings of benches/crossed.toml, not part of CI
 CROSSINGS := ss_cold_high,ss_cold_low_rc,ss_hot_high_rc,ff_hot_low,ff_hot_low_high_rc,ff_cold_high_rc,sf_cold_low,fs_hot_low,sf_hot_high,fs_cold_high
 crossed: gds ctrl joined
-	signoff sim benches/crossed.toml idle sparam bias startup mode model --corner $(CROSSINGS) -j $(JOBS) --out build/crossed
+	signoff sim benches/crossed.toml idle sparam package bias startup mode model --corner $(CROSSINGS) -j $(JOBS) --out build/crossed
 
 # drawn blocks, never committed
 gds:

@@ -5,6 +5,7 @@ shred s-parameter bench in a package one can buy, both modes and both supply bon
 * both 50 ohm ports and the supply are referenced to the board's ground, node 0
 .param ground_henry = 0.25n
 .param vdd_henry = 0.5n
+.param detector_level = 0
 vdd vdd_board 0 {vdd}
 rvdd vdd_board vdd_pad 0.05
 lvdd vdd_pad vdd {vdd_henry}
@@ -22,8 +23,9 @@ rs source rfin 50
 vl load 0 dc 0 ac 0
 rl rfout load 50
 
-* detector off, as in manual mode
-ren en 0 1k
+* detector off, as in manual mode, unless detector_level is set
+ven detector_source 0 {detector_level}
+ren detector_source en 1k
 rdet det 0 100k
 
 xdut rfin rfout mode iref en det vdd vss shred_top

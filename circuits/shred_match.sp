@@ -21,7 +21,7 @@ xcdec2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=316 l=316 $ 200 pF more, so the VDD 
 * output damping
 * keeps RFOUT lossy above 5 GHz, where the VSS bond couples the ports; with the gate resistors it holds
 * the stability factor at or above 1 up to 10 GHz in the package, and takes about 10 % of the output at the carrier
-xcsn RFOUT SN sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.72 pF; 0.5 pF left 0.99 near 7 GHz at ff_cold with a 1.5 nH VDD bond
+xcsn RFOUT SN sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.73 pF; 0.52 pF left 0.99 near 7 GHz at ff_cold with a 1.5 nH VDD bond and 100 ohm gate resistors
 xrsn1 SN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ six 150 ohm units of the termination in parallel, 25 ohm
 xrsn2 SN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrsn3 SN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.36

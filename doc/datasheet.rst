@@ -8,11 +8,11 @@ Operation
 
 The core is five equal common-source segments that share one input network, one gate bias line and one output node. Each segment is an nfet_01v8 (M1, 90/0.15 um) under an nfet_g5v0d10v5 cascode (M2, 300/0.5 um). Segment 1 is always on. Segments 2 to 5 are switched together by MODE. Every on segment runs at the same current density in both modes, so gm is in proportion to the number of on segments and the step is 20·log10(5) = 13.98 dB into a fixed load. The step measures 13.43 to 13.68 dB over the corners and mismatch, because in high mode the four extra gates load RFIN a little more, and the larger output swing reaches each M1 drain through its cascode and modulates M1 through its output conductance.
 
-The mode switch acts on the bias path only. Each gate is fed from RFIN by its own 0.7 pF coupling capacitor and biased from the BIAS line through two resistors in series (Rb1 20 kohm, Rb2 10 kohm). In low mode a small nfet_01v8 (M3) grounds the midpoint of the pair, so an off gate sits at 0 V DC while it still floats at the carrier. RFIN therefore sees the same network in both modes, and the input match does not move with the mode. The cascodes of all five segments stay biased in both modes, so the output node carries the same capacitance in both.
+The mode switch acts on the bias path only. Each gate is fed from RFIN by its own 0.7 pF coupling capacitor through a 60 ohm gate resistor and biased from the BIAS line through two resistors in series (Rb1 20 kohm, Rb2 10 kohm). In low mode a small nfet_01v8 (M3) grounds the midpoint of the pair, so an off gate sits at 0 V DC while it still floats at the carrier. RFIN therefore sees the same network in both modes, and the input match does not move with the mode. The cascodes of all five segments stay biased in both modes, so the output node carries the same capacitance in both.
 
 The bias line is set by a 1/15 replica of one segment, fed from the 50 uA reference IREF through PMOS mirrors, which puts 3.35 mA in each on segment. A folded flipped voltage follower (shred_fvf) copies the replica's gate voltage onto the BIAS line and holds its output impedance under 10 ohm up to 5 MHz, so a mode change does not pull the line. The common cascode gate CASC is held at VDD through 2 kohm with 20 pF of decoupling.
 
-The output is an L-match: a 2.35 nH coil of Q 10 from the drain node to VDD and a 2.5 pF series capacitor to RFOUT, with 50 pF of supply decoupling at the coil's supply end. A damping arm of 0.5 pF and 25 ohm from RFOUT to VSS keeps the output lossy above the band, where the VSS bond would otherwise close a loop around the stage, and costs about 7 % of the output power at the carrier. The match is tuned with the detector's tap (0.65 pF at RFOUT) and the damping arm in place. The coil is outside the core and is modelled as an inductor with its loss.
+The output is an L-match: a 2.35 nH coil of Q 10 from the drain node to VDD and a 2.5 pF series capacitor to RFOUT, with 250 pF of supply decoupling at the coil's supply end. The IP is unconditionally stable in a package whose VSS return is 0.25 nH (Application notes). Below the band the series capacitor and the coil are in series resonance near 1.8 GHz, and a reactive load on RFOUT closes that resonance through the VSS return, whose voltage sits in series with every source; 6.25 ohm in series with the capacitor damps it, and takes about 11 % of the output at the carrier. Above 6 GHz the return couples the two ports directly; the gate resistors and a damping arm of 0.73 pF and 25 ohm from RFOUT to VSS keep the stage lossy there. The match is tuned with the detector's tap (0.65 pF at RFOUT) and the damping arm in place. The coil is outside the core and is modelled as an inductor with its loss.
 
 The mode controller shred_ctrl synchronises an asynchronous mode request to a 32 MHz clock, drives MODE, and reports with ready when the output has settled in the requested mode. In auto mode an output power detector chooses the mode instead (see Auto mode).
 
@@ -57,7 +57,7 @@ Ports
      - 1.62 to 1.98 V
    * - VSS
      - ground
-     - return to the board, at most 0.075 nH (see Application notes)
+     - return to the board; unconditionally stable with 0.25 nH and 0.05 ohm (see Application notes)
    * - clk
      - input
      - 32 MHz controller clock, 1.8 V CMOS
@@ -146,81 +146,81 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - Source
    * - Power gain, high mode
      - −25 dBm available input
-     - 10.78
-     - 12.85
-     - 13.77
+     - 9.51
+     - 11.17
+     - 12.48
      - dB
      - ≥ 9
      - extracted, gain bench
    * - Power gain, low mode
      - −25 dBm available input
-     - −2.80
-     - −0.69
-     - 0.32
+     - −3.86
+     - −2.14
+     - −0.73
      - dB
      - 
      - extracted, gain bench
    * - Gain step
      - −25 dBm available input
-     - 13.46
-     - 13.54
-     - 13.59
+     - 13.21
+     - 13.31
+     - 13.37
      - dB
      - 12.5 to 15.5
      - extracted, gain bench
    * - Gain step with mismatch
      - 12 samples a corner
-     - 13.41
+     - 13.15
      - 
-     - 13.67
+     - 13.45
      - dB
      - 12.5 to 15.5
      - extracted, gain bench
    * - Gain step, whole circuit with shred_ctrl
      - −10 dBm, from power-up
-     - 13.48
-     - 13.55
-     - 13.60
+     - 13.21
+     - 13.31
+     - 13.37
      - dB
      - 12.5 to 15.5
      - extracted, system bench
    * - Output 1 dB compression, high mode
      - 
-     - +6.65
-     - +8.71
-     - +9.59
+     - +5.62
+     - +7.36
+     - +8.07
      - dBm
      - ≥ +5
      - model, model bench
    * - Input 1 dB compression, high mode
      - available power
-     - −4.66
-     - −3.12
-     - −3.11
+     - −4.03
+     - −2.78
+     - −2.78
      - dBm
      - 
      - model, model bench
    * - Saturated output, high mode
      - Rapp Asat
-     - +9.8
-     - +11.6
-     - +12.9
+     - +8.9
+     - +10.6
+     - +12.1
      - dBm
      - 
      - model, model bench
    * - IMD3, high mode
      - two tones, 6 dB below input P1dB
-     - −38.2
-     - −38.2
-     - −37.7
+     - −38.0
+     - −37.8
+     - −37.2
      - dBc
      - ≤ −30 (stretch)
      - model, model bench
    * - Average efficiency with mode switching
      - use profile
-     - 1.67
+     - 1.68
      - 1.90
-     - 2.20
+     - 2.19
      - %
      - 
      - model, model bench
@@ -242,17 +242,17 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - model, model bench
    * - Model gain error, high mode
      - at the model's input P1dB
-     - 0.004
-     - 0.004
-     - 0.032
+     - 0.001
+     - 0.001
+     - 0.024
      - dB
      - ≤ 0.5
      - model against extracted
    * - Model gain error, low mode
      - at −10 dBm output
-     - 0.008
-     - 0.008
-     - 0.011
+     - 0.006
+     - 0.006
+     - 0.010
      - dB
      - ≤ 0.5
      - model against extracted
@@ -290,49 +290,73 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - extracted, idle bench
    * - Input S11, worse mode
      - 2.45 GHz
+     - −10.9
      - −10.8
-     - −10.7
-     - −10.0
+     - −10.2
      - dB
      - ≤ −10 at tt (stretch)
      - extracted, sparam bench
    * - Output S22, worse mode
      - 2.45 GHz
-     - −8.4
-     - −8.0
-     - −7.7
+     - −13.8
+     - −13.7
+     - −13.3
      - dB
      - 
      - extracted, sparam bench
    * - Reverse S12, worse mode
      - 2.45 GHz
-     - −36.1
-     - −34.9
-     - −34.0
+     - −37.9
+     - −37.1
+     - −36.4
      - dB
      - 
      - extracted, sparam bench
    * - Stability factor μ, least
      - 0.1 to 10 GHz, worse mode
-     - 1.011
-     - 1.011
-     - 1.012
+     - 1.013
+     - 1.013
+     - 1.013
      - 
      - ≥ 1 (project row)
      - extracted, sparam bench
+   * - Stability factor μ in the package, least
+     - VSS 0.25 nH, VDD 0.5 and 1.5 nH, both modes, 0.1 to 10 GHz
+     - 1.013
+     - 1.013
+     - 1.013
+     - 
+     - ≥ 1 (project row)
+     - extracted, package bench
+   * - RF amplitude after a mode edge in the package
+     - 500 ns after each edge, no drive, both VDD bonds
+     - −185
+     - −184
+     - −182
+     - dBm
+     - ≤ −60 (project row)
+     - extracted, ring bench
+   * - Gain step in the package
+     - S21 at 2.45 GHz, the VDD bond further from 14 dB
+     - 12.83
+     - 12.86
+     - 13.00
+     - dB
+     - 12.5 to 15.5 (project row)
+     - extracted, package bench
    * - Voltage margin in overdrive, least
      - +5 dBm available, 50 ohm and 3 : 1 VSWR at four phases
-     - 0.537
-     - 0.638
-     - 0.705
+     - 0.571
+     - 0.666
+     - 0.735
      - V
      - ≥ 0 (project row)
      - extracted, overdrive bench
    * - On-chip VDD peak in overdrive
      - same
-     - 1.681
-     - 1.876
-     - 2.081
+     - 1.649
+     - 1.836
+     - 2.023
      - V
      - 
      - extracted, overdrive bench
@@ -347,8 +371,8 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
    * - Bias buffer loop phase margin
      - worse mode
      - 60.2
-     - 64.0
-     - 64.0
+     - 63.9
+     - 63.9
      - deg
      - ≥ 45
      - extracted, bias bench
@@ -356,7 +380,7 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - worse mode
      - 299
      - 347
-     - 489
+     - 488
      - MHz
      - 
      - extracted, bias bench
@@ -379,8 +403,8 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
    * - Output settling after a mode change
      - within 0.05 dB, worse edge
      - 115
-     - 149
-     - 166
+     - 150
+     - 167
      - ns
      - ≤ 250 (project row)
      - extracted, mode bench
@@ -393,7 +417,7 @@ Least and greatest are taken over the four sign-off corners (tt: typical, 1.80 V
      - ≥ 0.26 at ss_hot, ss_cold (project row)
      - extracted, idle bench
 
-At tt the input S11 is −10.7 dB in high mode and −11.9 dB in low mode, and S21 is 12.87 dB in high mode, within 0.06 dB from 2.400 to 2.4835 GHz (extracted, sparam bench). The least stability factor lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.024, and above 5 GHz at least 1.040. The DC power limit of 35 mW applies at tt, and the power at 1.98 V reaches 36.2 mW at ff_cold. Over ten further crossings of process, supply, temperature and passives inside the operating conditions, every row above whose limit applies at every corner held, and the stability factor stayed at 1.010 or more, on the earlier design with only the array drawn (`make crossed`, README); that sweep was not repeated on the drawn blocks. The detector's figures are under Auto mode.
+At tt the input S11 is −10.8 dB in high mode and −11.7 dB in low mode, and S21 is 11.20 dB in high mode, 11.29 dB at 2.400 GHz and 11.12 dB at 2.4835 GHz (extracted, sparam bench). The least stability factor lies at 0.1 GHz, where the 50 ohm ports set it, with the benches' return and in the package. With the benches' return it is at least 1.100 above 1 GHz; in the package it is at least 1.024 above 1 GHz, at ff_cold near 7.5 GHz with the 1.5 nH VDD bond, from the S-parameter files of the same run. The ring-down figures are the simulator's floor. The DC power limit of 35 mW applies at tt, and the power at 1.98 V reaches 36.2 mW at ff_cold. Over ten further crossings of process, supply, temperature and passives inside the operating conditions (`make crossed`, README), every row above whose limit applies at every corner held where it was measured, and so did the stability factor with the benches' return and in the package; the least P1dB was +5.09 dBm (ss_hot_high_rc), and at sf_hot_high the model bench found too little low-mode compression for its fit and gave no P1dB. The detector's figures are under Auto mode.
 
 Model of gain and compression
 -----------------------------
@@ -426,87 +450,87 @@ IMD3 is taken with two equal tones whose average input power is 6 dB below the m
      - ss_cold
      - ff_cold
    * - G0, high mode (dB)
-     - 12.89
-     - 10.76
-     - 13.55
-     - 13.79
+     - 11.14
+     - 9.48
+     - 11.42
+     - 12.49
    * - G0, low mode (dB)
-     - −0.63
-     - −2.82
-     - −0.02
-     - 0.34
+     - −2.13
+     - −3.87
+     - −1.90
+     - −0.71
    * - Saturated output, high mode (dBm)
-     - +11.78
-     - +9.92
-     - +10.81
-     - +13.10
+     - +10.62
+     - +8.87
+     - +9.44
+     - +12.09
    * - Saturated output, low mode (dBm)
-     - +5.50
-     - +0.17
-     - +1.59
-     - +7.66
+     - +4.44
+     - −0.23
+     - +0.46
+     - +6.76
    * - p, high mode
-     - 1.75
-     - 1.61
-     - 1.70
-     - 1.70
+     - 1.58
+     - 1.58
+     - 1.64
+     - 1.40
    * - p, low mode
      - 0.92
-     - 1.18
-     - 1.11
-     - 0.86
+     - 1.16
+     - 1.10
+     - 0.87
    * - Fit error, high mode, rms (dB)
      - 0.018
      - 0.019
-     - 0.033
-     - 0.017
+     - 0.028
+     - 0.023
    * - Fit error, low mode, rms (dB)
-     - 0.005
-     - 0.007
+     - 0.004
      - 0.006
-     - 0.008
+     - 0.006
+     - 0.006
    * - Output P1dB, high mode (dBm)
-     - +9.05
-     - +6.75
-     - +7.94
-     - +10.21
+     - +7.36
+     - +5.62
+     - +6.38
+     - +8.07
    * - Step, model (dB)
-     - 13.52
-     - 13.59
-     - 13.57
-     - 13.45
+     - 13.27
+     - 13.35
+     - 13.32
+     - 13.20
    * - Supply current at −25 dBm, high mode (mA)
-     - 17.88
-     - 17.46
-     - 17.08
-     - 18.56
+     - 17.59
+     - 17.22
+     - 16.80
+     - 18.21
    * - Supply current at −25 dBm, low mode (mA)
-     - 4.31
-     - 4.27
-     - 4.19
-     - 4.46
+     - 4.25
+     - 4.22
+     - 4.13
+     - 4.38
    * - Held-out low-mode input (dBm)
-     - −9.18
-     - −6.94
-     - −9.77
-     - −10.18
+     - −7.65
+     - −5.84
+     - −7.81
+     - −9.11
    * - Low-mode compression at P_up + 2 dB (dB)
-     - 0.28
-     - 0.43
      - 0.35
-     - 0.23
+     - 0.51
+     - 0.50
+     - 0.26
    * - Efficiency ratio, high mode from −14 dBm
      - 1.63
      - 1.63
      - 1.63
-     - 1.63
+     - 1.64
    * - Efficiency ratio, low mode up to −8 dBm
      - 2.26
      - 2.26
-     - 2.25
+     - 2.24
      - 2.27
 
-The low-mode curve is used up to −6 dBm out (the compression at P_up + 2 dB with P_up at its row limit), and its saturation is extrapolated beyond the highest simulated low-mode output (−1.0 dBm at tt, −3.5 dBm at ss_hot), so psat_low is a fitted parameter rather than a measured output. No simulated point showed gain expansion before compression.
+The low-mode curve is used up to −6 dBm out (the compression at P_up + 2 dB with P_up at its row limit), and its saturation is extrapolated beyond the highest simulated low-mode output (−2.4 dBm at tt, −4.4 dBm at ss_hot, from the fitted curve at the +1 dBm level, whose rms fit error is under 0.01 dB), so psat_low is a fitted parameter rather than a measured output. No simulated point showed gain expansion before compression.
 
 Mode controller
 ---------------
@@ -809,14 +833,14 @@ Application notes
 Ground return
 ~~~~~~~~~~~~~
 
-All five segments return their current through the VSS connection, while low mode returns only one segment's, so a shared impedance there moves the step, and the output current through it feeds back to the input. On the extracted array, S21 high minus S21 low at tt is 13.48, 13.57, 13.60, 13.62 and 13.68 dB for a VSS return inductance of 0, 0.05, 0.075, 0.1 and 0.2 nH, and the least stability factor from 0.1 to 10 GHz is 1.012 up to 0.075 nH at tt and ss_cold, 0.995 and 0.990 at 0.1 nH and 0.90 and 0.89 at 0.2 nH. Against a shared source resistance of 0, 0.05, 0.1, 0.25, 0.5 and 1 ohm, the step at tt is 13.61, 13.58, 13.55, 13.45, 13.29 and 12.99 dB (`make ground` on commit 522207e). The return must be kept at or under 0.075 nH and 0.1 ohm. The benches carry 0.05 ohm and 0.05 nH.
+All five segments return their current through the VSS connection, while low mode returns only one segment's, so a shared impedance there moves the step, and the output current through it feeds back to the input. The IP is designed for a package one can have: VSS through several downbonds to an exposed pad, taken as 0.25 nH and 0.05 ohm, and VDD through 0.05 ohm and 0.5 to 1.5 nH. There it is unconditionally stable at every corner with both VDD bonds (rows stability_package_mu and ring_package_dbm, Electrical characteristics). Against the VSS return at tt and ss_cold, the least stability factor from 0.1 to 10 GHz stays at 1.013, where the 50 ohm ports set it at 0.1 GHz, from 0 to 0.4 nH with both VDD bonds, and at 0.5 nH falls to 0.961 (tt) and 0.983 (ss_cold) near 1.75 GHz with the 1.5 nH bond. The step falls with the return, most with the longer VDD bond: at ss_cold from 13.47 dB with no return to 12.83 dB at 0.25 nH, 12.71 dB at 0.3 nH and 12.48 dB at 0.4 nH (`make ground`, Characterisation runs). The VSS return must therefore stay at or under 0.3 nH and 0.1 ohm; the package rows judge 0.25 nH at every corner. The other benches carry 0.05 ohm and 0.05 nH.
 
 Reference current
 ~~~~~~~~~~~~~~~~~
 
 IREF must be a 50 uA current sunk into the IP from the chip's reference, within 45 to 55 uA. The segment current follows it in proportion, and so does the detector's reference offset. Without IREF, BIAS stays low and the array draws no current.
 
-.. list-table:: At the ends of the IREF range, tt, extracted array, gain and idle benches (make iref)
+.. list-table:: At the ends of the IREF range, tt, extracted blocks, gain and idle benches (make iref on commit 5e562b7; 50 uA from the sign-off run)
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
@@ -828,38 +852,38 @@ IREF must be a 50 uA current sunk into the IP from the chip's reference, within 
      - Low-mode current (%)
      - M1 idle margin (V)
    * - 45
-     - 12.59
-     - −1.00
-     - 13.59
-     - 29.2
+     - 10.85
+     - −2.49
+     - 13.34
+     - 28.7
      - 24.6
-     - 0.499
+     - 0.501
    * - 50
-     - 12.92
-     - −0.65
-     - 13.57
-     - 32.3
+     - 11.17
+     - −2.14
+     - 13.31
+     - 31.8
      - 24.5
-     - 0.480
+     - 0.483
    * - 55
-     - 13.19
-     - −0.35
-     - 13.54
-     - 35.4
-     - 24.4
-     - 0.462
+     - 11.44
+     - −1.84
+     - 13.28
+     - 34.9
+     - 24.5
+     - 0.465
 
-At 55 uA the DC power with the detector on exceeds the 35 mW that applies at 50 uA.
+At 55 uA the DC power with the detector on is 34.9 mW, under the 35 mW that applies at 50 uA.
 
 Supply decoupling
 ~~~~~~~~~~~~~~~~~
 
-The coil's RF current closes through the 50 pF MIM capacitor at its supply end, which puts the supply bond resonance near 1 GHz for a 0.5 nH bond. The benches feed VDD through 0.05 ohm and 0.5 nH. A longer bond should get more on-chip decoupling.
+The coil's RF current closes through 250 pF of MIM capacitance at its supply end (50 and 200 pF), which puts the supply bond resonance at 0.45 GHz for a 0.5 nH bond and 0.26 GHz for 1.5 nH. Through it the VDD bond carries part of the VSS return's RF current above those frequencies, which helps stability most with the shorter bond. The benches feed VDD through 0.05 ohm and 0.5 nH, and the package rows also through 1.5 nH.
 
 Output network
 ~~~~~~~~~~~~~~
 
-The coil is not part of the core. The figures assume 2.35 nH with a Q of 10 at 2.45 GHz and 0.3 ohm of winding resistance, with the series capacitor, the damping arm and the detector's tap on chip. Any further capacitance at RFOUT retunes the match by about 2 dB/pF of high-mode gain.
+The coil is not part of the core. The figures assume 2.35 nH with a Q of 10 at 2.45 GHz and 0.3 ohm of winding resistance, with the series capacitor and its 6.25 ohm, the damping arm and the detector's tap on chip. The coil's loss is part of the damping of the resonance below the band, so the stability figures hold for a Q of 10; other coils were not run. Any further capacitance at RFOUT retunes the match by about 2 dB/pF of high-mode gain.
 
 Characterisation runs
 ---------------------
@@ -869,7 +893,7 @@ The runs below are longer sweeps and comparisons made outside the sign-off run. 
 IREF range
 ~~~~~~~~~~
 
-``make iref`` runs the gain and idle benches at tt with IREF at the ends of the datasheet's range, extracted array, detector on in idle.
+``make iref`` runs the gain and idle benches at tt with IREF at the ends of the datasheet's range, all drawn blocks extracted, detector on in idle.
 
 .. list-table::
    :header-rows: 1
@@ -882,32 +906,34 @@ IREF range
      - Low-mode current (%)
      - M1 idle margin (V)
    * - 45
-     - 12.59
-     - −1.00
-     - 13.59
-     - 29.2
+     - 10.85
+     - −2.49
+     - 13.34
+     - 28.7
      - 24.6
-     - 0.499
+     - 0.501
    * - 50 (sign-off run)
-     - 12.92
-     - −0.65
-     - 13.57
-     - 32.3
+     - 11.17
+     - −2.14
+     - 13.31
+     - 31.8
      - 24.5
-     - 0.480
+     - 0.483
    * - 55
-     - 13.19
-     - −0.35
-     - 13.54
-     - 35.4
-     - 24.4
-     - 0.462
+     - 11.44
+     - −1.84
+     - 13.28
+     - 34.9
+     - 24.5
+     - 0.465
 
 
-The step moves by 0.05 dB over the range. At 55 uA the DC power with the detector on is 35.4 mW, over the 35 mW that the specification sets at typical conditions (50 uA), and ``make iref`` reports that row as missed there. The figures come from ``make iref`` on commit 522207e.
+The step moves by 0.06 dB over the range. At 55 uA the DC power with the detector on is 34.9 mW, under the 35 mW that the specification sets at typical conditions (50 uA). The figures come from ``make iref`` on commit 5e562b7; before the detector and the bias blocks were drawn (commit 522207e) they were 35.4 mW at 55 uA.
 
 Drawn against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~
+
+This comparison and the compression sweep below precede the stability change (commit 5e562b7: series damping, gate resistors, larger damping arm and decoupling), which lowered the high-mode gain by 1.3 to 2.0 dB and the model's P1dB by 1.0 to 1.5 dB at the four corners (sign-off run in the README); they were not rerun.
 
 Every row of ``signoff/shred.toml`` at every corner, on the schematic of every block and on the six drawn blocks extracted. The schematic figures come from ``signoff sim signoff/shred.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --schematic`` on commit 4d2fd1e, and for the buffer and the detector on commit e3976ca, whose folded resistors are listed as drawn (the buffer's pull-down 99.5 instead of 96.6 kohm, the detector's unchanged). Mismatch was not run on the schematic. The extracted figures come from the sign-off run of commits 049e7d7 and 8f0ad17 (CI on clean clones), where a row bounded at fewer corners gives the bench's printed figure at the others (in parentheses).
 
@@ -1217,6 +1243,8 @@ With the bias block, the buffer and the detector as Magic lists them, one device
 Compression
 ~~~~~~~~~~~
 
+From ``make compress`` before the stability change of commit 5e562b7, not rerun (Drawn against schematic).
+
 .. list-table::
    :header-rows: 1
 
@@ -1257,9 +1285,9 @@ At the 1.62 V corners M1 is closest to its saturation edge at the 1 dB point, wh
 Mismatch and ground
 ~~~~~~~~~~~~~~~~~~~
 
-With 200 fixed-seed mismatch samples at tt on the extracted array (``make mismatch JOBS=4``, commit 251b418), the step lies between 13.54 and 13.73 dB, with a standard deviation of 0.038 dB. This run was not repeated with the present match, where the 12 samples of the sign-off run at tt give 13.54 to 13.63 dB.
+With 200 fixed-seed mismatch samples at tt on the extracted array (``make mismatch JOBS=4``, commit 251b418), the step lies between 13.54 and 13.73 dB, with a standard deviation of 0.038 dB. This run was not repeated after the stability change, where the 12 samples of the sign-off run give 13.26 to 13.40 dB at tt and 13.15 to 13.45 dB over the four corners.
 
-The step moves with the impedance shared by all segments, and the stability factor with the VSS return. ``make ground`` runs the S-parameters on the extracted array of commit 522207e, with the present match, and prints S21 high minus S21 low (s21_step_db) and the least stability factor.
+The step moves with the impedance shared by all segments, and the stability factor with the VSS return. ``make ground`` runs the package bench on the extracted blocks of the design in the README's sign-off run, with the VSS return from 0 to 0.5 nH and its 0.05 ohm, each VDD bond (0.5 and 1.5 nH), both modes, and prints the least stability factor over both bonds and modes and the S21 step at 2.45 GHz for each bond. It then runs the S-parameter bench against the shared source resistance at tt.
 
 .. list-table::
    :header-rows: 1
@@ -1267,46 +1295,80 @@ The step moves with the impedance shared by all segments, and the stability fact
    * - VSS return (nH)
      - 0
      - 0.05
-     - 0.075
-     - 0.09
      - 0.1
+     - 0.15
      - 0.2
-   * - Step at tt (dB)
-     - 13.48
-     - 13.57
-     - 13.60
-     - 13.61
-     - 13.62
-     - 13.68
+     - 0.25
+     - 0.3
+     - 0.4
+     - 0.5
    * - Least μ at tt
-     - 1.012
-     - 1.012
-     - 1.012
-     - 1.003
-     - 0.995
-     - 0.901
-   * - Step at ss_cold (dB)
-     - 13.56
-     - 13.61
-     - 13.62
-     - 13.63
-     - 13.63
-     - 13.65
+     - 1.013
+     - 1.013
+     - 1.013
+     - 1.013
+     - 1.013
+     - 1.013
+     - 1.013
+     - 1.013
+     - 0.961
+   * - Step, 0.5 nH VDD bond (dB) at tt
+     - 13.40
+     - 13.31
+     - 13.23
+     - 13.15
+     - 13.09
+     - 13.03
+     - 12.98
+     - 12.88
+     - 12.81
+   * - Step, 1.5 nH VDD bond (dB) at tt
+     - 13.40
+     - 13.29
+     - 13.18
+     - 13.07
+     - 12.96
+     - 12.86
+     - 12.75
+     - 12.55
+     - 12.36
    * - Least μ at ss_cold
-     - 1.011
-     - 1.011
-     - 1.011
-     - 0.999
-     - 0.990
-     - 0.892
+     - 1.013
+     - 1.013
+     - 1.013
+     - 1.013
+     - 1.013
+     - 1.013
+     - 1.013
+     - 1.013
+     - 0.983
+   * - Step, 0.5 nH VDD bond (dB) at ss_cold
+     - 13.46
+     - 13.35
+     - 13.25
+     - 13.16
+     - 13.09
+     - 13.02
+     - 12.95
+     - 12.85
+     - 12.76
+   * - Step, 1.5 nH VDD bond (dB) at ss_cold
+     - 13.46
+     - 13.34
+     - 13.21
+     - 13.08
+     - 12.95
+     - 12.83
+     - 12.71
+     - 12.48
+     - 12.27
 
-
-Past 0.075 nH the least factor moves from 0.1 GHz to 1.5 to 1.9 GHz in high mode, where the shared return closes a loop with the supply network's resonance, so the VSS return must stay at or under 0.075 nH (design failures document). Against the shared source resistance at tt the step is 13.61, 13.58, 13.55, 13.45, 13.29 and 12.99 dB for 0, 0.05, 0.1, 0.25, 0.5 and 1 ohm, and the stability factor does not move. The design's 0.07 ohm therefore costs 0.05 dB, within the 0.1 dB budget.
+Up to 0.4 nH the least factor lies at 0.1 GHz, where the 50 ohm ports set it. At 0.5 nH with the 1.5 nH bond it falls below 1 near 1.75 GHz in high mode, where the series capacitor and the coil resonate below the band. Against the shared source resistance at tt the step is 13.35, 13.32, 13.29, 13.21, 13.08 and 12.82 dB for 0, 0.05, 0.1, 0.25, 0.5 and 1 ohm, and the stability factor does not move. The design's 0.07 ohm therefore costs 0.04 dB, within the 0.1 dB budget. Both sweeps ran on commit 5e562b7 (the design of the sign-off run), with the output match schematic with the other blocks extracted.
 
 Not covered
 -----------
 
-Every block but the output match is drawn and extracted, block by block. The blocks are not yet placed and joined in one macro, so the connections between them are estimates, and the controller is routed on its own. The auto run is simulated at tt and ss_hot in every sign-off run and at the other two corners by `make auto-corners`. The output coil is an inductor with a parallel loss resistor, because the kit has no simulated spiral of this value. IMD3 is a model figure without AM-PM. No noise analysis was run, and the specification sets no noise limit. Input S11 is judged at tt only.
+Every block but the output match is drawn and extracted, block by block. The blocks are not yet placed and joined in one macro, so the connections between them are estimates, and the controller is routed on its own. The auto run is simulated at tt and ss_hot in every sign-off run and at the other two corners by `make auto-corners`. The output coil is an inductor with a parallel loss resistor, because the kit has no simulated spiral of this value. IMD3 is a model figure without AM-PM. No noise analysis was run, and the specification sets no noise limit. Input S11 is judged at tt only. Stability in the package is judged in manual mode; with the detector on, as in auto mode, the least stability factor there is 0.973 at ff_cold near 7.2 GHz (`make detector-on`), so auto mode in the package is not unconditionally stable at that corner. The auto run and the detector's rows use the benches' 0.05 nH return, not the package. The ring-down row reads a settling tail only with both ports in 50 ohm. At the crossing sf_hot_high the model bench gave no P1dB (README, Crossed corners).
 
 Plots
 -----

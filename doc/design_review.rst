@@ -221,13 +221,13 @@ The as-built design at its last sign-off was run against cases that the project 
    * - 1
      - The stage is stable only up to a VSS return of about 0.075 nH, which no package gives. In high mode at tt the least of μ and μ′ is 0.92, 0.26 and 0.03 at 0.1, 0.2 and 0.3 nH, near 1.5 GHz, and a separate return for the input network made it worse.
      - high
-     - Not built yet. The stage is to be designed for 0.25 nH and 0.05 ohm on VSS with 0.5 and 1.5 nH on VDD, damped where the loop has gain below the band.
-     - today only `make ground`, which shows the limit of 0.075 nH
+     - The loop is the series resonance of the 2.5 pF series capacitor and the coil near 1.8 GHz, closed through the VSS return by a reactive load, and above 6 GHz the return's direct coupling of the ports. 6.25 ohm in series with the capacitor damps the first; 60 ohm gate resistors, a damping arm of 0.73 pF and 25 ohm and 200 pF more decoupling the second (design failures document, six attempts recorded).
+     - package bench at every corner with both VDD bonds, rows stability_package_mu and step_package_db, planted fault series_damping_shorted; `make ground` from 0 to 0.5 nH
    * - 2
      - μ from an AC run holds for every passive load only if the stage between 50 ohm ports has no right-half-plane pole, and a ring-down printed at two corners would leave ff_cold unjudged, where μ above 1 GHz is least.
      - medium
-     - Not built yet. The RF amplitude at RFOUT 500 ns after each mode edge, with no drive, is to be a row at every corner in the package.
-     - nothing yet
+     - The ring bench runs the whole circuit in the package with no drive, both ports in 50 ohm and each VDD bond, and reads RFOUT 500 ns after each mode edge.
+     - ring bench at every corner, row ring_package_dbm
    * - 3
      - Both thresholds are highest at 85 °C with res high, a corner that the locked set lacks. Slow ramps there put P_up at −8.06 to −8.33 dBm and P_dn at −10.11 to −10.45 dBm before mismatch, and 30 seeds at 1.62 V reach −7.90 and −9.89 dBm, outside both rows.
      - high

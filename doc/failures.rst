@@ -142,6 +142,32 @@ Stability against the VSS return
 
 After the damping arm, `make ground` swept the VSS return inductance at tt and ss_cold. The least stability factor is 1.01 up to 0.075 nH, but 1.003 (tt) and 0.999 (ss_cold) at 0.09 nH, 0.995 and 0.990 at 0.1 nH and 0.90 and 0.89 at 0.2 nH, each time near 1.5 to 1.9 GHz in high mode, where the shared return closes a loop with the supply network's resonance. The earlier application note allowed 0.2 nH, which was set by the step alone. The return is now specified at 0.075 nH at most. A larger return would need damping of the supply decoupling as well, which was not tried.
 
+Stability in a package
+----------------------
+
+Cause. With the package's VSS return of 0.25 nH and 0.05 ohm the least stability factor fell to 0.860 at tt, 0.915 at ss_hot, 0.851 at ss_cold and 0.779 at ff_cold, every time in high mode near 1.9 GHz (package bench on commit fe81076). The 2.5 pF series capacitor and the coil are in series resonance near 1.8 to 2 GHz, below the band. A reactive load on RFOUT completes that resonance through the VSS bond, whose voltage sits in series with every M1 source, and the stage's gain sustains it; above 6 GHz the bond couples the two ports directly (S12 about −10 dB at 9 GHz) and the stage still has gain. A resistor in that loop damps it whatever the load, while loss placed at RFOUT is shorted out by a short on RFOUT and does nothing. A VDD bond of 1.5 nH is worse than 0.5 nH above 6 GHz, because through the decoupling the VDD bond carries part of the VSS bond's RF current.
+
+Attempts, each with the least μ at 0.25 nH over both modes, gain and P1dB at ss_hot and the step in the package:
+
+1. Single levers at tt with a 0.5 nH VDD bond, schematic parts added to the extracted blocks, gain as S21 at 0.05 nH (no model run): gate resistors of 10, 100 and 300 ohm gave μ 0.863, 0.887 and 0.939 for 12.80, 12.19 and 10.53 dB (12.87 dB before); 100 ohm from RFOUT to VSS gave 0.865, a second damping arm of 1 pF and 25 ohm 0.864; 1, 2 and 4 ohm in series with the 50 pF decoupling gave 0.911, 0.957 and 0.973 for 12.48, 12.11 and 11.48 dB; 1000, 600 and 300 ohm across the coil gave 0.913, 0.939 and 0.982 for 12.23, 11.83 and 10.90 dB; 2 and 5 ohm in series with the 2.5 pF gave 0.937 and 0.986 (at 8.5 GHz) for 12.56 and 12.12 dB. The series resistor costs least gain for its damping, because the series branch carries only the load current at the carrier, while the coil and the decoupling carry about 1.6 times as much.
+2. 4 ohm in series and a 0.81 pF damping arm: 1.012 at tt but 0.931 at ff_cold, where gm is highest, with S21 9.92 dB at ss_hot (no model run).
+3. 6 ohm in series, a 0.98 pF and 18.75 ohm arm and 200 pF more decoupling, all in the output match: μ 1.0098 (ff_cold, 8.9 GHz), gain 9.77 dB, P1dB +5.22 dBm (model), step 12.94 to 13.06 dB. Met, but the larger arm took P1dB to 0.22 dB of its limit.
+4. 5 ohm in series, a 0.66 pF arm, 50 ohm gate resistors and the 200 pF: μ 0.996 at ff_cold near 1.8 GHz, where the resistors are at their low corner; gain 9.94 dB, P1dB +5.86 dBm, step 12.90 to 13.05 dB. Gate resistors damp the coupling above 6 GHz at no cost in P1dB, because they act before the output, but they do little for the loop near 1.8 GHz.
+5. 6.25 ohm in series, the 0.66 pF arm, 101 ohm gate resistors and the 200 pF: μ 1.0128 to 1.0134, at 0.1 GHz, where the 50 ohm ports alone set it; gain 9.54 dB, P1dB +5.76 dBm, step 12.75 to 12.95 dB.
+6. The same with 118 ohm gate resistors drawn into the input network (a 0.5 um body failed Magic's DRC on resistor width, 0.8 um passed): μ at the same floor, gain 9.30 dB, P1dB +5.76 dBm, step 12.70 to 12.90 dB.
+
+Fix. 6.25 ohm in series with the 2.5 pF (24 units of the termination's resistor in parallel), a 60 ohm gate resistor drawn in each coupling branch of the input network (one 11.46 by 0.8 um body), a damping arm of 0.73 pF and 25 ohm, and 200 pF more supply decoupling. Before the CI run, the package bench gave μ 1.0129 to 1.0134 at the four corners, the gain bench 9.51 dB and the model +5.62 dBm at ss_hot. The gain and P1dB at ss_hot keep 0.5 and 0.6 dB of margin, against 1.8 and 1.7 dB before. The step in the package is 0.5 to 0.7 dB under the step at 0.05 nH, so the design target of 0.2 dB is missed; the row of 12.5 to 15.5 dB is met. The design target of μ at or above 1 up to 0.5 nH is missed: `make ground` gives 1.013 up to 0.4 nH at tt and ss_cold, but 0.961 (tt) and 0.983 (ss_cold) at 0.5 nH with the 1.5 nH VDD bond, near 1.75 GHz.
+
+Stability in the package with the detector on
+---------------------------------------------
+
+The package rows judge manual mode, with the detector parked. In auto mode, with the detector on (`make detector-on`, package bench), the least stability factor in the package is 1.0075 at tt, 1.0122 at ss_hot and 1.006 at ss_cold, but 0.973 at ff_cold near 7.2 GHz. With EN high the sensing device behind the 4 pF tap conducts, and the tap loads RFOUT differently above 6 GHz, where the VSS return couples the ports; which part of the detector takes the loss away was not isolated. A damping arm of 0.81 pF in place of 0.73 pF gave 0.987 at ff_cold, and 0.89 pF gave 1.001, each at about 0.1 dB more of gain and P1dB at ss_hot, where they keep only 0.5 and 0.6 dB. Not fixed; the miss stands as `auto_package_mu` in the pending list. A fix in the detector's tap path would move the thresholds and was not tried.
+
+Auto bench in a folder with capitals
+------------------------------------
+
+In the first CI run of the package rows, made in a clone under a folder whose name held a capital letter, both auto runs failed with MODE never rising. The auto bench writes its decks itself and gave d_cosim the controller's absolute path, which ngspice lower-cases, so the controller could not be loaded and the logic outputs stayed at 0; the deck benches were unaffected, because the sign-off tool gives d_cosim a local name. The auto bench now links the compiled controller into each run folder and names the link, and it fails at once if the controller was not built. At tt it gives 2 changes and 0.366 us as before.
+
 Input return loss of the drawn input network
 --------------------------------------------
 

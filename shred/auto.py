@@ -13,6 +13,7 @@ from shred.spectrum import available_peak, dbm_from_peak, tone_peak
 DECK = sweep.ROOT / "benches" / "auto.sp"
 CALIBRATION_DECK = sweep.ROOT / "benches" / "model.sp"
 DATA = "auto.dat"
+CONTROLLER = Path("build/ctrl/shred_ctrl")
 OUTPUT = "v(rfout)"
 MODE = "v(mode_logic)"
 FREQUENCY = 2.45e9
@@ -109,14 +110,37 @@ def judge(record, run):
     return figures
 
 
+def local_controller(text, root=sweep.ROOT):
+    """The deck with d_cosim pointed at a link to the compiled controller in the run folder.
+
+    ngspice lower-cases the path that sim_args gives, so an absolute path with capitals
+    would name a file that is not there.
+    """
+    path = f'sim_args=["{root / CONTROLLER}"]'
+    if text.count(path) != 1:
+        raise DataError(f"deck must give the controller once as {path}")
+    return text.replace(path, f'sim_args=["./{CONTROLLER.name}"]')
+
+
+def link_controller(run_folder, root=sweep.ROOT):
+    """A link to the compiled controller (make ctrl) in run_folder."""
+    target = root / CONTROLLER
+    if not target.is_file():
+        raise DataError(f"{target}: no compiled controller (make ctrl)")
+    link = run_folder / CONTROLLER.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(target)
+
+
 def crossing(run, calibration, template, header, netlist, folder):
     """Calibrate the burst level in the run's starting mode, then run it; its figures."""
     # the available input that puts RFOUT margin_db past the threshold, from one tone run in that mode
     guess = run.margin_db - (12.0 if run.mode == "high" else 0.0)
     (point,) = calibration.run([(run.mode, guess)])
     target = run.margin_db - point.gain_db
-    text = sweep.deck_text(template, header, netlist, available_peak(target, sweep.SOURCE_OHMS), **run.parameters())
+    text = local_controller(sweep.deck_text(template, header, netlist, available_peak(target, sweep.SOURCE_OHMS), **run.parameters()))
     deck = sweep.prepare(folder, run.name, text, "auto.sp", DATA)
+    link_controller(deck.parent)
     figures = judge(sweep.simulate(deck, DATA), run)
     figures["input_dbm"] = target
     figures["gain_calibration_db"] = point.gain_db

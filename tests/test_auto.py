@@ -107,3 +107,23 @@ def test_burst_levels_fail_without_the_window():
     time = timeline(run)
     with pytest.raises(WindowError, match="up run"):
         auto.burst_levels(time, np.zeros_like(time), 0.01, run)
+
+
+def test_the_controller_is_named_by_a_link_in_the_run_folder(tmp_path):
+    # ngspice lower-cases sim_args, so a project under a path with capitals needs a relative name
+    root = tmp_path / "Project"
+    (root / "build" / "ctrl").mkdir(parents=True)
+    (root / "build" / "ctrl" / "shred_ctrl").write_text("compiled controller")
+    text = f'.model shred_ctrl d_cosim simulation="ivlng" sim_args=["{root}/build/ctrl/shred_ctrl"]\n'
+    assert auto.local_controller(text, root) == '.model shred_ctrl d_cosim simulation="ivlng" sim_args=["./shred_ctrl"]\n'
+    run_folder = tmp_path / "up"
+    run_folder.mkdir()
+    auto.link_controller(run_folder, root)
+    assert (run_folder / "shred_ctrl").read_text() == "compiled controller"
+
+
+def test_a_deck_without_the_controller_or_a_missing_build_fails(tmp_path):
+    with pytest.raises(DataError, match="controller once"):
+        auto.local_controller(".model shred_ctrl d_cosim sim_args=[\"elsewhere\"]\n", tmp_path)
+    with pytest.raises(DataError, match="make ctrl"):
+        auto.link_controller(tmp_path, tmp_path / "nothing")

@@ -7,11 +7,11 @@ The mode switch acts on the bias path only. Each gate is fed from RFIN by its ow
 ```
                           VDD
                            |
-                shred_match: coil (Q 10) to VDD, series MIM, damping arm to VSS
+    shred_match: coil (Q 10) to VDD, series MIM and 6.25 ohm, damping arm to VSS, 250 pF
                            |
 RFIN --+-- shred_input --G1..G5, B1..B5--> shred_array --OUT--> shred_match --+--> RFOUT
-       |   50 ohm behind 9.8 pF, Cc to       ^      ^    ^   |                |
-       |   each gate, Rb1 and Rb2            |      SW   CASC S1..S5 -- source resistance -- VSS
+       |   50 ohm behind 9.8 pF, Cc and      ^      ^    ^   |                |
+       |   60 ohm to each gate, Rb1, Rb2     |      SW   CASC S1..S5 -- source resistance -- VSS
        |                                     |      |    |                    | tap
 IREF ----> shred_bias --VREF--> shred_fvf --BIAS    |    |                    v
                       --CASC------------------------+----+             shred_detect --DET--+
@@ -26,40 +26,45 @@ The mode controller shred_ctrl synchronises an asynchronous mode request to a 32
 
 ## Results
 
-Every block but the output match is drawn. Every transistor figure marked extracted comes from the whole circuit with all six drawn blocks as Magic extracts them (capacitance only), in the same run: the array, the input network and the mode driver one device a finger, and the bias block, the buffer and the detector with each device's fingers joined as in the schematic (Layout). The detector's rows come from the detector and shred_bias alone, driven at RFOUT from 25 ohm (the match and the load in parallel), and the whole circuit meets the detector in the auto run. The model's figures come from the Python model fitted in the same run to transistor sweeps on the extracted circuit. The run is `.ci/run` on a clean clone of commit 66621b1 with an empty HOME, in which every configuration ended in SIGNOFF PASS and every planted fault made its row fail; the same run on commit 5163ae6 gave the same gain, step, system step, P1dB, settling, μ, detector thresholds, hysteresis and auto delay at every corner, to the digits given here (the other rows were not compared). The sign-off tool labels the rows "met on the schematic" because the output match and the wire estimates stay schematic netlists. The limits are the specification's, or the project's own where a row says so. Only a last line of SIGNOFF PASS is a sign-off.
+Every block but the output match is drawn. Every transistor figure marked extracted comes from the whole circuit with all six drawn blocks as Magic extracts them (capacitance only), in the same run: the array, the input network and the mode driver one device a finger, and the bias block, the buffer and the detector with each device's fingers joined as in the schematic (Layout). The detector's rows come from the detector and shred_bias alone, driven at RFOUT from 25 ohm (the match and the load in parallel), and the whole circuit meets the detector in the auto run. The model's figures come from the Python model fitted in the same run to transistor sweeps on the extracted circuit. The run is `.ci/run` on a clean clone of commit CIREF with an empty HOME, in which every configuration ended in SIGNOFF PASS and every planted fault made its row fail. The sign-off tool labels the rows "met on the schematic" because the output match and the wire estimates stay schematic netlists. The limits are the specification's, or the project's own where a row says so. Only a last line of SIGNOFF PASS is a sign-off.
 
 | Figure | Limit | Source | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Power gain, high mode (dB) | at least 9 | extracted | gain | 12.85 | 10.78 | 13.48 | 13.77 |
-| Power gain, low mode (dB) |  | extracted | gain | −0.69 | −2.80 | −0.11 | 0.32 |
-| Gain step (dB) | 12.5 to 15.5 | extracted | gain | 13.54 | 13.58 | 13.59 | 13.46 |
-| Gain step with mismatch, 12 samples, least to greatest (dB) | 12.5 to 15.5 | extracted | gain | 13.50 to 13.62 | 13.55 to 13.65 | 13.54 to 13.67 | 13.41 to 13.56 |
-| Whole circuit with shred_ctrl, gain step (dB) | 12.5 to 15.5 | extracted | system | 13.55 | 13.57 | 13.60 | 13.48 |
-| Whole circuit, gain step from the first low window (dB) |  | extracted | system | 13.55 | 13.56 | 13.58 | 13.48 |
+| Power gain, high mode (dB) | at least 9 | extracted | gain | 11.17 | 9.51 | 11.46 | 12.48 |
+| Power gain, low mode (dB) |  | extracted | gain | −2.14 | −3.86 | −1.90 | −0.73 |
+| Gain step (dB) | 12.5 to 15.5 | extracted | gain | 13.31 | 13.37 | 13.35 | 13.21 |
+| Gain step with mismatch, 12 samples, least to greatest (dB) | 12.5 to 15.5 | extracted | gain | 13.26 to 13.40 | 13.33 to 13.44 | 13.30 to 13.45 | 13.15 to 13.32 |
+| Whole circuit with shred_ctrl, gain step (dB) | 12.5 to 15.5 | extracted | system | 13.31 | 13.35 | 13.37 | 13.21 |
+| Whole circuit, gain step from the first low window (dB) |  | extracted | system | 13.30 | 13.34 | 13.36 | 13.20 |
 | Low-mode quiescent current, detector on (% of high mode) | at most 30 | extracted | idle | 24.5 | 24.8 | 25.1 | 24.4 |
 | DC power, high mode, no drive, detector on (mW) | at most 35 at tt | extracted | idle | 31.8 | 28.0 | 27.4 | 36.2 |
 | Least idle Vds − Vdsat of M1, high mode (V) | at least 0.26 at ss_hot and ss_cold (project row m1_margin) | extracted | idle | 0.483 | 0.267 | 0.272 | 0.702 |
 | Bias settled after a 1 us ramp (us) | at most 2 | extracted | startup | 1.11 | 1.07 | 1.15 | 1.07 |
 | BIAS with IREF held at zero (mV) |  | extracted | startup | 0.02 | 0.10 | 0.00 | 0.00 |
 | Bias buffer output impedance, DC to 5 MHz, worse mode (ohm) | at most 10 | extracted | bias | 4.86 | 5.45 | 2.89 | 3.85 |
-| Bias buffer loop phase margin, worse mode (deg) | at least 45 | extracted | bias | 64.0 | 60.2 | 61.5 | 63.7 |
-| Output settling after a mode change, worse edge (ns) | at most 250 (project row mode_settle) | extracted | mode | 149 | 115 | 166 | 124 |
-| Output P1dB, high mode (dBm) | at least +5 | model | model | +8.71 | +6.65 | +7.79 | +9.59 |
+| Bias buffer loop phase margin, worse mode (deg) | at least 45 | extracted | bias | 63.9 | 60.2 | 61.8 | 63.7 |
+| Output settling after a mode change, worse edge (ns) | at most 250 (project row mode_settle) | extracted | mode | 150 | 115 | 167 | 124 |
+| Output P1dB, high mode (dBm) | at least +5 | model | model | +7.36 | +5.62 | +6.38 | +8.07 |
 | Average efficiency ratio, switching over high mode alone | at least 1.8 | model | model | 2.12 | 2.11 | 2.10 | 2.12 |
-| Model against transistors, gain, high mode (dB) | at most 0.5 | model | model | 0.004 | 0.026 | 0.032 | 0.020 |
-| Model against transistors, gain, low mode (dB) | at most 0.5 | model | model | 0.008 | 0.009 | 0.008 | 0.011 |
-| IMD3 at 6 dB below compression (dBc, stretch) | at most −30 | model | model | −38.2 | −38.0 | −38.2 | −37.7 |
+| Model against transistors, gain, high mode (dB) | at most 0.5 | model | model | 0.001 | 0.024 | 0.024 | 0.003 |
+| Model against transistors, gain, low mode (dB) | at most 0.5 | model | model | 0.006 | 0.006 | 0.008 | 0.010 |
+| IMD3 at 6 dB below compression (dBc, stretch) | at most −30 | model | model | −37.8 | −37.8 | −38.0 | −37.2 |
 | Input S11, worse mode (dB, stretch) | at most −10 at tt | extracted | sparam | −10.7 |  |  |  |
 | Input S11 at the other corners (dB, printed) |  | extracted | sparam |  | −10.3 | −10.8 | −10.0 |
-| Least Edwards–Sinsky μ, 0.1 to 10 GHz, worse mode | at least 1 (project row stability_mu) | extracted | sparam | 1.011 | 1.012 | 1.011 | 1.012 |
-| Output S22, worse mode (dB) |  | extracted | sparam | −8.0 | −7.7 | −8.4 | −7.8 |
-| Reverse S12, worse mode (dB) |  | extracted | sparam | −34.9 | −34.5 | −36.1 | −34.0 |
-| S21 high at 2.400 GHz (dB) |  | extracted | sparam | 12.89 | 10.73 | 13.59 | 13.71 |
-| S21 high at 2.4835 GHz (dB) |  | extracted | sparam | 12.83 | 10.78 | 13.43 | 13.77 |
-| S21 step at 2.400 GHz (dB) |  | extracted | sparam | 13.56 | 13.60 | 13.59 | 13.48 |
-| S21 step at 2.4835 GHz (dB) |  | extracted | sparam | 13.54 | 13.58 | 13.59 | 13.45 |
-| Least margin to the kit's voltage limits, +5 dBm into 50 ohm and 3 : 1 VSWR (V) | at least 0 (project row overdrive_margin_v) | extracted | overdrive | 0.638 | 0.635 | 0.536 | 0.705 |
-| On-chip VDD peak in overdrive (V) |  | extracted | overdrive | 1.876 | 1.686 | 1.681 | 2.081 |
+| Least Edwards–Sinsky μ, 0.1 to 10 GHz, worse mode | at least 1 (project row stability_mu) | extracted | sparam | 1.013 | 1.013 | 1.013 | 1.013 |
+| Least μ in the package, 0.1 to 10 GHz, both modes and both VDD bonds | at least 1 (project row stability_package_mu) | extracted | package | 1.013 | 1.013 | 1.013 | 1.013 |
+| RF amplitude at RFOUT 500 ns after each mode edge, no drive, package (dBm) | at most −60 (project row ring_package_dbm) | extracted | ring | −184 | −185 | −184 | −182 |
+| S21 step at 2.45 GHz in the package, bond further from 14 dB (dB) | 12.5 to 15.5 (project row step_package_db) | extracted | package | 12.86 | 13.00 | 12.83 | 12.87 |
+| S21 step in the package, 0.5 nH VDD bond (dB) |  | extracted | package | 13.03 | 13.15 | 13.02 | 13.03 |
+| S21 step in the package, 1.5 nH VDD bond (dB) |  | extracted | package | 12.86 | 13.00 | 12.83 | 12.87 |
+| Output S22, worse mode (dB) |  | extracted | sparam | −13.7 | −13.3 | −13.6 | −13.8 |
+| Reverse S12, worse mode (dB) |  | extracted | sparam | −37.1 | −37.0 | −37.9 | −36.4 |
+| S21 high at 2.400 GHz (dB) |  | extracted | sparam | 11.29 | 9.56 | 11.62 | 12.52 |
+| S21 high at 2.4835 GHz (dB) |  | extracted | sparam | 11.12 | 9.47 | 11.39 | 12.45 |
+| S21 step at 2.400 GHz (dB) |  | extracted | sparam | 13.31 | 13.37 | 13.35 | 13.22 |
+| S21 step at 2.4835 GHz (dB) |  | extracted | sparam | 13.31 | 13.37 | 13.35 | 13.21 |
+| Least margin to the kit's voltage limits, +5 dBm into 50 ohm and 3 : 1 VSWR (V) | at least 0 (project row overdrive_margin_v) | extracted | overdrive | 0.666 | 0.657 | 0.571 | 0.735 |
+| On-chip VDD peak in overdrive (V) |  | extracted | overdrive | 1.836 | 1.649 | 1.654 | 2.023 |
 | Detector P_up, DET rises in low mode (dBm) | −12 to −8 (project row detect_up_dbm) | extracted | detect | −9.22 | −10.16 | −8.64 | −10.53 |
 | P_up with mismatch, 12 samples (dBm) | −12 to −8 | extracted | detect | −9.37 to −8.75 | −10.38 to −9.57 |  |  |
 | Detector P_dn, DET falls in high mode (dBm) | −14 to −10 (project row detect_down_dbm) | extracted | detect | −11.12 | −11.98 | −10.61 | −12.43 |
@@ -76,13 +81,13 @@ Every block but the output match is drawn. Every transistor figure marked extrac
 | Tap capacitance at RFOUT (fF) |  | extracted | detect | 748 | 720 | 769 | 742 |
 | Auto run, MODE changes | exactly 2 (project row auto_function) | extracted | auto | 2 | 2 |  |  |
 | Auto run, MODE after the later crossing (us) | at most 1 (project row auto_delay) | extracted | auto | 0.366 | 0.366 |  |  |
-| Low-mode compression at P_up + 2 dB (dB) |  | model | model | 0.28 | 0.42 | 0.35 | 0.23 |
-| Efficiency ratio, high mode from −14 dBm (P_dn at its row's lower limit) |  | model | model | 1.63 | 1.63 | 1.63 | 1.63 |
-| Efficiency ratio, low mode up to −8 dBm (P_up at its row's upper limit) |  | model | model | 2.26 | 2.25 | 2.24 | 2.27 |
+| Low-mode compression at P_up + 2 dB (dB) |  | model | model | 0.35 | 0.51 | 0.50 | 0.26 |
+| Efficiency ratio, high mode from −14 dBm (P_dn at its row's lower limit) |  | model | model | 1.63 | 1.63 | 1.63 | 1.64 |
+| Efficiency ratio, low mode up to −8 dBm (P_up at its row's upper limit) |  | model | model | 2.26 | 2.26 | 2.24 | 2.27 |
 
 The auto run is simulated at tt and ss_hot in CI, and `make auto-corners` runs all four; its two other corners were not run on the drawn blocks. At tt and ss_hot MODE rose 0.366 us after the start of the burst over P_up and fell 0.366 us after the start of the burst under P_dn. The DC power at ss_hot, ss_cold and ff_cold is printed but not bounded, because the specification bounds it at tt only. In the whole-circuit run, ready first rises at 2.166 us, on the 66th clock edge after the release of reset, and then 312 ns after each mode change, at every corner. The buffer's phase margin is least in low mode, and its output impedance is highest in high mode.
 
-The step sits 0.4 to 0.5 dB under 13.98 dB and spreads by 0.15 dB over the four corners, because in high mode the four extra gates load RFIN and the larger output swing reaches M1's drain through the cascode (design failures document). The model's P1dB at ss_hot, +6.65 dBm, M1's idle margin at ss_hot, 0.267 V against 0.26 V, and the detector's thresholds at ss_cold, P_up 0.64 dB and P_dn 0.61 dB under the upper ends of their rows, are the rows with the least margin. The drawn detector reads both thresholds 0.3 to 0.6 dB higher than its schematic (design failures document), and its worst mismatch sample at tt puts P_dn 0.47 dB inside its row. The least stability factor, 1.011 to 1.012, lies at 0.1 GHz, where the 50 ohm ports set it. Above 1 GHz it is at least 1.024 (ff_cold, 1.38 GHz, high mode), and above 5 GHz at least 1.040 (ff_cold, 10 GHz, high mode), from the S-parameter files of the same run.
+The step sits 0.6 to 0.8 dB under 13.98 dB and spreads by 0.16 dB over the four corners, because in high mode the four extra gates load RFIN and the larger output swing reaches M1's drain through the cascode (design failures document). The high-mode gain at ss_hot, 9.51 dB against 9 dB, the model's P1dB at ss_hot, +5.62 dBm against +5 dBm, M1's idle margin at ss_hot, 0.267 V against 0.26 V, the step in the package at ss_cold, 12.83 dB against 12.5 dB, and the detector's thresholds at ss_cold, P_up 0.64 dB and P_dn 0.61 dB under the upper ends of their rows, are the rows with the least margin. The stability fix cost 1.3 dB of gain and 1.0 dB of P1dB at ss_hot (design failures document). The drawn detector reads both thresholds 0.3 to 0.6 dB higher than its schematic (design failures document), and its worst mismatch sample at tt puts P_dn 0.47 dB inside its row. The least stability factor, 1.013 at every corner with the benches' return and in the package, lies at 0.1 GHz, where the 50 ohm ports set it. The ring-down figures, −182 to −185 dBm, are the simulator's floor: no edge leaves a tone behind.
 
 With the thresholds at the limits of their rows, the model's average efficiency ratio is 1.63 when high mode serves every level from −14 dBm up, under the 1.8 that the specification's row holds for a switch at −10 dBm, and 2.26 when low mode serves every level up to −8 dBm. With hysteresis, the levels between P_dn and P_up are served in the mode that the output came from, so the ratio in auto mode lies between two such figures for the thresholds as built. Both are printed and bound nothing.
 
@@ -112,32 +117,32 @@ Each drawn block's configuration, `signoff/CELL.toml`, runs DRC in KLayout and M
 
 | Configuration | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| shred_array | array_step (dB) | 12.5 to 15.5 | 13.57 | 13.61 | 13.61 | 13.48 |
-| shred_input | input_step (dB) | 12.5 to 15.5 | 13.56 | 13.63 | 13.51 | 13.62 |
-| shred_bias | bias_gain (dB) | at least 9 | 12.77 | 10.65 | 13.65 | 13.43 |
-| shred_fvf | fvf_pm (deg) | at least 45 | 65.0 | 61.0 | 62.3 | 64.9 |
-| shred_driver | driver_step (dB) | 12.5 to 15.5 | 13.58 | 13.65 | 13.54 | 13.64 |
+| shred_array | array_step (dB) | 12.5 to 15.5 | 13.32 | 13.38 | 13.37 | 13.23 |
+| shred_input | input_step (dB) | 12.5 to 15.5 | 13.28 | 13.35 | 13.25 | 13.31 |
+| shred_bias | bias_gain (dB) | at least 9 | 11.34 | 9.63 | 11.87 | 12.40 |
+| shred_fvf | fvf_pm (deg) | at least 45 | 64.9 | 61.0 | 62.6 | 64.9 |
+| shred_driver | driver_step (dB) | 12.5 to 15.5 | 13.30 | 13.37 | 13.28 | 13.33 |
 | shred_detect | detect_up_dbm (dBm) | −12 to −8 | −9.20 | −10.12 | −8.63 | −10.51 |
 | shred_detect | detect_down_dbm (dBm) | −14 to −10 | −11.08 | −11.93 | −10.57 | −12.42 |
 
 ## Crossed corners
 
-The locked corners pair slow process with low supply and fast process with high supply. `make crossed` runs the idle, sparam, bias, startup, mode and model benches, which are the shortest benches of each analog block plus the stability factor, the mode change and the model, at ten crossings inside the specification's ranges (`benches/crossed.toml`): slow and cold at high supply, fast and hot at low supply, the NMOS and PMOS split corners, and the kit's passives taken against the transistors. The figures below come from `make crossed` on commit 522207e, extracted array, other blocks schematic, detector on in the idle bench.
+The locked corners pair slow process with low supply and fast process with high supply. `make crossed` runs the idle, sparam, bias, startup, mode and model benches, which are the shortest benches of each analog block plus the stability factor, the mode change and the model, at ten crossings inside the specification's ranges (`benches/crossed.toml`): slow and cold at high supply, fast and hot at low supply, the NMOS and PMOS split corners, and the kit's passives taken against the transistors. `make crossed` now runs the package bench as well. The figures below come from `make crossed` on commit 5e562b7, the design of the sign-off run above, all six drawn blocks extracted, detector on in the idle bench.
 
-| Crossing | Process | VDD (V) | °C | res, cap | S21 high (dB) | S21 step (dB) | S11 (dB) | Least μ | Iq low (%) | DC power (mW) | M1 margin (V) | Zout (ohm) | PM (deg) | Start-up (us) | BIAS, no IREF (mV) | Mode settle (ns) | P1dB, model (dBm) | Efficiency ratio | Model error high (dB) | Model error low (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high | ss | 1.98 | −40 | high | 14.17 | 13.63 | −11.7 | 1.011 | 24.8 | 35.6 | 0.574 | 2.43 | 58.4 | 1.14 | 0.0 | 164 | +10.01 | 2.11 | 0.002 | 0.020 |
-| ss_cold_low_rc | ss | 1.62 | −40 | low | 12.52 | 13.61 | −10.7 | 1.013 | 25.3 | 27.8 | 0.270 | 2.35 | 57.7 | 1.06 | 0.0 | 109 | +8.09 | 2.10 | 0.045 | 0.008 |
-| ss_hot_high_rc | ss | 1.62 | 85 | high | 11.82 | 13.58 | −11.4 | 1.011 | 24.5 | 28.4 | 0.264 | 4.97 | 59.7 | 1.15 | 0.1 | 160 | +6.62 | 2.12 | 0.023 | 0.013 |
-| ff_hot_low | ff | 1.62 | 85 | low | 11.92 | 13.48 | −10.8 | 1.012 | 24.4 | 28.9 | 0.389 | 6.88 | 62.7 | 1.08 | 4.6 | 121 | +7.67 | 2.12 | 0.030 | 0.001 |
-| ff_hot_low_high_rc | ff | 1.62 | 85 | high | 12.98 | 13.46 | −11.3 | 1.010 | 24.2 | 28.9 | 0.389 | 7.20 | 65.5 | 1.16 | 4.6 | 170 | +7.49 | 2.13 | 0.021 | 0.004 |
-| ff_cold_high_rc | ff | 1.98 | −40 | high | 14.92 | 13.48 | −11.5 | 1.011 | 24.3 | 37.0 | 0.699 | 3.65 | 62.8 | 1.15 | 0.0 | 168 | +9.61 | 2.13 | 0.004 | 0.024 |
-| sf_cold_low | sf | 1.62 | −40 | high | 14.04 | 13.56 | −11.5 | 1.011 | 24.6 | 27.1 | 0.433 | 3.82 | 64.4 | 1.15 | 0.0 | 167 | +8.56 | 2.12 | 0.017 | 0.017 |
-| fs_hot_low | fs | 1.62 | 85 | low | 11.10 | 13.53 | −10.9 | 1.012 | 24.8 | 28.8 | 0.224 | 6.32 | 60.9 | 1.07 | 15.5 | 113 | +6.18 | 2.11 | 0.016 | 0.011 |
-| sf_hot_high | sf | 1.98 | 85 | low | 12.11 | 13.57 | −10.8 | 1.012 | 24.1 | 36.8 | 0.732 | 5.48 | 60.8 | 1.07 | 0.0 | 116 | +9.24 | 2.13 | 0.017 | 0.006 |
-| fs_cold_high | fs | 1.98 | −40 | high | 14.43 | 13.56 | −11.7 | 1.011 | 24.8 | 37.1 | 0.533 | 2.73 | 61.0 | 1.15 | 0.0 | 166 | +10.08 | 2.11 | 0.003 | 0.018 |
+| Crossing | Process | VDD (V) | °C | res, cap | S21 high (dB) | S21 step (dB) | S11 (dB) | Least μ | Least μ, package | Step, package (dB) | Iq low (%) | DC power (mW) | M1 margin (V) | Zout (ohm) | PM (deg) | Start-up (us) | BIAS, no IREF (mV) | Mode settle (ns) | P1dB, model (dBm) | Efficiency ratio | Model error high (dB) | Model error low (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | ss | 1.98 | −40 | high | 12.05 | 13.37 | −10.9 | 1.013 | 1.013 | 12.83 | 24.9 | 34.9 | 0.577 | 2.83 | 62.3 | 1.15 | 0.0 | 168 | +8.09 | 2.11 | 0.005 | 0.018 |
+| ss_cold_low_rc | ss | 1.62 | −40 | low | 11.28 | 13.37 | −10.3 | 1.014 | 1.014 | 13.03 | 25.3 | 27.3 | 0.272 | 2.75 | 60.7 | 1.07 | 0.0 | 116 | +6.83 | 2.10 | 0.034 | 0.006 |
+| ss_hot_high_rc | ss | 1.62 | 85 | high | 9.70 | 13.33 | −10.8 | 1.013 | 1.013 | 12.80 | 24.6 | 28.0 | 0.267 | 5.72 | 63.6 | 1.16 | 0.1 | 164 | +5.09 | 2.12 | 0.019 | 0.006 |
+| ff_hot_low | ff | 1.62 | 85 | low | 10.59 | 13.22 | −10.3 | 1.013 | 1.013 | 12.85 | 24.4 | 28.5 | 0.392 | 7.53 | 64.8 | 1.08 | 4.6 | 128 | +6.22 | 2.12 | 0.014 | 0.001 |
+| ff_hot_low_high_rc | ff | 1.62 | 85 | high | 10.78 | 13.20 | −10.7 | 1.012 | 1.012 | 12.66 | 24.2 | 28.5 | 0.392 | 7.84 | 68.5 | 1.17 | 4.7 | 173 | +5.86 | 2.12 | 0.011 | 0.002 |
+| ff_cold_high_rc | ff | 1.98 | −40 | high | 12.75 | 13.21 | −10.9 | 1.013 | 1.013 | 12.67 | 24.3 | 36.3 | 0.702 | 4.05 | 66.2 | 1.16 | 0.0 | 172 | +7.62 | 2.13 | 0.021 | 0.021 |
+| sf_cold_low | sf | 1.62 | −40 | high | 11.93 | 13.29 | −10.9 | 1.013 | 1.013 | 12.80 | 24.6 | 26.7 | 0.435 | 4.21 | 68.0 | 1.16 | 0.0 | 170 | +6.80 | 2.11 | 0.004 | 0.014 |
+| fs_hot_low | fs | 1.62 | 85 | low | 9.81 | 13.29 | −10.4 | 1.013 | 1.013 | 12.88 | 24.8 | 28.6 | 0.226 | 6.99 | 63.8 | 1.08 | 15.9 | 120 | +5.16 | 2.11 | 0.017 | 0.007 |
+| sf_hot_high | sf | 1.98 | 85 | low | 10.82 | 13.31 | −10.3 | 1.013 | 1.013 | 12.97 | 24.1 | 36.4 | 0.735 | 6.28 | 62.6 | 1.08 | 0.0 | 123 | no fit | no fit | no fit | no fit |
+| fs_cold_high | fs | 1.98 | −40 | high | 12.27 | 13.30 | −10.9 | 1.013 | 1.013 | 12.73 | 24.9 | 36.3 | 0.536 | 3.14 | 65.2 | 1.15 | 0.0 | 170 | +8.26 | 2.11 | 0.005 | 0.016 |
 
-Before the bias buffer was mended, its output impedance was 13.3, 13.6 and 16.2 ohm at ff_hot_low, ff_hot_low_high_rc and fs_hot_low, and BIAS rose to 0.84, 0.98 and 1.21 V there without IREF. The design failures document gives the cause and the fix. Every row of the specification and the stability factor hold at every crossing. The rows bounded at tt only do not apply there: DC power exceeds 35 mW at the 1.98 V crossings, and `make crossed` reports p_dc_high as missed there. M1's idle margin at fs_hot_low, 0.224 V, is under the 0.26 V of the project row m1_margin, which holds at ss_hot and ss_cold, while the P1dB that the row guards is +6.18 dBm there.
+Every row of the specification whose limit applies at every corner holds at every crossing where it was measured, and so do the stability factor with the benches' return and in the package, and the step in the package. The model's P1dB is least at ss_hot_high_rc, +5.09 dBm, and at fs_hot_low, +5.16 dBm, against +5 dBm. At sf_hot_high the model bench gave no figures: its low-mode sweep compresses by 0.98 dB up to +1 dBm of input there, short of the 1 dB that its fit needs, so P1dB, the efficiency ratio and the model errors were not measured at that crossing; the miss stands in `signoff/pending` as crossed_model_fit. The rows bounded at tt only do not apply at the crossings: DC power exceeds 35 mW at the 1.98 V crossings, and `make crossed` reports p_dc_high as missed there. M1's idle margin at fs_hot_low, 0.226 V, is under the 0.26 V of the project row m1_margin, which holds at ss_hot and ss_cold. Before the bias buffer was mended, its output impedance was 13.3, 13.6 and 16.2 ohm at ff_hot_low, ff_hot_low_high_rc and fs_hot_low, and BIAS rose to 0.84, 0.98 and 1.21 V there without IREF (design failures document).
 
 The controller was also timed at crossed libraries with the flow's timing script, the library swapped and the same 5 % derates, on the routed database of a flow run whose settle count was 8 instead of 10 (the same registers): worst setup slack 3.69 ns at ss, −40 °C, 1.60 V, and worst hold slack 0.23 ns at ff, 100 °C, 1.65 V. These runs were made on the earlier controller without auto mode, are not part of any make target and were not repeated.
 
@@ -152,7 +157,7 @@ The controller was also timed at crossed libraries with the flow's timing script
 | DET | output | 1.8 V CMOS, 1 = RFOUT above the threshold of the present mode, read by det of shred_ctrl |
 | IREF | input | 50 uA reference current sunk into the IP, 45 to 55 uA (see IREF range) |
 | VDD | supply | 1.62 to 1.98 V |
-| VSS | ground | return inductance to the board at most 0.075 nH, for unconditional stability; the benches carry 0.05 ohm and 0.05 nH |
+| VSS | ground | return to the board; unconditionally stable with 0.25 nH and 0.05 ohm (several downbonds to an exposed pad), judged by the package rows; the other benches carry 0.05 ohm and 0.05 nH |
 | clk | input (shred_ctrl) | 32 MHz |
 | rst_n | input (shred_ctrl) | asynchronous reset, active low |
 | mode_req | input (shred_ctrl) | asynchronous mode request, 1 = high mode |
@@ -160,7 +165,7 @@ The controller was also timed at crossed libraries with the flow's timing script
 | auto_en | input (shred_ctrl) | asynchronous, 1 = auto mode, in which DET chooses the mode and mode_req is ignored |
 | tx_on | input (shred_ctrl) | asynchronous, high while a burst is on; det is sampled only then |
 
-Every RF testbench feeds VDD through 0.05 ohm and 0.5 nH and returns VSS through 0.05 ohm and 0.05 nH. The 50 pF decoupling at the coil's supply end keeps the supply bond resonance well below the band.
+Every RF testbench but two feeds VDD through 0.05 ohm and 0.5 nH and returns VSS through 0.05 ohm and 0.05 nH. The package and ring benches take a package one can buy: VSS through 0.25 nH and 0.05 ohm, VDD through 0.05 ohm and 0.5 nH or 1.5 nH, and both 50 ohm ports referenced to the board's ground. The 250 pF decoupling at the coil's supply end puts the supply bond resonance at 0.45 GHz with 0.5 nH and 0.26 GHz with 1.5 nH.
 
 ## Blocks
 
@@ -169,12 +174,12 @@ Every block but the output match and the wire estimates is drawn by its own klay
 | Block | Schematic, layout | Contents |
 |---|---|---|
 | shred_array | `circuits/shred_array.sp`, `layout/shred_array.py` | five segments: M1 nfet_01v8 90/0.15 um (45 fingers), cascode M2 nfet_g5v0d10v5 300/0.5 um (30 fingers), gate switch M3 nfet_01v8 1/0.15 um; segment 1's switch is a dummy held off; each segment's M1 sources on their own pin S1 to S5 |
-| shred_input | `circuits/shred_input.sp`, `layout/shred_input.py` | 50 ohm res_high_po termination in series with a 9.8 pF DC block to VSS, 0.7 pF coupling, Rb1 20 kohm and Rb2 10 kohm per segment |
+| shred_input | `circuits/shred_input.sp`, `layout/shred_input.py` | 50 ohm res_high_po termination in series with a 9.8 pF DC block to VSS, and per segment 0.7 pF coupling, a 60 ohm res_high_po gate resistor, Rb1 20 kohm and Rb2 10 kohm |
 | shred_bias | `circuits/shred_bias.sp`, `layout/shred_bias.py` | IREF mirrors (4 um NMOS and 2 um PMOS devices, because IDET sets the detector's thresholds), a 1/15 replica of one segment (single-finger devices) that sets VREF at 3.35 mA a segment, the 25 uA IDET output for the detector, CASC held at VDD through 2 kohm with 20 pF; the replica's sources leave on SR |
 | shred_fvf | `circuits/shred_fvf.sp`, `layout/shred_fvf.py` | bias line buffer, a folded flipped voltage follower: pfet_01v8_lvt follower and level-shift copies with their wells on VDD, 0.5 um pfet_01v8_lvt shunt, folding cascode, 0.2 pF compensation with a 2.2 kohm zero resistor, and a detector that grounds BIAS while VREF is absent; loop opened at the shunt gate (LOOPA, LOOPB) |
 | shred_driver | `circuits/shred_driver.sp`, `layout/shred_driver.py` | three inverters, SW = not MODE |
 | shred_detect | `circuits/shred_detect.sp`, `layout/shred_detect.py` | output power detector: 4 pF tap from RFOUT to a thick-oxide sensing device 160/2 um, reference pair 80/2 um each at ±ΔV from a ten-unit res_high_po string fed by IDET, taps chosen by MODE through lvt transmission gates, lvt PMOS mirror with 65 kohm between its sides, lvt differential pair and the output gate to DET; EN low parks it |
-| shred_match | `circuits/shred_match.sp` | 2.35 nH coil of Q 10 (inductor, 362 ohm parallel loss, 0.3 ohm winding), 2.5 pF series MIM, a damping arm of 0.5 pF and 25 ohm (six res_high_po units) from RFOUT to VSS, 50 pF supply decoupling; not drawn, because the kit has no spiral of this value |
+| shred_match | `circuits/shred_match.sp` | 2.35 nH coil of Q 10 (inductor, 362 ohm parallel loss, 0.3 ohm winding), 2.5 pF series MIM with 6.25 ohm in series (24 res_high_po units), a damping arm of 0.73 pF and 25 ohm (six units) from RFOUT to VSS, 50 + 200 pF supply decoupling; not drawn, because the kit has no spiral of this value |
 | shred_wires | `circuits/shred_wires.sp` | estimated capacitance of the undrawn connections between the drawn blocks |
 | shred_top | `circuits/shred_top.sp` | the blocks wired together, with the array's and the replica's source resistance as lumped resistors; `shred_open` has the bias loop open for the stability bench |
 | shred_ctrl | `rtl/shred_ctrl.sv` | mode controller: two-flop synchronisers on mode_req, auto_en, tx_on and det, mode register, a 7-bit count that holds ready low for 66 cycles after reset and 10 cycles after each mode change, the det debounce and the hold counts of auto mode |
@@ -253,6 +258,8 @@ Each bench is a plain ngspice deck in `benches/`. The Python package `shred/` re
 |---|---|---|
 | gain | two transients in one session, each from its own mode's operating point with MODE held, −25 dBm tone, 10 ns at 25 points a carrier cycle, a 12-cycle window from 5 ns, FFT | gain_high_db, gain_low_db, step_db |
 | sparam | AC 0.1 to 10 GHz in both modes, each port driven in turn, 397 points | s11_db, s21_high_db, s21_step_db, stability_mu (least Edwards–Sinsky factor, worse mode), s22_db, s12_db, S21 high and the step at 2.400 and 2.4835 GHz |
+| package | the same AC runs in the package, for each VDD bond (0.5 and 1.5 nH) and each mode from its own operating point | stability_mu (least over both modes and bonds, 0.1 to 10 GHz) and its frequency, step_db (the bond whose step lies further from 14 dB), and for each bond and mode μ, S21 and the step |
+| ring | transient in the package with no drive and both ports in 50 ohm, MODE falls at 10 ns and rises at 520 ns, steps of at most 50 ps to 1025.5 ns, once for each VDD bond | ring_dbm (worst of both edges and bonds) and each: half the peak-to-peak of RFOUT in the 5 ns from 500 ns after each edge, a fitted line taken off, as a tone's power into 50 ohm |
 | idle | transient with no drive in each mode, operating point for headroom | p_dc_high_mw, iq_ratio_pct, headroom_m1_v; also casc_drop_v and headroom_m2_v |
 | bias | AC, Tian probe between LOOPA and LOOPB, Zout with the loop closed, both modes | zout_ohm, loop_pm_deg |
 | startup | transient, VDD and IREF ramp in 1 us, then the VDD ramp alone | settle_us, bias_no_iref_v |
@@ -334,9 +341,10 @@ Each planted fault is a patch that the sign-off tool applies to a copy of the pr
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/driver_even_stages.patch` | the mode driver loses its last inverter, so SW follows MODE | row iq_ratio (`signoff/shred.toml`): 408, 404, 399 and 410 % at tt, ss_hot, ss_cold and ff_cold |
-| `tests/faults/casc_decoupling_small.patch` | the CASC decoupling drawn at the 1 pF size of the VREF capacitor instead of 20 pF, so the cascode gates follow the drain swing through Cgd | model row p1db: +1.92 dBm at ss_hot and +3.46 dBm at ss_cold in the sign-off run (+6.96 at tt, +9.75 at ff_cold) |
+| `tests/faults/casc_decoupling_small.patch` | the CASC decoupling drawn at the 1 pF size of the VREF capacitor instead of 20 pF, so the cascode gates follow the drain swing through Cgd | model row p1db: +1.14 dBm at ss_hot and +2.27 dBm at ss_cold in the sign-off run (+5.82 at tt, +8.64 at ff_cold) |
 | `tests/faults/ctrl_sync_bypass.patch` | the request synchroniser bypassed, so MODE takes mode_req directly | row logic_bench (1273 errors in manual mode) |
 | `tests/faults/array_source_strips_short.patch` | the metal over the M1 sources stops at the diffusion | LVS in `signoff/shred_array.toml` |
+| `tests/faults/series_damping_shorted.patch` | the series damping resistor of the output match strapped over with metal, which shorts it | row stability_package_mu (package bench): 0.905, 0.948, 0.894 and 0.852 at tt, ss_hot, ss_cold and ff_cold, near 1.75 to 1.9 GHz |
 | `tests/faults/detect_taps_swapped.patch` | the detector's tap selection wired to the opposite phase of MODE, so low mode takes the inner taps | row detect_hyst_db: −1.91, −1.81, −1.97 and −1.91 dB at tt, ss_hot, ss_cold and ff_cold |
 
 Three other slips were tried as the fault on a model figure and left the model's P1dB above +5 dBm, so none was kept: a replica with four fingers instead of three (+6.3 dBm at ss_hot, transistor sweep), a replica cascode of one finger instead of two (+6.6 dBm) and a 1 pF series output capacitor instead of 2 pF (+6.4 dBm).
@@ -361,7 +369,7 @@ The project needs ngspice 45 (with the ivlng library for d_cosim), Icarus Verilo
 
 ## Open items
 
-Every row of the specification is built and met, every row of the project's own for auto mode, stability and overdrive is met where it runs, every drawn block's configuration ends in SIGNOFF PASS, and the five planted faults are caught. `signoff/pending` holds three rows of the project's own: `crossed_m1_margin`, for the crossing below, `shred_macro`, the top assembly of the drawn blocks, which is not built yet, and `ci_time`, the sign-off run time below. What the runs do not cover is written here plainly.
+Every row of the specification is built and met, every row of the project's own for auto mode, stability in the benches and in the package, and overdrive is met where it runs, every drawn block's configuration ends in SIGNOFF PASS, and the six planted faults are caught. `signoff/pending` holds five rows of the project's own: `crossed_m1_margin` and `crossed_model_fit`, for the crossings above, `auto_package_mu`, stability in the package with the detector on, `shred_macro`, the top assembly of the drawn blocks, which is not built yet, and `ci_time`, the sign-off run time below. What the runs do not cover is written here plainly.
 
 - The drawn blocks are not yet placed and joined into one macro, so the connections between them are the estimates of shred_wires, the shared source bus is a computed resistance, and the controller is routed on its own.
 - The whole-circuit configuration simulates the bias block, the buffer and the detector with each device's fingers joined, and the array, input network and driver finger by finger (Layout). The two forms differ by 0.15 dB of high-mode gain at tt.
@@ -369,10 +377,11 @@ Every row of the specification is built and met, every row of the project's own 
 - The detector bench drives RFOUT from 25 ohm with the detector and shred_bias alone. The whole circuit meets the detector only in the auto run, at tt and ss_hot in CI and at every corner in `make auto-corners`, which was not run on the drawn blocks.
 - The benches feed an ideal IREF, so the thresholds carry the kit's res_high_po corner. The datasheet also gives them for an IREF made as a voltage over a res_high_po, from an earlier run on the schematic detector.
 - With the thresholds at the limits of their rows the model's efficiency ratio is 1.63 when high mode serves everything from −14 dBm, under the 1.8 of the specification's row for a switch at −10 dBm. It is a printed figure.
-- Unconditional stability needs a VSS return of at most 0.075 nH (`make ground` on commit 522207e, before the other blocks were drawn).
+- The IP is unconditionally stable in the package (VSS 0.25 nH and 0.05 ohm, VDD 0.5 or 1.5 nH) in manual mode at every corner. With the detector on, as in auto mode, the least stability factor there is 0.973 at ff_cold near 7.2 GHz (`make detector-on`, design failures document); it stands in `signoff/pending` as auto_package_mu. `make ground` keeps μ at 1.013 up to a 0.4 nH return at tt and ss_cold, and the step at 12.71 dB or more up to 0.3 nH, so the datasheet asks for a return of at most 0.3 nH; the design target of 0.5 nH is missed (0.961 at tt with the 1.5 nH VDD bond).
+- The package rows and the ring-down take the detector off; the detector's own rows are judged with RFOUT driven from a source, not in the package, and the whole-circuit threshold ramp in the package that the plan asks for is not built.
 - IMD3 comes from the AM-AM model alone, with no AM-PM and no two-tone transistor run, so it is a lower bound on the real product.
 - Input S11 is judged at tt only, as the specification asks. It is −10.7 dB there on the drawn input network, and −10.0 dB at ff_cold.
 - CI took 32, 37 and 32 min on 8 cores in the clean-clone runs of 66621b1, c597aa0 and 5163ae6, against its aim of 30 minutes, and the runs' times add up to 4.28, 5.08 and 4.45 h against an aim of 4 h (Sign-off run time). The three attempts are in the design failures document, and the miss stands in `signoff/pending` as ci_time.
 - No noise analysis was run. The specification sets no noise limit.
 - The DC power in high mode is 36.2 mW at ff_cold, over 35 mW, which the specification bounds at tt only.
-- At the crossing fs_hot_low, M1's idle margin is 0.224 V, under the 0.26 V that the project row m1_margin holds at ss_hot and ss_cold. The model's P1dB there is +6.18 dBm, so the row that the margin guards is met. The case stays listed in `signoff/pending` as crossed_m1_margin. It comes from `make crossed` (Crossed corners above) and was not repeated on the drawn blocks.
+- At the crossing fs_hot_low, M1's idle margin is 0.226 V, under the 0.26 V that the project row m1_margin holds at ss_hot and ss_cold, and the model's P1dB there is +5.16 dBm; at ss_hot_high_rc it is +5.09 dBm. At sf_hot_high the model bench's fit finds too little low-mode compression and gives no P1dB. Both stand in `signoff/pending` (crossed_m1_margin, crossed_model_fit) and come from `make crossed` (Crossed corners above).
