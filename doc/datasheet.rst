@@ -1,12 +1,12 @@
 SHRED 2.45 GHz segmented transmit driver
 ========================================
 
-SHRED is the transmit driver of a wireless microcontroller on SKY130. It takes a 2.45 GHz carrier from a 50 ohm source and drives a 50 ohm load in one of two modes. High mode gives about 12.9 dB of power gain at typical conditions, and low mode gives 13.6 dB less for a fifth of the core current. The step between the modes holds within 0.25 dB over process, supply, temperature and mismatch without a trim, so a power-control loop can calibrate it once and trust it. In auto mode an on-chip detector chooses the mode from the output power.
+SHRED is the transmit driver of a wireless microcontroller on SKY130. It takes a 2.45 GHz carrier from a 50 ohm source and drives a 50 ohm load in one of two modes. High mode gives about 11.2 dB of power gain at typical conditions, and low mode gives 13.3 dB less for a fifth of the core current. The step between the modes holds within 0.30 dB over process, supply, temperature and mismatch without a trim, so a power-control loop can calibrate it once and trust it. In auto mode an on-chip detector chooses the mode from the output power.
 
 Operation
 ---------
 
-The core is five equal common-source segments that share one input network, one gate bias line and one output node. Each segment is an nfet_01v8 (M1, 90/0.15 um) under an nfet_g5v0d10v5 cascode (M2, 300/0.5 um). Segment 1 is always on. Segments 2 to 5 are switched together by MODE. Every on segment runs at the same current density in both modes, so gm is in proportion to the number of on segments and the step is 20·log10(5) = 13.98 dB into a fixed load. The step measures 13.43 to 13.68 dB over the corners and mismatch, because in high mode the four extra gates load RFIN a little more, and the larger output swing reaches each M1 drain through its cascode and modulates M1 through its output conductance.
+The core is five equal common-source segments that share one input network, one gate bias line and one output node. Each segment is an nfet_01v8 (M1, 90/0.15 um) under an nfet_g5v0d10v5 cascode (M2, 300/0.5 um). Segment 1 is always on. Segments 2 to 5 are switched together by MODE. Every on segment runs at the same current density in both modes, so gm is in proportion to the number of on segments and the step is 20·log10(5) = 13.98 dB into a fixed load. The step measures 13.15 to 13.45 dB over the corners and mismatch, because in high mode the four extra gates load RFIN a little more, and the larger output swing reaches each M1 drain through its cascode and modulates M1 through its output conductance.
 
 The mode switch acts on the bias path only. Each gate is fed from RFIN by its own 0.7 pF coupling capacitor through a 60 ohm gate resistor and biased from the BIAS line through two resistors in series (Rb1 20 kohm, Rb2 10 kohm). In low mode a small nfet_01v8 (M3) grounds the midpoint of the pair, so an off gate sits at 0 V DC while it still floats at the carrier. RFIN therefore sees the same network in both modes, and the input match does not move with the mode. The cascodes of all five segments stay biased in both modes, so the output node carries the same capacitance in both.
 
@@ -48,7 +48,7 @@ Ports
      - 2.45 GHz carrier from a 50 ohm source, DC-blocked inside by 9.8 pF in series with the termination
    * - RFOUT
      - output
-     - into 50 ohm, DC-blocked inside by the 2 pF series capacitor
+     - into 50 ohm, DC-blocked inside by the 2.5 pF series capacitor
    * - IREF
      - input
      - 50 uA reference current sunk into the IP
@@ -753,37 +753,37 @@ The whole circuit runs auto mode in the auto bench, with shred_ctrl in d_cosim, 
      - not run
      - not run
    * - RFOUT before the rise, low mode (dBm)
-     - −8.03
-     - −8.17
+     - −8.13
+     - −8.28
      - not run
      - not run
    * - RFOUT at the end of the burst over P_up, high mode (dBm)
-     - +5.40
-     - +5.16
+     - +5.03
+     - +4.77
      - not run
      - not run
    * - RFOUT before the fall, high mode (dBm)
+     - −14.04
      - −14.03
-     - −14.01
      - not run
      - not run
    * - RFOUT at the end of the burst under P_dn, low mode (dBm)
-     - −27.61
-     - −27.61
+     - −27.39
+     - −27.43
      - not run
      - not run
 
 The delays are set by the controller: the two-flop synchroniser on tx_on, the 4-cycle hold, the two-flop synchroniser on det and 4 equal samples, and they are the same at every corner because DET settles within 43 ns. They are well inside the 1 us of the project's row auto_delay.
 
-With the detector enabled, its biased sensing gate loads RFOUT more than a parked one, and the gain rises a little in both modes. With EN high, S21 in high mode at 2.45 GHz is 13.29, 11.16, 13.95 and 14.20 dB at tt, ss_hot, ss_cold and ff_cold, 0.35 to 0.40 dB more than with the detector off, and the step is 13.54, 13.58, 13.60 and 13.44 dB, within 0.04 dB of its value with the detector off. The least stability factor is then 1.011, 1.011, 1.007 and 1.002 (sparam bench with the detector on, `make detector-on` on commit 522207e, with only the array drawn; not repeated on the drawn blocks). A power-control loop that was calibrated in manual mode should allow for the 0.4 dB in auto mode.
+With the detector enabled, its biased sensing gate loads RFOUT differently from a parked one, and the gain rises a little in both modes. With EN high, S21 in high mode at 2.45 GHz is 11.29, 9.66, 11.55 and 12.65 dB at tt, ss_hot, ss_cold and ff_cold, 0.05 to 0.15 dB more than with the detector off, and the step is 13.29, 13.35, 13.35 and 13.18 dB, within 0.03 dB of its value with the detector off. The least stability factor is then 1.012, 1.012, 1.013 and 1.013 with the benches' return, but in the package 1.008, 1.012, 1.006 and 0.973, the last near 7.2 GHz, and the step in the package is 12.74 to 12.90 dB (`make detector-on` on the design of the sign-off run). Auto mode in the package is therefore not unconditionally stable at ff_cold (design failures document). A power-control loop that was calibrated in manual mode should allow for the 0.15 dB in auto mode.
 
-The model gives the low-mode compression at P_up + 2 dB, the highest level that low mode serves before auto switches (0.23 to 0.41 dB over the corners, 0.35 to 0.73 dB with P_up at the upper limit of its row, −8 dBm). With the thresholds at the limits of their rows, the average efficiency ratio is 1.63 when high mode serves every level from −14 dBm and 2.26 when low mode serves every level up to −8 dBm. With hysteresis the levels between P_dn and P_up are served in the mode the output came from, so in auto the ratio lies between two such figures for the thresholds as built.
+The model gives the low-mode compression at P_up + 2 dB, the highest level that low mode serves before auto switches (0.26 to 0.51 dB over the corners, 0.40 to 0.91 dB with P_up at the upper limit of its row, −8 dBm). With the thresholds at the limits of their rows, the average efficiency ratio is 1.63 when high mode serves every level from −14 dBm and 2.26 when low mode serves every level up to −8 dBm. With hysteresis the levels between P_dn and P_up are served in the mode the output came from, so in auto the ratio lies between two such figures for the thresholds as built.
 
 
 Mode change and start-up
 ------------------------
 
-After a falling MODE edge the output tone is within 0.05 dB of its low-mode amplitude after 33 to 42 ns, set by the gate switches discharging the bias midpoints. After a rising edge the gates of segments 2 to 5 charge through Rb1 and Rb2, and the tone is within 0.05 dB of its high-mode amplitude after 109 to 162 ns. The controller's settle count of 312 ns covers the slowest corner by a factor of 1.9.
+After a falling MODE edge the output tone is within 0.05 dB of its low-mode amplitude after 29 to 40 ns, set by the gate switches discharging the bias midpoints. After a rising edge the gates of segments 2 to 5 charge through Rb1 and Rb2, and the tone is within 0.05 dB of its high-mode amplitude after 115 to 167 ns. The controller's settle count of 312 ns covers the slowest corner by a factor of 1.9.
 
 .. list-table:: Mode change and start-up, extracted array, mode, startup and system benches of the sign-off run
    :header-rows: 1
@@ -795,19 +795,19 @@ After a falling MODE edge the output tone is within 0.05 dB of its low-mode ampl
      - ss_cold
      - ff_cold
    * - Settling after MODE falls, 0.05 dB (ns)
-     - 35
-     - 33
-     - 42
-     - 37
+     - 31
+     - 29
+     - 40
+     - 36
    * - Settling after MODE rises, 0.05 dB (ns)
-     - 144
-     - 109
-     - 162
-     - 118
+     - 150
+     - 115
+     - 167
+     - 124
    * - Bias settled after a 1 us ramp, 1 % (us)
      - 1.11
      - 1.07
-     - 1.14
+     - 1.15
      - 1.07
    * - BIAS with IREF held at zero (mV)
      - 0.02
@@ -820,10 +820,10 @@ After a falling MODE edge the output tone is within 0.05 dB of its low-mode ampl
      - 2.166
      - 2.166
    * - Gain step, whole circuit with the controller (dB)
-     - 13.60
-     - 13.60
-     - 13.62
-     - 13.55
+     - 13.31
+     - 13.35
+     - 13.37
+     - 13.21
 
 The start-up bench ramps VDD and IREF together over 1 us and measures from the start of the ramp until BIAS and CASC stay within 1 % of their final values. In the whole-circuit run, reset is released 113 ns after the start of the supply ramp. Without IREF, a detector in the buffer grounds the bias line, so the array draws no current.
 
