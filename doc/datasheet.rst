@@ -72,7 +72,7 @@ Ports
      - high when MODE has followed the request and the output has settled
    * - auto_en
      - input
-     - asynchronous, 1 = auto mode, in which the detector chooses the mode and mode_req is ignored
+     - asynchronous, 1 = auto mode, in which the detector chooses the mode and mode_req is ignored; change it only while tx_on is low
    * - tx_on
      - input
      - asynchronous, high while a burst is on; in auto mode the detector is read only then
@@ -602,7 +602,7 @@ The detector compares average currents. A capacitive tap of 4 pF passes 0.85 of 
      - internal
      - from shred_detect to det of shred_ctrl, 1 = output above the threshold of the present mode
 
-shred_ctrl passes auto_en, tx_on and det through two-flop synchronisers. In auto it samples det only while tx_on is high, ready is high and no hold count runs, and it takes a new value of det only after 4 equal samples in a row (125 ns). It holds off for 4 cycles (125 ns) after tx_on rises and for 16 cycles (500 ns) after auto_en rises. Each of those events, and each mode change, clears the debounce. Between bursts the mode holds, so a burst starts in the mode of the last one, and a change of auto_en never changes the mode by itself. A change taken in auto lowers ready for the settle count like a manual one.
+shred_ctrl passes auto_en, tx_on and det through two-flop synchronisers. In auto it samples det only while tx_on is high, ready is high and no hold count runs, and it takes a new value of det only after 4 equal samples in a row (125 ns). It holds off for 4 cycles (125 ns) after tx_on rises and for 16 cycles (500 ns) after auto_en rises. Each of those events, and each mode change, clears the debounce. Between bursts the mode holds, so a burst starts in the mode of the last one, and a change of auto_en while tx_on is low never changes the mode by itself. If auto_en rises during a burst in high mode with RFOUT just over P_dn, the mode can fall, because near a threshold DET settles after the 16-cycle hold. Change auto_en only between bursts. A change taken in auto lowers ready for the settle count like a manual one.
 
 The thresholds are set by ΔV, so they follow IDET·R of the kit's res_high_po. On the drawn detector at tt P_up is −9.22 dBm and P_dn −11.12 dBm. With the ideal 50 uA IREF of the benches, both sit 0.9 to 1.3 dB lower at ss_hot and ff_cold, where the resistors are low, and 0.5 dB higher at ss_cold. Mismatch moves P_up and P_dn together, because its largest part is the scale of IDET, so the hysteresis stays within 1.62 to 2.00 dB in every sample. The drawn detector reads both thresholds 0.3 to 0.6 dB higher than its schematic, from the tap's wiring and the slower settling of its comparison nodes. With no carrier DET is 0 in both modes at every corner and in every sample, and it never rises when the detector is enabled without a carrier (enable_idle_ns is 0 throughout).
 

@@ -8,6 +8,7 @@ module shred_ctrl #(
     // 4 cycles (125 ns) after tx_on rises, against 42 ns for the drawn DET to settle on a burst at ss_hot
     parameter int TX_HOLD_CYCLES = 4,
     // 16 cycles (500 ns) after auto_en rises, against 470 ns for the drawn detector to enable at ss_cold
+    // with the carrier 2 dB over P_up
     parameter int AUTO_HOLD_CYCLES = 16
 ) (
     input  logic clk,

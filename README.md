@@ -228,7 +228,7 @@ In auto mode (auto_en high) the request is the detector's DET instead of mode_re
 | Debounce | det counts only after 4 equal samples in a row (125 ns) |
 | Sampling | only while tx_on is high, ready is high and no hold count runs |
 | Hold after tx_on rises | 4 cycles (125 ns), against 42 ns for DET to settle on a burst (detect bench, burst_ns, ss_hot, drawn detector) |
-| Hold after auto_en rises | 16 cycles (500 ns), against 470 ns for the detector to enable (detect bench, enable_ns, ss_cold, drawn detector) |
+| Hold after auto_en rises | 16 cycles (500 ns), against 470 ns for the detector to enable with the carrier 2 dB over P_up (detect bench, enable_ns, ss_cold, drawn detector). Near P_dn in high mode the enable takes longer than the hold. |
 | Debounce cleared by | a mode change, tx_on rising, auto_en rising |
 | Between bursts | the mode holds, because det is not sampled while tx_on is low |
 | auto_en rising | asks for no change: in manual mode the debounced value follows the request |
