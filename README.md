@@ -383,7 +383,7 @@ Every row of the specification is built and met, every row of the project's own 
 - The package rows and the ring-down take the detector off; the detector's own rows are judged with RFOUT driven from a source, not in the package, and the whole-circuit threshold ramp in the package that the plan asks for is not built.
 - IMD3 comes from the AM-AM model alone, with no AM-PM and no two-tone transistor run, so it is a lower bound on the real product.
 - Input S11 is judged at tt only, as the specification asks. It is −10.7 dB there on the drawn input network, and −10.0 dB at ff_cold.
-- CI took 32, 37, 32, 31 and 52 min on 8 cores in the clean-clone runs of 66621b1, c597aa0, 5163ae6, c36d4d1 and fd6b5de, against its aim of 30 minutes, and the runs' times add up to 4.28, 5.08, 4.45, 4.27 and 6.45 h against an aim of 4 h (Sign-off run time); the last two include the package and ring benches, and the last ran the same benches as c36d4d1 on a slower machine. The three attempts are in the design failures document, and the miss stands in `signoff/pending` as ci_time.
+- CI took 32, 37, 32, 31 and 52 min on 8 cores in the clean-clone runs of 66621b1, c597aa0, 5163ae6, c36d4d1 and fd6b5de, against its aim of 30 minutes, and the runs' times add up to 4.28, 5.08, 4.45, 4.27 and 6.45 h against an aim of 4 h (Sign-off run time); the last two include the package and ring benches, and the last ran the same benches as c36d4d1 on a slower machine. The same benches took 7 min and summed 0.94 h (rows 0.84, faults 0.10) in the clean-clone run of 7430867 on an 8-core AMD EPYC, with the same figures; the aims are judged on the slower machines. The three attempts are in the design failures document, and the miss stands in `signoff/pending` as ci_time.
 - No noise analysis was run. The specification sets no noise limit.
 - The DC power in high mode is 36.2 mW at ff_cold, over 35 mW, which the specification bounds at tt only.
 - At the crossing fs_hot_low, M1's idle margin is 0.226 V, under the 0.26 V that the project row m1_margin holds at ss_hot and ss_cold, and the model's P1dB there is +5.16 dBm; at ss_hot_high_rc it is +5.09 dBm. At sf_hot_high the model bench's fit finds too little low-mode compression and gives no P1dB. Both stand in `signoff/pending` (crossed_m1_margin, crossed_model_fit) and come from `make crossed` (Crossed corners above).
