@@ -249,9 +249,9 @@ The as-built design at its last sign-off was run against cases that the project 
      - Not built yet (`shred_macro` in `signoff/pending`). The source nodes, the replica's source, LOOPA and LOOPB are to be macro pins, joined in shred_top through the computed resistors.
      - nothing yet
    * - 7
-     - auto_en raised in a high-mode burst 1 dB over P_dn: DET comes 598 ns after EN (ss_cold), after the hold, and MODE falls.
+     - auto_en raised in a high-mode burst 1 dB over P_dn: DET came 598 ns after EN, after the hold, and MODE fell (whole circuit, extracted blocks, ss_cold; other corners not run).
      - low
      - Datasheet: change auto_en only between bursts.
-     - nothing; enable_ns is timed in low mode
+     - none
 
 Found sound in the same review: μ and μ′ cross 1 together, so a row on μ alone is enough. The detector's chatter at each crossing lasts under 20 ns, at most one 31.25 ns sample, which the debounce absorbs. The hysteresis at the hot corners is 2.05 to 2.16 dB, the slow-ramp thresholds at tt agree with the detect bench's 90 ns probes within 0.12 dB, and the controller passed twelve directed cases.
