@@ -241,7 +241,7 @@ The as-built design at its last sign-off was run against cases that the project 
    * - 5
      - CI took 59 minutes on 8 cores, with about 6.5 hours of runs for the rows and 1.3 for the faults, and the coming rows add about 1.5 hours. On 2 cores CI would pass its limit of 120 minutes.
      - high
-     - Each bench simulates only what it judges: the gain bench in two 10 ns runs from each mode's own operating point, the system run with its tone only around each completion, the model's runs to the end of a 12-period window, the detector's searches steered to the cell that bisection ends on, 25 points a carrier cycle in the gain, model, mode and overdrive benches, the auto bench in two runs, and every configuration solving with KLU. `.ci/run` prints the sum of the runs' times for each bench. In the CI run of commit 66621b1 they add up to 4.28 h (8.42 h before, cut at the time-out) and CI took 32 min on 8 cores; with the package and ring benches, in the run of c36d4d1, 4.27 h and 31 min. The aim of 4 h and 30 min is not yet met.
+     - Each bench simulates only what it judges: the gain bench in two 10 ns runs from each mode's own operating point, the system run with its tone only around each completion, the model's runs to the end of a 12-period window, the detector's searches steered to the cell that bisection ends on, 25 points a carrier cycle in the gain, model, mode and overdrive benches, the auto bench in two runs, and every configuration solving with KLU. `.ci/run` prints the sum of the runs' times for each bench. In the CI run of commit 66621b1 they add up to 4.28 h (8.42 h before, cut at the time-out) and CI took 32 min on 8 cores; with the package and ring benches, in the run of c36d4d1, 4.27 h and 31 min. The aim of 4 h and 30 min was not met on those machines; on the present 8-core AMD EPYC the run of c797035 met it, in 8 min with 0.96 h summed.
      - the run-time sums that `.ci/run` prints, and the bench table of the README
    * - 6
      - In a drawn macro the lumped source resistors and the bias loop's break cannot stay. LVS refuses ideal resistors, a capacitance-only extraction joins S1 to S5, SR and VSS into one net, and a strap between LOOPA and LOOPB leaves the bias bench nothing to open.

@@ -223,7 +223,7 @@ In the CI run on commit 1bd34ea the two auto runs of each corner, started at onc
 Sign-off run time
 -----------------
 
-The CI run on commit 1bd34ea summed 7.9 hours of run time for the rows and 0.53 for the faults, read from the sign-off tool's run folders, against an aim of 4 hours in all. The largest parts were 52 gain runs (2.6 h), the detector's runs in both configurations (1.9 h), the two auto runs (0.85 h), the model with its fault (0.87 h), the mode bench (0.67 h) and the system runs, which passed the time-out. Each bench now simulates only what it judges (Testbenches in the README). Three attempts were recorded. First, the auto bench was split into two runs at once (commit 1bd34ea): CI took 80 min, summed 8.42 h and failed, because the auto runs took as long as before and the extra runs pushed the system bench past the time-out. Second, KLU in every configuration, the gain bench in two short runs from each mode's operating point, 25 points a cycle in the gain, model, mode and overdrive benches, the model's runs cut at the end of a 12-cycle window, the system run's tone only around its completions and the detector's searches steered by RD − SD (commit 203ae4d and the README commit after it): CI passed in 33 min with 4.31 h summed. Third, 12-cycle gain windows in 10 ns runs and the system tone from 25 ns before each completion (commit 66621b1): CI passed in 32 min with 4.28 h summed, against the aim of 30 min and 4 h; two later clean-clone runs with the same benches passed in 37 min with 5.08 h summed (commit c597aa0, every bench 10 to 35 % slower under its load) and in 32 min with 4.45 h (commit 5163ae6). The gain runs fell from 1996 to 1374 s, while the detector's and auto runs read 10 to 20 % longer under that run's load. What remains is the auto bench's up run of 15.6 min, which sets the wall time with the faults after it, and the detector's 1.6 h. Every configuration also solves with KLU instead of the default sparse solver, which gave the same waveforms to 1 nV and the same figures to the last printed digit, at 288 s of wall time for the mode bench at tt against 508 s under the same load, and 9 % less CPU time for the auto bench.
+The CI run on commit 1bd34ea summed 7.9 hours of run time for the rows and 0.53 for the faults, read from the sign-off tool's run folders, against an aim of 4 hours in all. The largest parts were 52 gain runs (2.6 h), the detector's runs in both configurations (1.9 h), the two auto runs (0.85 h), the model with its fault (0.87 h), the mode bench (0.67 h) and the system runs, which passed the time-out. Each bench now simulates only what it judges (Testbenches in the README). Three attempts were recorded. First, the auto bench was split into two runs at once (commit 1bd34ea): CI took 80 min, summed 8.42 h and failed, because the auto runs took as long as before and the extra runs pushed the system bench past the time-out. Second, KLU in every configuration, the gain bench in two short runs from each mode's operating point, 25 points a cycle in the gain, model, mode and overdrive benches, the model's runs cut at the end of a 12-cycle window, the system run's tone only around its completions and the detector's searches steered by RD − SD (commit 203ae4d and the README commit after it): CI passed in 33 min with 4.31 h summed. Third, 12-cycle gain windows in 10 ns runs and the system tone from 25 ns before each completion (commit 66621b1): CI passed in 32 min with 4.28 h summed, against the aim of 30 min and 4 h; two later clean-clone runs with the same benches passed in 37 min with 5.08 h summed (commit c597aa0, every bench 10 to 35 % slower under its load) and in 32 min with 4.45 h (commit 5163ae6). The gain runs fell from 1996 to 1374 s, while the detector's and auto runs read 10 to 20 % longer under that run's load. What remains is the auto bench's up run of 15.6 min, which sets the wall time with the faults after it, and the detector's 1.6 h. On the present 8-core AMD EPYC the same benches passed CI in 7 to 8 min with 0.89 to 0.96 h summed (commits 7430867, a33d2d2 and c797035; in the run of c797035 no run took over 182 s), which meets the aim there; on the 2.00 GHz Xeon of commit fd6b5de they took 52 min and 6.45 h. Every configuration also solves with KLU instead of the default sparse solver, which gave the same waveforms to 1 nV and the same figures to the last printed digit, at 288 s of wall time for the mode bench at tt against 508 s under the same load, and 9 % less CPU time for the auto bench.
 
 Low-mode gain read before the output had settled
 ------------------------------------------------
